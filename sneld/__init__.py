@@ -1,0 +1,1 @@
+"""Sneld injection-locked divide-by-two: models, tables and measurements."""

@@ -1,0 +1,87 @@
+"""Kit headers and ngspice runs"""
+import os
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sneld.limits.toml"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 ngspice models under {root}")
+    return path
+
+
+def corner(name):
+    """Return the corner entry of the limits file."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"corner {name} is not in {LIMITS.name}")
+
+
+def header(name, fin=None):
+    """Write the model lines that signoff gives a bench at this corner."""
+    entry = corner(name)
+    models = kit() / "models"
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(entry.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(entry.get("cap"), "cap_typ")
+    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(entry.get("hbt"), "hbt_typ")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{entry['process']}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".lib {models}/cornerHBT.lib {hbt}",
+        f".lib {models}/cornerDIO.lib dio_{entry['process']}",
+        ".option seed=1",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    for key, value in entry.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    if fin is not None:
+        lines.append(f".param fin={fin}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """Write the .spiceinit that loads the kit's compiled models."""
+    osdi = kit() / "osdi"
+    text = "set num_threads=1\nset ngbehavior=hsa\n"
+    text += "".join(f"osdi '{osdi / name}'\n" for name in OSDI)
+    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck, folder, log="ngspice.log", timeout=None):
+    """Run one batch ngspice job in folder and fail on any sign of trouble."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists():
+        spiceinit(folder)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=timeout)
+    text = result.stdout + result.stderr
+    (folder / log).write_text(text)
+    lowered = text.lower()
+    for sign in ("timestep too small", "aborted", "simulation(s) aborted",
+                 "error:", "fatal", "no such file", "could not find"):
+        if sign in lowered:
+            raise SimulationError(f"ngspice reports '{sign}' in {folder / log}")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}, see {folder / log}")
+    return text
