@@ -33,8 +33,8 @@ def corner(name):
     raise SimulationError(f"corner {name} is not in {LIMITS.name}")
 
 
-def header(name, fin=None):
-    """Write the model lines that signoff gives a bench at this corner."""
+def header(name, fin=None, temp=None):
+    """Write the model lines that signoff gives a bench at this corner, or at a crossing's temperature."""
     entry = corner(name)
     models = kit() / "models"
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(entry.get("res"), "res_typ")
@@ -48,7 +48,7 @@ def header(name, fin=None):
         f".lib {models}/cornerHBT.lib {hbt}",
         f".lib {models}/cornerDIO.lib dio_{entry['process']}",
         ".option seed=1",
-        f".temp {entry['temp']}",
+        f".temp {entry['temp'] if temp is None else temp}",
         f".param vdd={entry['vdd']}",
     ]
     for key, value in entry.get("params", {}).items():

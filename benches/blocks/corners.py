@@ -36,8 +36,8 @@ def main():
     parser.add_argument("--corner", action="append")
     args = parser.parse_args()
 
+    corners = args.corner or ["tt", "ss_cold", "ss_hot", "ff_hot"]
     if args.bench == "bias":
-        corners = args.corner or ["tt", "ss_cold", "ss_hot", "ff_hot"]
         for corner in corners:
             print(f"running bias at {corner}", flush=True)
             v = run("bias", corner, corner, {"pd": 0})
@@ -57,7 +57,6 @@ def main():
               f"buffer VDD {v['sleep_buffer_vdd'] * 1e6:.4f} uA")
         return
 
-    corners = args.corner or ["tt", "ss_cold", "ss_hot", "ff_hot"]
     for corner in corners:
         for amplitude in (0.28, 0.5):
             for frequency in (19.25e9, 21.75e9):

@@ -31,10 +31,7 @@ def floor(vdd):
 def prepare(name, corner, temperature, kind, extra=""):
     folder = BUILD / f"{kind}_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    header = spice.header(corner)
-    if temperature is not None:
-        header = re.sub(r"^\.temp .*$", f".temp {temperature}", header, flags=re.M)
-    (folder / "corner.inc").write_text(header)
+    (folder / "corner.inc").write_text(spice.header(corner, temp=temperature))
     vdd = spice.corner(corner)["vdd"]
     (folder / "setting.inc").write_text(
         f".param vfloor={floor(vdd)}\n.param swing={swing(vdd)}\n{extra}")
