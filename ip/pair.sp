@@ -1,0 +1,16 @@
+* Sneld cross-coupled pair
+
+.subckt pair TANKP TANKN TAIL VSS
+
+* cross-coupled NMOS
+* At 2 mA a side gm/ID 6 gives 78.5 uA/um and 12 mS, 2.4 times the tank loss of 400 ohm
+* differential. Two-micron fingers keep the gate resistance below 20 ohm a side.
+xleft TANKP TANKN TAIL VSS sg13_lv_nmos w=24u l=0.13u ng=12   ; 2 mA at gm/ID 6, 78.5 uA/um
+xright TANKN TANKP TAIL VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; as xleft
+
+* wire load estimates
+cgatep TANKN VSS 3f                                            ; drain-to-gate crossing
+cgaten TANKP VSS 3f                                            ; as cgatep
+ctail TAIL VSS 4f                                              ; source strap
+
+.ends pair
