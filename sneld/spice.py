@@ -7,6 +7,9 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sneld.limits.toml"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+IP = ROOT / "ip"
+CELLS = ["pair", "switch", "tuning", "sneld_input", "sneld_bias", "sneld_buffer"]
+LEVELS = ["sneld_coil", "sneld_core", "sneld"]
 
 
 class SimulationError(RuntimeError):
@@ -58,6 +61,25 @@ def header(name, fin=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
+def bench_files(folder, corner=None, fin=None, temp=None):
+    """Write header.spice, cells.spice and top.spice into a run folder.
+
+    Under signoff the header and the cells come from $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST; otherwise they are made here from the limits file and ip/.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    given_header = os.environ.get("SIGNOFF_HEADER")
+    given_cells = os.environ.get("SIGNOFF_NETLIST")
+    if given_header and given_cells:
+        (folder / "header.spice").write_text(f".include {given_header}\n")
+        (folder / "cells.spice").write_text(f".include {given_cells}\n")
+    else:
+        (folder / "header.spice").write_text(header(corner, fin, temp))
+        (folder / "cells.spice").write_text("".join(f".include {IP / cell}.sp\n" for cell in CELLS))
+    (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
+
+
 def spiceinit(folder):
     """Write the .spiceinit that loads the kit's compiled models."""
     osdi = kit() / "osdi"
@@ -82,6 +104,9 @@ def run(deck, folder, log="ngspice.log", timeout=None):
                  "error:", "fatal", "no such file", "could not find"):
         if sign in lowered:
             raise SimulationError(f"ngspice reports '{sign}' in {folder / log}")
+    failed = [line for line in text.splitlines() if line.strip().startswith("meas") and "failed" in line]
+    if failed:
+        raise SimulationError(f"a measure failed: {failed[0].strip()} in {folder / log}")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}, see {folder / log}")
     return text

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Record band, VTUNE and source EMF for each locked input frequency"""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import lock  # noqa: E402
+from sneld import measure, setting, spice  # noqa: E402
+
+BANDS = range(4)
+STEPS = 8
+FREE_STOP = 4e-9
+CALIBRATE_STOP = 8e-9
+OXIDE_V = 1.6
+FLOOR_MARGIN = 0.02
+FIRST_EMF = 0.45
+
+
+def lock_frequencies(corner):
+    """Input frequencies of every lock row that runs at this corner."""
+    limits = tomllib.loads(spice.LIMITS.read_text())
+    found = set()
+    for row in limits["spec"]:
+        if not row["figure"].startswith("lock."):
+            continue
+        if "corners" in row and corner not in row["corners"]:
+            continue
+        found.update(row.get("at", {}).get("fin", []))
+    return sorted(found)
+
+
+def free_run(corner, band, vtune):
+    """Free-running frequency, differential swing and tank peak of one band and VTUNE."""
+    folder = ROOT / "build" / "tune" / corner / f"free_b{band}_{vtune:.3f}"
+    plot, _ = lock.simulate(folder, corner, 40e9, band, vtune, 0.0, stop=FREE_STOP)
+    time = np.real(plot["time"])
+    tank_p, tank_n = np.real(plot["v(xdut.tankp)"]), np.real(plot["v(xdut.tankn)"])
+    start = FREE_STOP - 1e-9
+    inside = time >= start
+    return {"band": band, "vtune": vtune,
+            "free_ghz": measure.frequency(time, tank_p - tank_n, start, FREE_STOP) / 1e9,
+            "swing_v": float(np.max(np.abs(tank_p - tank_n)[inside])),
+            "peak_v": float(max(tank_p[inside].max(), tank_n[inside].max()))}
+
+
+def choose(sweep, fin):
+    """Band and VTUNE whose free-running output is fin/2, nearest the middle of the band's usable VTUNE."""
+    target = fin / 2e9
+    best = None
+    for band in BANDS:
+        points = sorted((p for p in sweep if p["band"] == band and p["usable"]), key=lambda p: p["vtune"])
+        if len(points) < 2:
+            continue
+        volts = np.array([p["vtune"] for p in points])
+        ghz = np.array([p["free_ghz"] for p in points])
+        order = np.argsort(ghz)
+        if not ghz[order][0] <= target <= ghz[order][-1]:
+            continue
+        vtune = float(np.interp(target, ghz[order], volts[order]))
+        middle = abs(vtune - (volts[0] + volts[-1]) / 2) / (volts[-1] - volts[0])
+        if best is None or middle < best[2]:
+            best = (band, vtune, middle)
+    if best is None:
+        return None
+    return best[0], round(best[1], 3)
+
+
+def calibrate(corner, fin, band, vtune):
+    """Scale the source EMF twice from locked runs so that the gate sees 400 mV."""
+    emf = FIRST_EMF
+    gate = None
+    for attempt in range(2):
+        folder = ROOT / "build" / "tune" / corner / f"emf_{fin / 1e9:.2f}_{attempt}"
+        plot, _ = lock.simulate(folder, corner, fin, band, vtune, emf, stop=CALIBRATE_STOP)
+        time = np.real(plot["time"])
+        gate = 1e3 * measure.component(time, np.real(plot["v(xdut.gate)"]), fin,
+                                       CALIBRATE_STOP - 40 / fin, CALIBRATE_STOP)
+        emf = round(emf * lock.GATE_MV / gate, 4)
+    return emf, gate
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
+    options = parser.parse_args()
+    corner = options.corner
+    vdd = spice.corner(corner)["vdd"]
+    volts = [round(vdd * (index + 1) / STEPS, 3) for index in range(STEPS)]
+
+    # sweep free-running frequency
+    print(f"tune {corner}: free-running sweep, {len(BANDS) * len(volts)} runs", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        sweep = list(pool.map(lambda job: free_run(corner, *job), [(b, v) for b in BANDS for v in volts]))
+    for point in sweep:
+        point["usable"] = point["vtune"] >= point["peak_v"] - OXIDE_V + FLOOR_MARGIN
+        print(f"  band {point['band']} VTUNE {point['vtune']:.3f} V: {point['free_ghz']:.3f} GHz, "
+              f"swing {point['swing_v']:.3f} V, peak {point['peak_v']:.3f} V"
+              f"{'' if point['usable'] else ', below the stress floor'}", flush=True)
+
+    # pick settings and calibrate the source
+    picks = {}
+    for fin in lock_frequencies(corner):
+        pick = choose(sweep, fin)
+        if pick is None:
+            print(f"  {fin / 1e9:.3f} GHz: outside every band's usable span, not recorded", flush=True)
+        else:
+            picks[fin] = pick
+    print(f"tune {corner}: source calibration, {len(picks)} frequencies", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        found = dict(zip(picks, pool.map(lambda fin: calibrate(corner, fin, *picks[fin]), picks)))
+
+    # write the settings file
+    lines = [f"# generated by make tune (benches/tune.py --corner {corner}); do not edit by hand",
+             ",".join(setting.COLUMNS)]
+    for point in sweep:
+        lines.append(f"free,{point['band']},{point['vtune']:.3f},,,{point['free_ghz']:.4f},{point['swing_v']:.4f},")
+    for fin, (band, vtune) in picks.items():
+        emf, gate = found[fin]
+        lines.append(f"lock,{band},{vtune:.3f},{fin / 1e9:.3f},{emf:.4f},,,{gate:.1f}")
+        print(f"  {fin / 1e9:.3f} GHz: band {band}, VTUNE {vtune:.3f} V, EMF {emf:.4f} V "
+              f"(last gate {gate:.1f} mV)", flush=True)
+    path = setting.path(corner)
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"tune {corner}: wrote {path.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+"""Recorded band, tuning and source settings"""
+import csv
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "tune"
+COLUMNS = ["kind", "band", "vtune_v", "fin_ghz", "emf_v", "free_ghz", "swing_v", "gate_mv"]
+
+
+class SettingError(LookupError):
+    pass
+
+
+def path(corner, folder=FOLDER):
+    return pathlib.Path(folder) / f"{corner}.csv"
+
+
+def rows(corner, folder=FOLDER):
+    """Read a corner's settings file, skipping its generated-by line."""
+    name = path(corner, folder)
+    if not name.exists():
+        raise SettingError(f"no recorded settings for corner {corner}: {name.relative_to(ROOT) if name.is_relative_to(ROOT) else name} "
+                           f"is missing, and no other corner's file is used")
+    lines = [line for line in name.read_text().splitlines() if line and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != COLUMNS:
+        raise SettingError(f"{name}: columns {reader.fieldnames}, expected {COLUMNS}")
+    return list(reader)
+
+
+def lookup(corner, fin, folder=FOLDER):
+    """Return the band, VTUNE and source EMF recorded for an input frequency."""
+    for row in rows(corner, folder):
+        if row["kind"] == "lock" and abs(float(row["fin_ghz"]) * 1e9 - fin) < 1e3:
+            return {"band": int(row["band"]), "vtune": float(row["vtune_v"]), "emf": float(row["emf_v"])}
+    raise SettingError(f"no recorded setting for {fin / 1e9:.3f} GHz at corner {corner}")
+
+
+def free_running(corner, folder=FOLDER):
+    """Return (band, vtune, free-running GHz) of the recorded sweep."""
+    return [(int(row["band"]), float(row["vtune_v"]), float(row["free_ghz"]))
+            for row in rows(corner, folder) if row["kind"] == "free"]
