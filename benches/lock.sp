@@ -1,10 +1,10 @@
 Sneld lock bench
 
 * include
-* The driver writes header.spice (kit, corner, vdd, iref, fin), cells.spice (leaf
+* The driver writes corner.spice (kit, corner, vdd, iref, fin), netlist.spice (leaf
 * cells), top.spice (levels above them) and setting.spice (band, vtune, emf, stop).
-.include header.spice
-.include cells.spice
+.include corner.spice
+.include netlist.spice
 .include top.spice
 .include setting.spice
 

@@ -62,7 +62,7 @@ def header(name, fin=None, temp=None):
 
 
 def bench_files(folder, corner=None, fin=None, temp=None):
-    """Write header.spice, cells.spice and top.spice into a run folder.
+    """Write corner.spice, netlist.spice and top.spice into a run folder.
 
     Under signoff the header and the cells come from $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST; otherwise they are made here from the limits file and ip/.
@@ -72,11 +72,11 @@ def bench_files(folder, corner=None, fin=None, temp=None):
     given_header = os.environ.get("SIGNOFF_HEADER")
     given_cells = os.environ.get("SIGNOFF_NETLIST")
     if given_header and given_cells:
-        (folder / "header.spice").write_text(f".include {given_header}\n")
-        (folder / "cells.spice").write_text(f".include {given_cells}\n")
+        (folder / "corner.spice").write_text(f".include {given_header}\n")
+        (folder / "netlist.spice").write_text(f".include {given_cells}\n")
     else:
-        (folder / "header.spice").write_text(header(corner, fin, temp))
-        (folder / "cells.spice").write_text("".join(f".include {IP / cell}.sp\n" for cell in CELLS))
+        (folder / "corner.spice").write_text(header(corner, fin, temp))
+        (folder / "netlist.spice").write_text("".join(f".include {IP / cell}.sp\n" for cell in CELLS))
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
 
 
