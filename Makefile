@@ -1,14 +1,25 @@
 # Sneld divide-by-two
 
 PYTHON ?= python3
+CORNER ?= tt
+FIN ?= 40.32e9
 
-.PHONY: tables test clean
+.PHONY: lock tables tune unit test clean
+
+lock:
+	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
 
 tables:
 	$(PYTHON) -m sneld.tables --corner tt --out build/tables
 
-test:
+tune:
+	$(PYTHON) benches/tune.py --corner $(CORNER)
+
+unit:
 	$(PYTHON) -m pytest -q tests
+
+test: unit
+	signoff run signoff/sneld.toml
 
 clean:
 	rm -rf build

@@ -105,8 +105,39 @@ def gate_check(result):
                          "the recorded EMF no longer fits this circuit")
 
 
+def plot_waves(plot, fin, path):
+    """Plot the last 1 ns of the LO and the divided output, and the output's phase per cycle."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    time = vector(plot, "time")
+    source = vector(plot, "v(inp)")
+    output = vector(plot, "v(outp)") - vector(plot, "v(outn)")
+    mixer = vector(plot, "v(mgp)") - vector(plot, "v(mgn)")
+    late = time >= time[-1] - 1e-9
+    figure, (waves, phase) = pyplot.subplots(2, 1, figsize=(7, 5.5))
+    waves.plot(time[late] * 1e9, source[late], label="LO at INP")
+    waves.plot(time[late] * 1e9, output[late], label="OUTP - OUTN")
+    waves.plot(time[late] * 1e9, mixer[late], label="mixer gates")
+    waves.set_xlabel("time (ns)")
+    waves.set_ylabel("V")
+    waves.legend(loc="upper right", fontsize=8)
+    inputs = lock.rising(time, source - np.mean(source))
+    outputs = lock.rising(time, output)
+    pairs = [(t, (t - inputs[inputs <= t][-1]) * fin / 2 * 360) for t in outputs if np.any(inputs <= t)]
+    phase.plot([t * 1e9 for t, _ in pairs], [value for _, value in pairs], ".")
+    phase.set_xlabel("time (ns)")
+    phase.set_ylabel("output crossing after LO crossing (deg)")
+    figure.suptitle(f"Sneld locked at {fin / 1e9:.2f} GHz (schematic, lock bench)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"plot written to {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write a PNG of the waves here")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -124,6 +155,8 @@ def main():
     result = figures(plot, fin, vdd)
     result["cpu_s"] = cpu
     report(result)
+    if options.plot:
+        plot_waves(plot, fin, options.plot)
     gate_check(result)
     return 0
 
