@@ -54,7 +54,7 @@ inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * control
 * A 1 ps ceiling with reltol 1e-3 keeps the free-running frequency within 0.2% of a
-* 1e-4 run at a third of its CPU time. A 2 ps ceiling moved it by 1.1%.
+* 1e-4 run at 0.39 of its CPU time. A 2 ps ceiling moved it by 1.1%.
 .options method=gear reltol=1e-3
 .csparam stop={stop}
 .csparam tstep={tstep}

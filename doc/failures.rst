@@ -1,0 +1,99 @@
+Design failures
+===============
+
+This page lists the faults that Sneld's cells and testbenches showed during
+design, with what was seen, its cause and the fix now in place. If you change a
+cell or a testbench and see one of these symptoms again, the entry tells you
+where to look. Every number here comes from schematic simulation, in the
+testbench or run named in its entry.
+
+Coil and tank
+-------------
+
+**Coil halves in the same sense.** In the tank admittance run (``.ac`` at tt)
+the tank resonated above 30 GHz, and its differential conductance at 20 GHz was
++11 mS, so the oscillator never started. The first coil model wrote both
+coupled halves in the same orientation from TANKP and TANKN, so the mutual
+inductance subtracted for differential current and gave 133 pH instead of
+400 pH. The second half's nodes are now reversed (``lhalfn`` in
+``ip/sneld_coil.sp``) so that differential currents add.
+
+**Tank above the tuning span.** With the coil at 400 pH, the free-running
+transients at tt ran from 19.8 GHz (band 0, VTUNE 0.15 V) to 24.1 GHz (band 3,
+VTUNE 1.2 V), above the 18.9 to 22.2 GHz span that the typical corner needs.
+The coil was raised to 450 pH, the top of its allowed range, and a 28 fF MIM
+from each tank node to ground (``xcentrep`` and ``xcentren`` in
+``ip/sneld_core.sp``) was added. The tuning sweep at tt now spans 18.81 to
+22.44 GHz (``tune/tt.csv``). Note that the coil has no room left to grow, so a
+later shift down must come from capacitance.
+
+Tuning cell
+-----------
+
+**Bank switch gate-drain stress.** The tuning stress testbench
+(``benches/blocks/tuning_stress.sp``) showed 1.66 V on the gate-drain of an off
+bank switch when its floating nodes were biased from the band bit at full VDD
+and the coupled tank swing peaked. The off level now comes from a small source
+follower on the band bit (``xfollow0``, ``xfollow1``), one body-affected NMOS
+drop below it. A sink on the inverted bit pulls the node low when the switch is
+on, and no band state has a DC path.
+
+**Flat varactor Q.** With the standard device model (``rfmode=0``), the tuning
+testbench (``benches/blocks/tuning.sp``) gave the varactor a Q of 48 at every
+VTUNE, which is not physical. That mode leaves out the gate and bulk
+resistances and the non-quasi-static charge. Every varactor and bank switch
+uses ``rfmode=1``.
+
+**Low Q of a wide varactor.** A single wide varactor per side had a Q of only 5
+to 7 in the same testbench. Each side is now thirteen 1 um instances, because
+the RF model gives every instance its own gate resistance and the resistances
+then appear in parallel.
+
+**Node name clash.** An internal node named ``b0`` would have merged with the
+port B0, because ngspice names are not case-sensitive. The internal nodes are
+named ``g0`` and ``bias0`` (and likewise for band 1).
+
+Tuning testbench
+----------------
+
+**Parameter named floor.** A parameter named ``floor`` clashed with ngspice's
+``floor()`` function, which the band bit expressions use. It is now ``vfloor``.
+
+**Vector named c.** A control vector named ``c`` was read as the speed of light
+in the ``.control`` block. It is now ``capacitance``.
+
+Output buffer
+-------------
+
+**Miller loading of the tank.** The buffer testbench
+(``benches/blocks/buffer.sp``) showed each tank node loaded by about 1.2 kohm.
+The common-source stage's gate-drain capacitance, multiplied by its gain,
+reached the tank through the coupling MIM. Cross neutralisation capacitors of
+7 fF from each gate to the opposite drain (``xneutp``, ``xneutn`` in
+``ip/sneld_buffer.sp``) cancel it.
+
+Bias
+----
+
+**Charge-limited wake-up.** In the wake-up transient of the bias testbench
+(``benches/blocks/bias.sp``), the tail gate line stayed away from its final
+value well past the 4 ns that the wake-up budget gives the bias. The buffer
+gates' bias network, about 0.5 pF, was charged from the reference diode and
+held the tail line with it. The buffer bias (BBIAS) now has a diode of its own,
+fed by a PMOS mirror that runs while EN is low.
+
+**Slow PMOS mirror.** In the same testbench the PMOS mirror was slow to start
+when EN rose. It now follows IBIAS and is not switched by EN, so it is already
+running when EN rises. While EN is low its output flows into the BBIAS
+pull-down. Note that this current is drawn in power-down whenever
+IBIAS is present, and the power-down limit is set with IBIAS off.
+
+Lock testbench
+--------------
+
+**CPU time over the ceiling.** A 15 ns lock run took 107 CPU seconds with
+reltol 1e-4 and noise samples every 2 ps, over the 90 s ceiling in the Sneld
+architecture (CPU budget). A 4 ns free-running run with reltol 1e-3, a 1 ps
+step ceiling and 5 ps noise samples took 11.6 CPU seconds against 29.9 s, and
+its frequency moved by 0.2%. A 2 ps ceiling moved it by 1.1% and was not taken.
+``benches/lock.sp`` runs with reltol 1e-3, the 1 ps ceiling and 5 ps samples.
