@@ -62,7 +62,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from the `
 
 The free-running output spans 18.81 GHz (band 0, VTUNE 0.15 V) to 22.44 GHz (band 3, VTUNE 1.2 V) at `tt` in the `make tune` sweep. The largest terminal-to-bulk voltage is 1.86 V at 43.5 GHz, on the tank nodes. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock bench prints it as `bulk_v` and bounds nothing with it.
 
-One 15 ns lock run takes 36 to 72 CPU seconds at `tt` on one thread (the `cpu_s` figures of the same sign-off run, on a loaded machine). The time at `ff_hot` is not measured yet. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
+One 15 ns lock run takes 36 to 72 CPU seconds at `tt` on one thread (the `cpu_s` figures of the same sign-off run, on a loaded machine), and 60 s at `ff_hot` with the 40.32 GHz setting of `tt` (a single run of `benches/lock.py`'s simulation, unlocked because `ff_hot` has no settings yet). The ceiling is 90 s. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
@@ -80,3 +80,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the pac
 ## Lock
 
 Lock is judged by `sneld/lock.py` over the last 100 output cycles of a 15 ns transient. Each rising zero crossing of OUTP - OUTN is paired with every second rising crossing of the LO, and the spread of their phases must stay under 10 degrees. A run that ends early, a truncated raw file and a window with too few cycles are errors. The gate amplitude (`gate_mv`) is the Fourier component at the LO frequency over the same window, and a run more than 5% off 400 mV exits with an error.
+
+## Documents
+
+`doc/design_review.rst` holds the design review of the plan with the test that covers each finding, and `doc/failures.rst` the design failures met while building the cells, each with its cause and fix.
