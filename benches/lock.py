@@ -28,12 +28,12 @@ def simulate(folder, corner, fin, band, vtune, emf, stop=STOP, deck=DECK):
     folder = pathlib.Path(folder)
     spice.bench_files(folder, corner, fin)
     (folder / "setting.spice").write_text(
-        f".param band={band}\n.param vtune={vtune}\n.param emf={emf}\n.param stop={stop}\n")
+        f".param band={band}\n.param vtune={vtune}\n.param emf={emf}\n.param flo={fin}\n.param stop={stop}\n")
     shutil.copy(deck, folder / deck.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck.name, folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return raw.read(folder / "lock.raw"), cpu
+    return raw.read(folder / f"{deck.stem}.raw"), cpu
 
 
 def vector(plot, name):

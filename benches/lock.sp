@@ -1,8 +1,8 @@
 Sneld lock bench
 
 * include
-* The driver writes corner.spice (kit, corner, vdd, iref, fin), netlist.spice (leaf
-* cells), top.spice (levels above them) and setting.spice (band, vtune, emf, stop).
+* The driver writes corner.spice (kit, corner, vdd, iref), netlist.spice (leaf cells),
+* top.spice (levels above them) and setting.spice (band, vtune, emf, flo, stop).
 .include corner.spice
 .include netlist.spice
 .include top.spice
@@ -24,7 +24,7 @@ vdac dac 0 {vtune}
 rdac dac vtune 1k
 
 * first LO through 50 ohm
-vlo emf 0 dc 0 sin(0 {emf} {fin})
+vlo emf 0 dc 0 sin(0 {emf} {flo})
 rsource emf inp 50
 
 * DUT

@@ -1,0 +1,84 @@
+* Sneld power-down bench
+
+* include
+.include ../ip/pair.sp
+.include ../ip/switch.sp
+.include ../ip/tuning.sp
+.include ../ip/sneld_input.sp
+.include ../ip/sneld_bias.sp
+.include ../ip/sneld_buffer.sp
+.include ../ip/sneld_coil.sp
+.include ../ip/sneld_core.sp
+.include ../ip/sneld.sp
+
+* parameters
+.param tstep=10p
+.param stop=20n
+
+* band 0 copy, every bank switch on
+vsupply0 vdd0 0 {vdd}
+iref0 vdd0 ibias0 0
+ven0 en0 0 0
+vb1_0 b1_0 0 0
+vb0_0 b0_0 0 0
+vlo0 emf0 0 0
+rsource0 emf0 inp0 50
+rdac0 vdd0 vtune0 1k
+xdut0 vdd0 0 inp0 ibias0 en0 b1_0 b0_0 vtune0 outp0 outn0 sneld
+vmid0 mid0 0 0
+xmixcapp0 outp0 mgp0 cap_cmim w=11.55u l=11.55u
+xmixcapn0 outn0 mgn0 cap_cmim w=11.55u l=11.55u
+cmixgatep0 mgp0 0 30f
+cmixgaten0 mgn0 0 30f
+xmixbiasp0 mgp0 mid0 0 rppd w=1u l=19u b=0
+xmixbiasn0 mgn0 mid0 0 rppd w=1u l=19u b=0
+
+* band 3 copy, every bank switch off
+vsupply3 vdd3 0 {vdd}
+iref3 vdd3 ibias3 0
+ven3 en3 0 0
+vb1_3 b1_3 0 {vdd}
+vb0_3 b0_3 0 {vdd}
+vlo3 emf3 0 0
+rsource3 emf3 inp3 50
+rdac3 vdd3 vtune3 1k
+xdut3 vdd3 0 inp3 ibias3 en3 b1_3 b0_3 vtune3 outp3 outn3 sneld
+vmid3 mid3 0 0
+xmixcapp3 outp3 mgp3 cap_cmim w=11.55u l=11.55u
+xmixcapn3 outn3 mgn3 cap_cmim w=11.55u l=11.55u
+cmixgatep3 mgp3 0 30f
+cmixgaten3 mgn3 0 30f
+xmixbiasp3 mgp3 mid3 0 rppd w=1u l=19u b=0
+xmixbiasn3 mgn3 mid3 0 rppd w=1u l=19u b=0
+
+* probes
+.save i(vsupply0) i(vsupply3) v(vdd0) v(vtune0) v(vdd3) v(vtune3)
+.save v(xdut0.tail) v(xdut0.xbias.tgate) v(xdut0.bbias) v(xdut3.tail) v(xdut3.xbias.tgate) v(xdut3.bbias)
+
+* control
+* Average the current over the last 5 ns of a transient, never at the operating point,
+* because a failed operating point falls back to a transient one and can leave the bias
+* lines unsettled. Reltol 1e-4 gave the same current to four digits in a hundred times
+* the CPU time.
+.options method=gear reltol=1e-3
+.csparam stop={stop}
+.csparam tstep={tstep}
+.control
+tran $&tstep $&stop
+let from = $&stop - 5n
+meas tran supply0 avg i(vsupply0) from=$&from to=$&stop
+meas tran supply3 avg i(vsupply3) from=$&from to=$&stop
+let band0 = -1e6 * supply0
+let band3 = -1e6 * supply3
+echo idd_ua = $&band0
+echo idd_ua = $&band3
+let dac0 = (v(vdd0) - v(vtune0)) / 1k
+let dac3 = (v(vdd3) - v(vtune3)) / 1k
+meas tran tune0 avg dac0 from=$&from to=$&stop
+meas tran tune3 avg dac3 from=$&from to=$&stop
+let vtune0_ua = 1e6 * tune0
+let vtune3_ua = 1e6 * tune3
+echo vtune_ua = $&vtune0_ua
+echo vtune_ua = $&vtune3_ua
+.endc
+.end
