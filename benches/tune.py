@@ -21,7 +21,7 @@ FREE_STOP = 4e-9
 CALIBRATE_STOP = 8e-9
 OXIDE_V = 1.6
 FLOOR_MARGIN = 0.02
-FIRST_EMF = 0.45
+FIRST_EMF = 0.6
 
 
 def lock_frequencies(corner):

@@ -19,10 +19,10 @@ budget).
    :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 4, 30, 6, 26, 16, 18
 
-   "R1", "With every floating bank node held at VDD through rppd and pulled low through its closed switch, band 0 at ff_hot draws VDD/R through each switch (about 290 uA, in power-down too). Without the pull-down the bank adds no capacitance.", "high", "Each floating node is held low when its switch is on and at an off level below its band bit when it is off, and no state has a DC path.", "``sleep`` at band 0 and band 3 (power_down), ``lock`` at the band-0 points (lock_band)", "Fixed in the tuning cell with the follower off level. The sleep testbench is being written and has not run."
+   "R1", "With every floating bank node held at VDD through rppd and pulled low through its closed switch, band 0 at ff_hot draws VDD/R through each switch (about 290 uA, in power-down too). Without the pull-down the bank adds no capacitance.", "high", "Each floating node is held low when its switch is on and at an off level below its band bit when it is off, and no state has a DC path.", "``sleep`` at band 0 and band 3 (power_down), ``lock`` at the band-0 points (lock_band)", "Fixed in the tuning cell with the follower off level. The sleep testbench draws 0.955 uA at band 0 and 0.925 uA at band 3 at ff_hot (schematic), and the band-0 lock points lock at tt."
    "R2", "The varactor's gate rides on the tank, about 0.45 V above VDD, while its channel sits at VTUNE. A low VTUNE puts 1.73 V across its oxide at ff_hot and near 2 V at -40 C and 1.32 V, and the off bank switch sees about 1.69 V gate-drain.", "high", "``make tune`` records no VTUNE below the stress floor (peak tank voltage less 1.6 V, plus 20 mV). The bank's off level bounds the switch. ``lock`` prints stress_v and a project row holds it at 1.6 V. The crossing at -40 C and 1.32 V is added.", "oxide_stress on every ``lock`` run, the cold high-supply crossing", "No lock setting at tt lies below the floor. The oxide_stress row holds stress_v at 38.5 and 43.5 GHz (1.225 and 1.427 V at tt, schematic). The cold high-supply crossing has not run."
    "R3", "A transient aborted at 11 ns still leaves a consistent raw file, and the detector would judge its last 100 cycles as a valid 15 ns run.", "medium", "The detector fails a run that ends more than one time step before its stop, and the bench fails on an aborted run or a timestep error in the log.", "a detector test with a raw file that ends at 11 ns", "Done (``tests/test_lock.py``)."
-   "R4", "An EMF set from an ``.ac`` run with the switch off leaves the gate 6 to 8% short of 400 mV once the switch conducts and the tank kicks back, and every ff_hot lock run fails the 5% gate check.", "medium", "The input cmim is about 15 times the switch's inverted gate. The EMF is recorded for each frequency from a locked transient, and gate_mv is the Fourier component at the input frequency over the judged window.", "the 5% gate check on every ``lock`` run", "Done at tt. ``make tune`` records the EMF from locked 8 ns transients, and ``lock`` exits non-zero beyond 5%. The 216 fF input cmim faces about 12 fF of switch gate."
+   "R4", "An EMF set from an ``.ac`` run with the switch off leaves the gate 6 to 8% short of 400 mV once the switch conducts and the tank kicks back, and every ff_hot lock run fails the 5% gate check.", "medium", "The input cmim is about 15 times the switch's inverted gate. The EMF is recorded for each frequency from a locked transient, and gate_mv is the Fourier component at the input frequency over the judged window.", "the 5% gate check on every ``lock`` run", "Done at tt. ``make tune`` records the EMF from locked 8 ns transients, and ``lock`` exits non-zero beyond 5%. The 864 fF input cmim is about 10 times the 60 um switch's gate, but the 50 ohm source against that gate leaves only 0.6 to 0.7 of the EMF at the gate, below the plan's 0.93. The recorded EMF makes up for it, so the gate check holds."
    "R5", "A crossing run with another corner's settings starts 0.4 GHz away from its target, and a working circuit reads as unlocked.", "medium", "``make tune`` writes a file for every corner and crossing, and a corner without a file is a plain error.", "each crossing at its own setting, a test of the missing-file error", "Done. ``tests/test_setting.py`` checks that a corner with no file fails with a plain message. Only tt has a file so far."
    "R6", "At 2 CPU minutes a run and six bisection steps an edge, CI needs about 420 CPU minutes, 52 minutes on 8 cores.", "medium", "Each lock edge is bracketed at the model's prediction plus and minus 0.2 GHz (three steps), a 15 ns run must stay within 1.5 CPU minutes at ff_hot, faults aim at the shortest row and fewer channel and mismatch runs are held. This totals about 150 run-equivalents.", "the CPU time of one run and the CI wall time, both in the README", "A 15 ns lock run took 36 to 72 CPU seconds at tt in the sign-off run and 60 s at ff_hot (with tt's setting, unlocked). The README records them and ``.ci/run`` prints its wall time."
    "R7", "A switch strong enough for the lock range loads the tank until, at ss_hot, 21.75 GHz and a 90 uA reference, the swing falls to 0.23 V a side and the mixer gates see about 297 mV.", "medium", "The switch is budgeted by g2 of at least 1.25 mS at ss_cold, its mean conductance joins the tank-loss budget, the swing must stay at least 0.28 V a side at ss_hot, and the buffer and tail get 4.5 mA and 4 mA.", "output_swing at ss_hot, lock_range at ss_cold", "Swing measured at tt in free-running runs (0.94 to 1.27 V differential peak). output_swing at ss_hot and lock_range at ss_cold have not run. The other corners come later."

@@ -22,9 +22,10 @@ inductance subtracted for differential current and gave 133 pH instead of
 transients at tt ran from 19.8 GHz (band 0, VTUNE 0.15 V) to 24.1 GHz (band 3,
 VTUNE 1.2 V), above the 18.9 to 22.2 GHz span that the typical corner needs.
 The coil was raised to 450 pH, the top of its allowed range, and a 28 fF MIM
-from each tank node to ground (``xcentrep`` and ``xcentren`` in
-``ip/sneld_core.sp``) was added. The tuning sweep at tt now spans 18.81 to
-22.44 GHz (``tune/tt.csv``). Note that the coil has no room left to grow, so a
+from each tank node to ground was added, which gave 18.81 to 22.44 GHz. The
+60 um injection switch later brought about as much capacitance of its own, so
+the centring MIMs were removed. The tuning sweep at tt now spans 18.81 to
+22.54 GHz (``tune/tt.csv``). Note that the coil has no room left to grow, so a
 later shift down must come from capacitance.
 
 Tuning cell
@@ -97,3 +98,37 @@ architecture (CPU budget). A 4 ns free-running run with reltol 1e-3, a 1 ps
 step ceiling and 5 ps noise samples took 11.6 CPU seconds against 29.9 s, and
 its frequency moved by 0.2%. A 2 ps ceiling moved it by 1.1% and was not taken.
 ``benches/lock.sp`` runs with reltol 1e-3, the 1 ps ceiling and 5 ps samples.
+
+**Bench files written over the sign-off header.** Under ``signoff`` the first
+lock runs crashed ngspice (exit -11). The bench wrote its own
+``header.spice`` into the run folder, which is the very file that
+``$SIGNOFF_HEADER`` names, so the header included itself. The bench now writes
+``corner.spice`` and ``netlist.spice``, which include the sign-off files.
+
+**Unlocked output faster than half the input.** In the lockrange testbench at
+40.575 GHz the output ran at 20.4745 GHz, and the lock detector stopped with
+"input crossings end inside the window" instead of giving a drift. The
+bisection counts exactly this case as unlocked (``outrun`` in
+``sneld/edges.py``) when the transient reached its stop time and has enough
+cycles. Every other detector error still fails the testbench.
+
+Power-down testbench
+--------------------
+
+**Slow power-down run.** With reltol 1e-4 the 20 ns power-down transient took
+11.5 CPU minutes for the same current to four digits. It runs with reltol 1e-3.
+
+Injection
+---------
+
+**Lock range too narrow.** The first switch, 10 um wide, locked over only
+0.37 GHz of input at ``tt`` against 1.0 GHz (lockrange testbench, band 2,
+VTUNE 0.45 V, schematic). Its phase-controlled 2f conductance is far below the
+budget. The switch is now 60 um wide. Each attempt is kept in
+``doc/attempts/lock_range.rst``.
+
+**Gate drive limited by the source.** With a wide switch the gate sees only
+0.6 to 0.7 of the source EMF, because the 50 ohm source works against the
+switch's gate capacitance (about 90 fF at 60 um), and a larger coupling MIM
+does not help. The EMF for 400 mV at the gate is recorded for each frequency
+by ``make tune``, so you must drive INP with the EMF from the settings file.

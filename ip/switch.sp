@@ -10,7 +10,7 @@
 * by the locked differential amplitude. The budget is g2 of 1.25 mS at ss_cold (1.0 GHz
 * of input range at 150 fF needs 0.94 mS). Its mean conductance, about g2/1.6, is in the
 * tank-loss budget, which must leave 0.28 V of single-ended swing at ss_hot.
-xinject TANKP GATE TANKN VSS sg13_lv_nmos w=10u l=0.13u ng=10  ; 1 um fingers, about 12 fF inverted gate
+xinject TANKP GATE TANKN VSS sg13_lv_nmos w=60u l=0.13u ng=60  ; 10 um locked over 0.37 GHz of input at tt, so six times that
 
 * wire load estimates
 cgate GATE VSS 2f                                              ; short feed on the tank axis

@@ -37,9 +37,9 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | File | Contents |
 |---|---|
 | `ip/pair.sp` | cross-coupled sg13_lv NMOS, 24 um each |
-| `ip/switch.sp` | injection NMOS, 10 um, from TANKP to TANKN |
+| `ip/switch.sp` | injection NMOS, 60 um, from TANKP to TANKN |
 | `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank and 26 varactor gates |
-| `ip/sneld_input.sp` | 216 fF coupling MIM and 2 kohm gate bias to VDD |
+| `ip/sneld_input.sp` | 864 fF coupling MIM and 2 kohm gate bias to VDD |
 | `ip/sneld_bias.sp` | reference diode, tail and buffer mirrors, EN switch and pull-downs |
 | `ip/sneld_buffer.sp` | AC-coupled common-source pair with rppd loads and neutralisation |
 | `ip/sneld_coil.sp` | lumped coil model (the PDK has no inductor model) |
