@@ -47,22 +47,28 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the `signoff run signoff/sneld.toml` of this revision at `tt` (27 C, 1.2 V), on the lock bench with the settings recorded in `tune/tt.csv`.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/sneld.toml BENCH --corner CORNER` runs of this revision with the settings recorded in `tune/tt.csv`. Only `tt` (27 C, 1.2 V) has recorded settings so far, so the rows that also run at `ss_cold`, `ss_hot` and `ff_hot` stay open there.
 
-| Row | Limit | Result at tt | Status |
-|---|---|---|---|
-| lock_channels_typical | at most 10 deg | 0.33 to 0.87 deg on the four channels | met |
-| lock_band | at most 10 deg | 0.13 to 0.91 deg from 38.5 to 43.5 GHz | tt met, other corners open |
-| lock_mismatch | at most 10 deg | 0.20 to 1.24 deg over 6 samples at 38.5 and 43.5 GHz | met |
-| power | at most 16 mW | 10.46 to 10.82 mW | met |
-| output_swing | at least 300 mV | 696 to 714 mV | tt met, other corners open |
-| oxide_stress | at most 1.6 V | 1.225 V (38.5 GHz), 1.427 V (43.5 GHz) | tt met, other corners open |
-| lock_wide (stretch) | at most 10 deg | locks from 38.0 to 44.5 GHz; 37.5 GHz is below the lowest band | open |
-| lock_range, model_agreement, wake_up, power_down | | not built yet | open |
+| Row | Limit | Result | Bench, corner | Status |
+|---|---|---|---|---|
+| lock_channels_typical | at most 10 deg | 0.12 to 0.47 deg on the four channels | lock, tt | met |
+| lock_band | at most 10 deg | 0.10 to 0.57 deg from 38.5 to 43.5 GHz | lock, tt | tt met, other corners open |
+| lock_channels | at most 10 deg | 0.12 and 0.47 deg on channels 1 and 4 | lock, tt | tt met, other corners open |
+| lock_mismatch | at most 10 deg | 6 samples at 38.5 and 43.5 GHz | lock, tt | judged in CI |
+| lock_range | at least 1.0 GHz | 2.12 GHz (39.912 to 42.032 GHz, band 2, VTUNE 0.45 V) | lockrange, tt | tt met, other corners open |
+| power | at most 16 mW | 10.35 to 10.73 mW | lock, tt | met |
+| output_swing | at least 300 mV | 736 to 750 mV | lock, tt | tt met, other corners open |
+| wake_up | at most 10 ns | 4.53 ns (38.88 GHz), 3.85 ns (43.20 GHz) | wake, tt | tt met, other corners open |
+| power_down | at most 2 uA | 0.955 uA (band 0), 0.926 uA (band 3) | sleep, ff_hot | met |
+| oxide_stress | at most 1.6 V | 1.229 V (38.5 GHz), 1.439 V (43.5 GHz) | lock, tt | tt met, other corners open |
+| model_agreement | at most 15% | the model is not built yet | lockrange | open |
+| lock_wide (stretch) | at most 10 deg | locks from 38.0 to 44.5 GHz; 37.5 GHz is below the lowest band | lock, tt | open |
 
-The free-running output spans 18.81 GHz (band 0, VTUNE 0.15 V) to 22.44 GHz (band 3, VTUNE 1.2 V) at `tt` in the `make tune` sweep. The largest terminal-to-bulk voltage is 1.86 V at 43.5 GHz, on the tank nodes. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock bench prints it as `bulk_v` and bounds nothing with it.
+The free-running output spans 18.81 GHz (band 0, VTUNE 0.15 V) to 22.54 GHz (band 3, VTUNE 1.2 V) at `tt` in the `make tune` sweep. The EMF that puts 400 mV on the switch gate rises from 0.596 V at 38 GHz to 0.680 V at 44.5 GHz, because the 50 ohm source works against the 60 um switch's gate capacitance.
 
-One 15 ns lock run takes 36 to 72 CPU seconds at `tt` on one thread (the `cpu_s` figures of the same sign-off run, on a loaded machine), and 60 s at `ff_hot` with the 40.32 GHz setting of `tt` (a single run of `benches/lock.py`'s simulation, unlocked because `ff_hot` has no settings yet). The ceiling is 90 s. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
+The largest terminal-to-bulk voltage is 1.99 V at 43.5 GHz, on the tank nodes. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock bench prints it as `bulk_v` and bounds nothing with it.
+
+One 15 ns lock run at 43.5 GHz takes 71.6 CPU seconds at `tt` and 62.8 s at `ff_hot` on one thread (two runs of the lock bench's simulation side by side, the `ff_hot` one with the `tt` setting, which also locks). The ceiling is 90 s. On a fully loaded machine the same figure read up to 96 s at 44.5 GHz, so the stretch points sit near the ceiling. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
