@@ -47,14 +47,8 @@ def drift(time, source, output, fin, stop):
 
 
 def judge(path, fin, stop, source="v(inp)", plus="v(outp)", minus="v(outn)"):
-    plot = raw.read(path)
-    try:
-        time = np.real(plot["time"])
-        wave = np.real(plot[source])
-        output = np.real(plot[plus]) - np.real(plot[minus])
-    except KeyError as missing:
-        raise LockError(f"{path}: no vector {missing}") from None
-    return drift(time, wave, output, fin, stop)
+    time, wave, high, low = raw.vectors(path, ["time", source, plus, minus], LockError)
+    return drift(time, wave, high - low, fin, stop)
 
 
 def main():

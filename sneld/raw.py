@@ -24,6 +24,15 @@ def read(path):
     return plots[-1]
 
 
+def vectors(path, names, error=RawError):
+    """Read named real vectors of a raw file, raising error for a missing one."""
+    plot = read(path)
+    try:
+        return [np.real(plot[name]) for name in names]
+    except KeyError as missing:
+        raise error(f"{path}: no vector {missing}") from None
+
+
 def _plot(data, offset, path):
     header = {}
     names = []

@@ -70,11 +70,5 @@ def settle(time, source, output, edge, stop, final=FINAL):
 
 
 def judge(path, edge, stop, source="v(inp)", plus="v(outp)", minus="v(outn)"):
-    plot = raw.read(path)
-    try:
-        time = np.real(plot["time"])
-        wave = np.real(plot[source])
-        output = np.real(plot[plus]) - np.real(plot[minus])
-    except KeyError as missing:
-        raise WakeError(f"{path}: no vector {missing}") from None
-    return settle(time, wave, output, edge, stop)
+    time, wave, high, low = raw.vectors(path, ["time", source, plus, minus], WakeError)
+    return settle(time, wave, high - low, edge, stop)
