@@ -47,14 +47,14 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/sneld.toml BENCH --corner CORNER` runs of this revision with the settings recorded in `tune/tt.csv`. Only `tt` (27 C, 1.2 V) has recorded settings so far, so the rows that also run at `ss_cold`, `ss_hot` and `ff_hot` stay open there.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/sneld.toml BENCH --corner CORNER` runs and the CI `signoff run` of this revision with the settings recorded in `tune/tt.csv`. Only `tt` (27 C, 1.2 V) has recorded settings so far, so the rows that also run at `ss_cold`, `ss_hot` and `ff_hot` stay open there.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
 | lock_channels_typical | at most 10 deg | 0.12 to 0.47 deg on the four channels | lock, tt | met |
 | lock_band | at most 10 deg | 0.10 to 0.57 deg from 38.5 to 43.5 GHz | lock, tt | tt met, other corners open |
 | lock_channels | at most 10 deg | 0.12 and 0.47 deg on channels 1 and 4 | lock, tt | tt met, other corners open |
-| lock_mismatch | at most 10 deg | 6 samples at 38.5 and 43.5 GHz | lock, tt | judged in CI |
+| lock_mismatch | at most 10 deg | 0.13 to 0.65 deg over 6 samples at 38.5 and 43.5 GHz | lock, tt | met |
 | lock_range | at least 1.0 GHz | 2.12 GHz (39.912 to 42.032 GHz, band 2, VTUNE 0.45 V) | lockrange, tt | tt met, other corners open |
 | power | at most 16 mW | 10.35 to 10.73 mW | lock, tt | met |
 | output_swing | at least 300 mV | 736 to 750 mV | lock, tt | tt met, other corners open |
@@ -68,7 +68,7 @@ The free-running output spans 18.81 GHz (band 0, VTUNE 0.15 V) to 22.54 GHz (ban
 
 The largest terminal-to-bulk voltage is 1.99 V at 43.5 GHz, on the tank nodes. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock bench prints it as `bulk_v` and bounds nothing with it.
 
-One 15 ns lock run at 43.5 GHz takes 71.6 CPU seconds at `tt` and 62.8 s at `ff_hot` on one thread (two runs of the lock bench's simulation side by side, the `ff_hot` one with the `tt` setting, which also locks). The ceiling is 90 s. On a fully loaded machine the same figure read up to 96 s at 44.5 GHz, so the stretch points sit near the ceiling. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
+One 15 ns lock run at 43.5 GHz takes 71.6 CPU seconds at `tt` and 62.8 s at `ff_hot` on one thread (two runs of the lock bench's simulation side by side, the `ff_hot` one with the `tt` setting, which also locks). The ceiling is 90 s. On a fully loaded machine the same figure read up to 96 s at 44.5 GHz, so the stretch points sit near the ceiling. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone took 411 s on 8 cores, most of it in the `tt` lock, wake and lockrange runs, since the other corners stop at once for want of settings.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
