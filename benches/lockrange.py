@@ -42,7 +42,6 @@ def nearest_setting(corner):
     return band, vtune, free, emf, source
 
 
-
 def search(options):
     """Find one edge in this process, one ngspice run at a time."""
     folder = pathlib.Path(options.folder)

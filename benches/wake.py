@@ -5,8 +5,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -24,12 +22,8 @@ def simulate(folder, corner, fin, band, vtune, emf, stop=STOP):
 
 
 def figures(plot, fin, stop=STOP):
-    try:
-        time = np.real(plot["time"])
-        source = np.real(plot["v(inp)"])
-        output = np.real(plot["v(outp)"]) - np.real(plot["v(outn)"])
-    except KeyError as missing:
-        raise wake.WakeError(f"the raw file has no vector {missing}") from None
+    time, source = lock.vector(plot, "time"), lock.vector(plot, "v(inp)")
+    output = lock.vector(plot, "v(outp)") - lock.vector(plot, "v(outn)")
     result = {"settle_ns": 1e9 * wake.settle(time, source, output, EDGE, stop)}
     result["output_mv"] = 1e3 * measure.component(time, output, fin / 2, stop - wake.FINAL, stop)
     return result
@@ -63,7 +57,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (setting.SettingError, spice.SimulationError, wake.WakeError,
+    except (setting.SettingError, spice.SimulationError, wake.WakeError, lock.BenchError,
             measure.MeasureError, raw.RawError) as problem:
         print(f"wake: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -75,7 +75,7 @@ def outrun(time, output, fin, stop, drift_deg):
     output cycles stays an error, because an unlocked divider still free-runs and gives
     some 300 output cycles in 15 ns.
     """
-    if len(time) < 2 or stop - time[-1] > max(time[-1] - time[-2], 1e-15):
+    if not lock.reaches(time, stop):
         return None
     crossings = lock.rising(time, output)
     if len(crossings) < lock.CYCLES + 1:

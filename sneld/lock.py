@@ -22,12 +22,16 @@ def rising(time, wave):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def reaches(time, stop):
+    """Whether a transient ran to its requested stop, within one time step."""
+    return len(time) >= 2 and stop - time[-1] <= max(time[-1] - time[-2], 1e-15)
+
+
 def drift(time, source, output, fin, stop):
     """Largest less smallest output phase against alternate input crossings, in degrees."""
     if len(time) < 2:
         raise LockError("fewer than two time points")
-    step = time[-1] - time[-2]
-    if stop - time[-1] > max(step, 1e-15):
+    if not reaches(time, stop):
         raise LockError(f"transient ends at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     inputs = rising(time, source - np.mean(source))
     outputs = rising(time, output)

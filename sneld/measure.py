@@ -1,6 +1,8 @@
 """Waveform figures of the lock bench"""
 import numpy as np
 
+from sneld import lock
+
 
 class MeasureError(ValueError):
     pass
@@ -29,11 +31,9 @@ def component(time, wave, frequency, start, stop):
 def frequency(time, wave, start, stop):
     """Mean frequency of a wave's rising zero crossings over a window."""
     inside = window(time, start, stop)
-    t, w = time[inside], wave[inside]
-    index = np.nonzero((w[:-1] < 0) & (w[1:] >= 0))[0]
-    if len(index) < 3:
+    crossings = lock.rising(time[inside], wave[inside])
+    if len(crossings) < 3:
         raise MeasureError("fewer than three rising crossings in the window")
-    crossings = t[index] - w[index] * (t[index + 1] - t[index]) / (w[index + 1] - w[index])
     return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
 
 

@@ -38,8 +38,7 @@ def settle(time, source, output, edge, stop, final=FINAL):
     """Seconds from the enable edge until phase and amplitude stay near their final values to the end."""
     if len(time) < 2:
         raise WakeError("fewer than two time points")
-    step = time[-1] - time[-2]
-    if stop - time[-1] > max(step, 1e-15):
+    if not lock.reaches(time, stop):
         raise WakeError(f"transient ends at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     if stop - final <= edge:
         raise WakeError(f"the final {final * 1e9:.1f} ns window starts before the enable edge")
