@@ -7,6 +7,7 @@
 .include ../ip/sneld_input.sp
 .include ../ip/sneld_bias.sp
 .include ../ip/sneld_buffer.sp
+.include ../ip/sneld_decap.sp
 .include ../ip/sneld_coil.sp
 .include ../ip/sneld_core.sp
 .include ../ip/sneld.sp

@@ -6,4 +6,5 @@ xcore TANKP TANKN TAIL GATE VTUNE B1 B0 VDD VSS sneld_core
 xinput INP GATE VDD VSS sneld_input
 xbias IBIAS EN TAIL BBIAS VDD VSS sneld_bias
 xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
+xdecap VDD VSS sneld_decap
 .ends sneld

@@ -69,6 +69,8 @@ xvn12 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the
 xvn13 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
 
 * tuning line decoupling
-xcdec VTUNE VSS cap_cmim w=10u l=10u                        ; 150 fF, shunts the varactors' 2f current below the 1 kohm DAC
+* The varactors draw a common 2f current from VTUNE. 150 fF let it ripple 0.8 V at ff_hot
+* and 1.2 pF still 21 to 28 mV, so the line gets 2 pF.
+xcdec VTUNE VSS cap_cmim w=36.5u l=36.5u                    ; 2.0 pF, under 30 mV of 2f ripple
 
 .ends tuning

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sneld.limits.toml"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 IP = ROOT / "ip"
-CELLS = ["pair", "switch", "tuning", "sneld_input", "sneld_bias", "sneld_buffer"]
+CELLS = ["pair", "switch", "tuning", "sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
 LEVELS = ["sneld_coil", "sneld_core", "sneld"]
 
 
