@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
 .PHONY: lock tables tune unit test clean
@@ -13,7 +14,7 @@ tables:
 	$(PYTHON) -m sneld.tables --corner tt --out build/tables
 
 tune:
-	$(PYTHON) benches/tune.py --corner $(CORNER)
+	for corner in $(CORNERS); do $(PYTHON) benches/tune.py --corner $$corner || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

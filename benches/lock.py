@@ -83,6 +83,8 @@ def figures(plot, fin, vdd, stop=STOP):
     result["swing_mv"] = 1e3 * measure.component(time, mixer, fin / 2, start, time[-1])
     result["gate_mv"] = 1e3 * measure.component(time, vector(plot, "v(xdut.gate)"), fin, start, time[-1])
     result["power_mw"] = -1e3 * vdd * measure.mean(time, vector(plot, "i(vsupply)"), start, time[-1])
+    result["supply_ripple_mv"] = 1e3 * measure.component(time, vector(plot, "v(vdd)"), fin, start, time[-1])
+    result["vtune_ripple_mv"] = 1e3 * measure.spread(time, vector(plot, "v(vtune)"), start, time[-1])
     tank = vector(plot, "v(xdut.tankp)") - vector(plot, "v(xdut.tankn)")
     result["tank_mv"] = 1e3 * measure.component(time, tank, fin / 2, start, time[-1])
     pairs, bulk = stress_pairs(plot)
@@ -92,7 +94,8 @@ def figures(plot, fin, vdd, stop=STOP):
 
 
 def report(result):
-    for name in ("drift_deg", "swing_mv", "gate_mv", "power_mw", "stress_v", "bulk_v", "tank_mv", "cpu_s"):
+    for name in ("drift_deg", "swing_mv", "gate_mv", "power_mw", "stress_v", "bulk_v", "tank_mv",
+                 "supply_ripple_mv", "vtune_ripple_mv", "cpu_s"):
         if name in result:
             print(f"{name} = {result[name]:.4g}")
     print(f"largest device voltage on {result['stress_where']}, largest to bulk on {result['bulk_where']}")

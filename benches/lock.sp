@@ -13,7 +13,11 @@ Sneld lock bench
 .param noise_sigma=2.0u
 
 * supply and reference
-vsupply vdd 0 {vdd}
+* The rail from the receiver's grid is 0.5 ohm and 100 pH, so the macro's own decap
+* carries the 2f supply current.
+vsupply grid 0 {vdd}
+rgrid grid rail 0.5
+lgrid rail vdd 100p
 iref vdd ibias {iref}
 ven en 0 {vdd}
 
@@ -46,7 +50,7 @@ xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * probes
-.save v(emf) v(inp) v(outp) v(outn) v(mgp) v(mgn) i(vsupply) v(vtune)
+.save v(vdd) v(emf) v(inp) v(outp) v(outn) v(mgp) v(mgn) i(vsupply) v(vtune)
 .save v(xdut.gate) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.xbuffer.gatep) v(xdut.xbuffer.gaten)
 .save v(xdut.xcore.xtuning.p0) v(xdut.xcore.xtuning.n0) v(xdut.xcore.xtuning.g0)
 .save v(xdut.xcore.xtuning.p1a) v(xdut.xcore.xtuning.n1a) v(xdut.xcore.xtuning.p1b)

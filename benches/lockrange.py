@@ -20,26 +20,10 @@ TARGET_GHZ = 20.5
 HALF_RANGE = 0.66e9
 SPREAD = 0.2e9
 DRIFT_DEG = 10.0
-DEFAULT_EMF = 0.4455
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def nearest_setting(corner):
-    """Free-running row nearest the target, and the EMF recorded nearest twice its frequency."""
-    sweep = setting.free_running(corner)
-    if not sweep:
-        raise BenchError(f"no free-running rows recorded for corner {corner}")
-    band, vtune, free = min(sweep, key=lambda row: abs(row[2] - TARGET_GHZ))
-    locked = [row for row in setting.rows(corner) if row["kind"] == "lock"]
-    if locked:
-        row = min(locked, key=lambda row: abs(float(row["fin_ghz"]) - 2 * free))
-        emf, source = float(row["emf_v"]), f"recorded for {float(row['fin_ghz']):.3f} GHz"
-    else:
-        emf, source = DEFAULT_EMF, "default, no lock row recorded"
-    return band, vtune, free, emf, source
 
 
 def search(options):
@@ -113,9 +97,10 @@ def main():
     folder = pathlib.Path(options.folder or ROOT / "build" / "lockrange" / options.corner)
 
     # pick the setting
-    band, vtune, free, emf, source = nearest_setting(options.corner)
+    chosen = setting.nearest(options.corner, TARGET_GHZ)
+    band, vtune, free, emf = chosen["band"], chosen["vtune"], chosen["free_ghz"], chosen["emf"]
     print(f"lockrange at {options.corner}: band {band}, VTUNE {vtune:.3f} V, free-running {free:.4f} GHz, "
-          f"EMF {emf:.4f} V ({source})", flush=True)
+          f"EMF {emf:.4f} V (recorded for {chosen['emf_fin_ghz']:.3f} GHz)", flush=True)
 
     # search both edges in parallel
     workers = {edge: start(options, edge, folder, band, vtune, free, emf) for edge in ("low", "high")}

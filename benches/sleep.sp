@@ -17,7 +17,9 @@
 .param stop=20n
 
 * band 0 copy, every bank switch on
-vsupply0 vdd0 0 {vdd}
+vsupply0 grid0 0 {vdd}
+rgrid0 grid0 rail0 0.5
+lgrid0 rail0 vdd0 100p
 iref0 vdd0 ibias0 0
 ven0 en0 0 0
 vb1_0 b1_0 0 0
@@ -35,7 +37,9 @@ xmixbiasp0 mgp0 mid0 0 rppd w=1u l=19u b=0
 xmixbiasn0 mgn0 mid0 0 rppd w=1u l=19u b=0
 
 * band 3 copy, every bank switch off
-vsupply3 vdd3 0 {vdd}
+vsupply3 grid3 0 {vdd}
+rgrid3 grid3 rail3 0.5
+lgrid3 rail3 vdd3 100p
 iref3 vdd3 ibias3 0
 ven3 en3 0 0
 vb1_3 b1_3 0 {vdd}
@@ -52,8 +56,31 @@ cmixgaten3 mgn3 0 30f
 xmixbiasp3 mgp3 mid3 0 rppd w=1u l=19u b=0
 xmixbiasn3 mgn3 mid3 0 rppd w=1u l=19u b=0
 
+* band 0 copy with IBIAS present
+* The reference comes from a source of its own, so that only the macro's VDD current is
+* measured and the diode's own IBIAS is not counted.
+vsupplyb gridb 0 {vdd}
+rgridb gridb railb 0.5
+lgridb railb vddb 100p
+vrefsupply refsupply 0 {vdd}
+irefb refsupply ibiasb {iref}
+venb enb 0 0
+vb1_b b1_b 0 0
+vb0_b b0_b 0 0
+vlob emfb 0 0
+rsourceb emfb inpb 50
+rdacb vddb vtuneb 1k
+xdutb vddb 0 inpb ibiasb enb b1_b b0_b vtuneb outpb outnb sneld
+vmidb midb 0 0
+xmixcappb outpb mgpb cap_cmim w=11.55u l=11.55u
+xmixcapnb outnb mgnb cap_cmim w=11.55u l=11.55u
+cmixgatepb mgpb 0 30f
+cmixgatenb mgnb 0 30f
+xmixbiaspb mgpb midb 0 rppd w=1u l=19u b=0
+xmixbiasnb mgnb midb 0 rppd w=1u l=19u b=0
+
 * probes
-.save i(vsupply0) i(vsupply3) v(vdd0) v(vtune0) v(vdd3) v(vtune3)
+.save i(vsupply0) i(vsupply3) i(vsupplyb) v(vddb) v(vtuneb) v(vdd0) v(vtune0) v(vdd3) v(vtune3)
 .save v(xdut0.tail) v(xdut0.xbias.tgate) v(xdut0.bbias) v(xdut3.tail) v(xdut3.xbias.tgate) v(xdut3.bbias)
 
 * control
@@ -73,6 +100,9 @@ let band0 = -1e6 * supply0
 let band3 = -1e6 * supply3
 echo idd_ua = $&band0
 echo idd_ua = $&band3
+meas tran supplyb avg i(vsupplyb) from=$&from to=$&stop
+let biason = -1e6 * supplyb
+echo idd_bias_on_ua = $&biason
 let dac0 = (v(vdd0) - v(vtune0)) / 1k
 let dac3 = (v(vdd3) - v(vtune3)) / 1k
 meas tran tune0 avg dac0 from=$&from to=$&stop

@@ -15,7 +15,11 @@ Sneld wake-up bench
 .param rise=50p
 
 * supply and reference
-vsupply vdd 0 {vdd}
+* The rail from the receiver's grid is 0.5 ohm and 100 pH, so the macro's own decap
+* carries the 2f supply current.
+vsupply grid 0 {vdd}
+rgrid grid rail 0.5
+lgrid rail vdd 100p
 iref vdd ibias {iref}
 
 * enable from a CMOS driver
@@ -50,7 +54,7 @@ xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * probes
-.save v(inp) v(outp) v(outn) v(en) i(vsupply) v(xdut.tail) v(xdut.xbias.tgate) v(xdut.bbias)
+.save v(vdd) v(inp) v(outp) v(outn) v(en) i(vsupply) v(xdut.tail) v(xdut.xbias.tgate) v(xdut.bbias)
 .save v(xdut.tankp) v(xdut.tankn)
 
 * control

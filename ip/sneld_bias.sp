@@ -19,9 +19,11 @@ xtail TAIL TGATE VSS VSS sg13_lv_nmos w=66u l=0.13u ng=88      ; 44x the diode, 
 * buffer bias branch
 * The buffer gates hang on BBIAS through their bias resistors, about 0.5 pF in all. Charging
 * that from the reference diode would hold the tail line well past 4 ns, so BBIAS has its own
-* diode fed by a PMOS mirror. The mirror follows IBIAS and is not switched by EN, so it is
-* already running when EN rises. While EN is low its output goes into the BBIAS pull-down.
-xcopy PGATE IBIAS VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1    ; half the diode, 50 uA
+* diode fed by a PMOS mirror. EN opens the mirror's input branch and lifts its gate line, so
+* a sleeping macro draws nothing from VDD here while IBIAS stays on.
+xcopyen PGATE EN COPY VSS sg13_lv_nmos w=2u l=0.13u ng=2       ; 50 uA at under 50 mV drop, keeps xcopy saturated at ss_cold
+xcopy COPY IBIAS VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1     ; half the diode, 50 uA
+xpoff PGATE EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1        ; holds the mirror off in power-down
 xpref PGATE PGATE VDD VDD sg13_lv_pmos w=12u l=0.25u ng=2      ; 4 uA/um, leaves 0.29 V for the output at ss_cold
 xpout BBIAS PGATE VDD VDD sg13_lv_pmos w=30u l=0.25u ng=5      ; 2.5x, 125 uA into the buffer diode
 xbdiode BBIAS BBIAS VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=3  ; 56 uA/um, so the buffer takes 18 um per mA

@@ -37,10 +37,25 @@ def frequency(time, wave, start, stop):
     return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
 
 
+def settled(time, wave, frequency, stop, span=1e-9, tolerance=0.02):
+    """Amplitude at a frequency over the last span, and whether the span before it agrees within tolerance."""
+    last = component(time, wave, frequency, stop - span, stop)
+    before = component(time, wave, frequency, stop - 2 * span, stop - span)
+    if last <= 0:
+        raise MeasureError("no swing in the last window")
+    return last, abs(last - before) <= tolerance * last
+
+
 def mean(time, wave, start, stop):
     inside = window(time, start, stop)
     t = time[inside]
     return float(np.trapezoid(wave[inside], t) / (t[-1] - t[0]))
+
+
+def spread(time, wave, start, stop):
+    """Largest less smallest value over a window."""
+    inside = window(time, start, stop)
+    return float(np.max(wave[inside]) - np.min(wave[inside]))
 
 
 def largest(time, start, stop, pairs):

@@ -40,3 +40,19 @@ def free_running(corner, folder=FOLDER):
     """Return (band, vtune, free-running GHz) of the recorded sweep."""
     return [(int(row["band"]), float(row["vtune_v"]), float(row["free_ghz"]))
             for row in rows(corner, folder) if row["kind"] == "free"]
+
+
+def nearest(corner, target_ghz, folder=FOLDER):
+    """Free-running row nearest a target, with the EMF recorded for the lock row nearest twice its frequency."""
+    table = rows(corner, folder)
+    sweep = [(int(row["band"]), float(row["vtune_v"]), float(row["free_ghz"]))
+             for row in table if row["kind"] == "free"]
+    locked = [row for row in table if row["kind"] == "lock"]
+    if not sweep:
+        raise SettingError(f"no free-running rows recorded for corner {corner}")
+    if not locked:
+        raise SettingError(f"no lock rows recorded for corner {corner}, so no source EMF is known there")
+    band, vtune, free = min(sweep, key=lambda row: abs(row[2] - target_ghz))
+    row = min(locked, key=lambda row: abs(float(row["fin_ghz"]) - 2 * free))
+    return {"band": band, "vtune": vtune, "free_ghz": free, "emf": float(row["emf_v"]),
+            "emf_fin_ghz": float(row["fin_ghz"])}

@@ -6,6 +6,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sneld.limits.toml"
+CROSSINGS = ROOT / "tune" / "crossings.toml"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 IP = ROOT / "ip"
 CELLS = ["pair", "switch", "tuning", "sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
@@ -27,13 +28,13 @@ def kit():
 
 
 def corner(name):
-    """Return the corner entry of the limits file."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits["corner"]:
-        if entry["name"] == name:
-            return entry
-    raise SimulationError(f"corner {name} is not in {LIMITS.name}")
+    """Return the corner entry of the limits file, or of the crossings file for a crossing."""
+    for source in (LIMITS, CROSSINGS):
+        with open(source, "rb") as handle:
+            for entry in tomllib.load(handle)["corner"]:
+                if entry["name"] == name:
+                    return entry
+    raise SimulationError(f"corner {name} is in neither {LIMITS.name} nor {CROSSINGS.name}")
 
 
 def header(name, fin=None, temp=None):

@@ -52,3 +52,33 @@ def test_flat_wave_has_no_frequency():
     time, values = wave(amplitude=0)
     with pytest.raises(measure.MeasureError, match="crossings"):
         measure.frequency(time, values - 1.2 + 1e-3, 0.5e-9, 2e-9)
+
+
+def test_spread_is_peak_to_peak():
+    time, values = wave(amplitude=0.015)
+    assert measure.spread(time, values, 0.5e-9, 2e-9) == pytest.approx(0.030, rel=1e-3)
+
+
+def test_spread_outside_the_run_fails():
+    time, values = wave()
+    with pytest.raises(measure.MeasureError):
+        measure.spread(time, values, 0.5e-9, 3e-9)
+
+
+def test_settled_sine_counts():
+    time, values = wave(stop=4e-9, points=40001)
+    amplitude, steady = measure.settled(time, values, FREQUENCY, 4e-9)
+    assert steady and amplitude == pytest.approx(0.35, rel=1e-3)
+
+
+def test_growing_sine_is_refused():
+    time = np.linspace(0, 4e-9, 40001)
+    growing = 0.01 * np.exp(time / 2e-9) * np.sin(2 * np.pi * FREQUENCY * time)
+    amplitude, steady = measure.settled(time, growing, FREQUENCY, 4e-9)
+    assert not steady and amplitude == pytest.approx(0.01 * np.exp(1.75), rel=0.05)
+
+
+def test_settled_without_swing_fails():
+    time = np.linspace(0, 4e-9, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.settled(time, np.zeros_like(time), FREQUENCY, 4e-9)

@@ -33,3 +33,16 @@ def test_garbled_columns_fail(tmp_path):
 def test_committed_tt_file_covers_the_channels():
     for fin in (38.88e9, 40.32e9, 41.76e9, 43.20e9):
         assert setting.lookup("tt", fin)["band"] in range(4)
+
+
+def test_nearest_picks_the_row_closest_to_the_target(tmp_path):
+    (tmp_path / "tt.csv").write_text(HEADER + "free,1,0.600,,,20.1,1.0,\nfree,2,0.450,,,20.6,1.0,\n"
+                                     "lock,2,0.420,41.000,0.64,,,399.5\nlock,3,0.500,43.000,0.67,,,398.6\n")
+    chosen = setting.nearest("tt", 20.5, tmp_path)
+    assert (chosen["band"], chosen["vtune"], chosen["emf"]) == (2, 0.45, 0.64)
+
+
+def test_nearest_without_lock_rows_fails_plainly(tmp_path):
+    (tmp_path / "tt.csv").write_text(HEADER + "free,1,0.600,,,20.1,1.0,\n")
+    with pytest.raises(setting.SettingError, match="no lock rows recorded for corner tt"):
+        setting.nearest("tt", 20.5, tmp_path)
