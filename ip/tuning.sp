@@ -20,53 +20,55 @@ xsink1 bias1 g1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; as band 0
 * band 0, one unit
 xc0p TANKP p0 cap_cmim w=4.75u l=4.75u                     ; 34 fF for a 21 fF step per node
 xc0n TANKN n0 cap_cmim w=4.75u l=4.75u                     ; as TANKP side
-xs0 p0 g0 n0 VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1 ; step Q 15 at tt against 14 fF off per node
+xs0 p0 g0 n0 VSS sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1 ; step Q 17 at tt against 15 fF off per node, wider costs band 3's top
 xr0p p0 bias0 VSS rppd w=0.5u l=40u b=0                     ; 20 kohm, small against the off unit's loss
 xr0n n0 bias0 VSS rppd w=0.5u l=40u b=0                     ; as TANKP side
 
 * band 1, two units
 xc1pa TANKP p1a cap_cmim w=4.75u l=4.75u                    ; as band 0
 xc1na TANKN n1a cap_cmim w=4.75u l=4.75u                    ; as band 0
-xs1a p1a g1 n1a VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1 ; as band 0
+xs1a p1a g1 n1a VSS sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1 ; as band 0
 xr1pa p1a bias1 VSS rppd w=0.5u l=40u b=0                    ; as band 0
 xr1na n1a bias1 VSS rppd w=0.5u l=40u b=0                    ; as band 0
 xc1pb TANKP p1b cap_cmim w=4.75u l=4.75u                    ; as band 0
 xc1nb TANKN n1b cap_cmim w=4.75u l=4.75u                    ; as band 0
-xs1b p1b g1 n1b VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1 ; as band 0
+xs1b p1b g1 n1b VSS sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1 ; as band 0
 xr1pb p1b bias1 VSS rppd w=0.5u l=40u b=0                    ; as band 0
 xr1nb n1b bias1 VSS rppd w=0.5u l=40u b=0                    ; as band 0
 
 * varactor, TANKP side
-* Every 1 um gate is an instance of its own because the RF model puts a fixed gate
+* Every 1.4 um gate is an instance of its own because the RF model puts a fixed gate
 * resistance on each instance. Long gates lose Q to the channel, short ones lose ratio.
-xvp1 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp2 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp3 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp4 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp5 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp6 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp7 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp8 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp9 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp10 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp11 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp12 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvp13 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
+* The 0.15 um gate halves the 0.2 um gate's loss at ss_hot, which band 0 needs to start
+* with margin, and the extra width keeps band 0's capacitance.
+xvp1 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp2 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp3 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp4 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp5 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp6 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp7 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp8 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp9 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp10 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp11 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp12 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvp13 VTUNE TANKP VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
 
 * varactor, TANKN side
-xvn1 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn2 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn3 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn4 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn5 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn6 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn7 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn8 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn9 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn10 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn11 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn12 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
-xvn13 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1u l=0.2u ng=1 rfmode=1 ; 1/13 of the 34 fF span
+xvn1 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn2 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn3 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn4 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn5 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn6 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn7 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn8 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn9 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn10 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn11 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn12 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
+xvn13 VTUNE TANKN VTUNE VSS sg13_lv_nmos w=1.4u l=0.15u ng=1 rfmode=1 ; 1/13 of the 29 fF span
 
 * tuning line decoupling
 * The varactors draw a common 2f current from VTUNE. 150 fF let it ripple 0.8 V at ff_hot
