@@ -1,0 +1,449 @@
+# Sneld core layout
+
+import math
+import os
+import sys
+
+import gdstk
+
+tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [tech, tech + "/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Device sizes (um), from ip/pair.sp, ip/switch.sp and ip/tuning.sp
+SIZES = {
+    "pair": {"w": 24, "l": 0.13, "ng": 12, "units": 6},
+    "switch": {"w": 60, "l": 0.13, "ng": 60},
+    "bank_switch": {"w": 32, "l": 0.13, "ng": 16},
+    "bank_cap": {"w": 4.75, "l": 4.75},
+    "bias_res": {"w": 0.5, "l": 40},
+    "varactor": {"w": 1, "l": 0.2, "count": 13},
+    "decap": {"w": 36.5, "l": 36.5},
+    "inverter_p": {"w": 0.6, "l": 0.13},
+    "inverter_n": {"w": 0.3, "l": 0.13},
+    "follower": {"w": 0.15, "l": 1},
+    "sink": {"w": 2, "l": 0.13},
+}
+
+AXIS = 60.0
+TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
+VSS_STRAP_X = 4.0
+GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
+BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
+OUT = "build/layout/sneld_core.gds"
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
+    "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0), "nwell": (31, 0),
+}
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# Make the kit's devices, one PCell at a time
+def make_devices():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    specs = {}
+    pair = SIZES["pair"]
+    specs["pair_unit"] = ("nmos", pair["w"] / pair["units"], pair["l"], pair["ng"] // pair["units"])
+    specs["switch"] = ("nmos", SIZES["switch"]["w"], SIZES["switch"]["l"], SIZES["switch"]["ng"])
+    bank = SIZES["bank_switch"]
+    specs["bank_switch"] = ("nmos", bank["w"], bank["l"], bank["ng"])
+    specs["varactor"] = ("nmos", SIZES["varactor"]["w"], SIZES["varactor"]["l"], 1)
+    specs["inverter_p"] = ("pmos", SIZES["inverter_p"]["w"], SIZES["inverter_p"]["l"], 1)
+    for name in ("inverter_n", "follower", "sink"):
+        specs[name] = ("nmos", SIZES[name]["w"], SIZES[name]["l"], 1)
+    params = {name: {"w": um(w), "l": um(l), "ng": str(ng)} for name, (_, w, l, ng) in specs.items()}
+    kinds = {name: spec[0] for name, spec in specs.items()}
+    for name in ("bank_cap", "decap"):
+        kinds[name] = "cmim"
+        params[name] = {"w": um(SIZES[name]["w"]), "l": um(SIZES[name]["l"])}
+    kinds["bias_res"] = "rppd"
+    params["bias_res"] = {"w": um(SIZES["bias_res"]["w"]), "l": um(SIZES["bias_res"]["l"]), "b": "0"}
+    kinds["ptap"] = "ptap1"
+    params["ptap"] = {"w": "1u", "l": "1u"}
+    kinds["ntap"] = "ntap1"
+    params["ntap"] = {"w": "1u", "l": "1u"}
+
+    geometry = {}
+    for name, kind in kinds.items():
+        print(f"core: PCell {kind} {params[name]}")
+        pcell = layout.create_cell(kind, "SG13_dev", params[name])
+        index = layout.convert_cell_to_static(pcell.cell_index())
+        layout.rename_cell(index, "sneld_" + name)
+        geometry[name] = measure(layout, layout.cell(index))
+    library = layout.create_cell("devices")
+    for name in kinds:
+        library.insert(db.CellInstArray(layout.cell("sneld_" + name).cell_index(), db.Trans()))
+    path = "build/layout/devices.gds"
+    layout.write(path)
+    return path, geometry
+
+
+def boxes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = set()
+    for shape in cell.shapes(index).each():
+        if not shape.is_text():
+            box = shape.bbox()
+            found.add((box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001))
+    return sorted(found)
+
+
+def measure(layout, cell):
+    active = boxes(layout, cell, LAYER["activ"])
+    return {
+        "strips": boxes(layout, cell, LAYER["m1"]),
+        "fingers": boxes(layout, cell, LAYER["poly"]),
+        "bottom": min(b[1] for b in active) if active else 0.0,
+        "top": max(b[3] for b in active) if active else 0.0,
+        "left": min(b[0] for b in active) if active else 0.0,
+        "right": max(b[2] for b in active) if active else 0.0,
+    }
+
+
+class Core:
+    def __init__(self, devices, geometry):
+        self.library = gdstk.read_gds(devices)
+        self.cells = {cell.name: cell for cell in self.library.cells}
+        self.geometry = geometry
+        self.top = gdstk.Cell("sneld_core")
+        self.tracks = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.add(gdstk.Label(text, (x, y), layer=LAYER[layer][0], texttype=25))
+
+    def place(self, name, x, y, rotation=0.0):
+        self.top.add(gdstk.Reference(self.cells["sneld_" + name], (x, y), rotation=rotation))
+
+    # Via stacks
+    def via(self, lower, x, y):
+        cut = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}[lower]
+        upper = {"m1": "m2", "m2": "m3", "m3": "m4", "m4": "m5"}[lower]
+        self.square(cut, x, y, 0.19)
+        self.square(lower, x, y, 0.4)
+        self.square(upper, x, y, 0.4)
+
+    def stack(self, x, y, lower, upper):
+        order = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+        for level in order[order.index(lower):order.index(upper)]:
+            if level == "m5":
+                self.square("m5", x, y, 1.0)
+                self.square("topvia1", x, y, 0.42)
+                self.square("tm1", x, y, 2.0)
+            elif level == "tm1":
+                self.square("tm1", x, y, 2.0)
+                self.square("topvia2", x, y, 0.9)
+                self.square("tm2", x, y, 2.0)
+            else:
+                self.via(level, x, y)
+
+    # Horizontal tracks on Metal3
+    def track(self, row, net, y, width=0.4):
+        self.tracks[(row, net)] = {"y": y, "width": width, "xs": []}
+
+    def reach(self, row, net, x):
+        self.tracks[(row, net)]["xs"].append(x)
+        return self.tracks[(row, net)]["y"]
+
+    def stub(self, row, net, x, y):
+        track_y = self.reach(row, net, x)
+        self.via("m1", x, y)
+        self.rect("m2", x - 0.2, y, x + 0.2, track_y)
+        self.via("m2", x, track_y)
+
+    def draw_tracks(self):
+        for (row, net), track in self.tracks.items():
+            xs, half = track["xs"], track["width"] / 2
+            self.rect("m3", min(xs) - 0.2, track["y"] - half, max(xs) + 0.2, track["y"] + half)
+
+    # MOS device with its source, drain and gate bars
+    def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False):
+        g = self.geometry[name]
+        self.place(name, x, y)
+        bottom, top = y + g["bottom"], y + g["top"]
+        strips = [(s[0] + x, s[1] + y, s[2] + x, s[3] + y) for s in g["strips"]]
+        fingers = [(f[0] + x, f[1] + y, f[2] + x, f[3] + y) for f in g["fingers"]]
+        lower = [s for i, s in enumerate(strips) if i % 2 == 0 or dummy]
+        upper = [s for i, s in enumerate(strips) if i % 2 == 1 and not dummy]
+
+        # Strap even strips below and odd strips above
+        for s in lower:
+            self.rect("m1", s[0], bottom - 0.6, s[2], s[1] + 0.1)
+        self.rect("m1", lower[0][0] - extend[0], bottom - 0.8, lower[-1][2], bottom - 0.4)
+        if upper:
+            for s in upper:
+                self.rect("m1", s[0], s[3] - 0.1, s[2], top + 0.6)
+            self.rect("m1", upper[0][0], top + 0.4, upper[-1][2] + extend[1], top + 0.8)
+
+        # Strap the gates with poly and contacts
+        for f in fingers:
+            self.rect("poly", f[0], f[3] - 0.01, f[2], top + 1.25)
+        self.rect("poly", fingers[0][0] - 0.15, top + 1.2, fingers[-1][2] + 0.15, top + 1.6)
+        for f in fingers:
+            self.square("cont", (f[0] + f[2]) / 2, top + 1.4, 0.16)
+        self.rect("m1", fingers[0][0] - 0.15, top + 1.25, fingers[-1][2] + 0.15, top + 1.55)
+
+        ends = {
+            "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.6),
+            "top": ((upper[-1][2] + extend[1] - 0.2) if upper else None, top + 0.6),
+            "gate": ((fingers[0][0] + fingers[-1][2]) / 2, top + 1.4),
+        }
+        for bar, net in zip(("bottom", "top", "gate"), nets):
+            if stubs is not None and bar not in stubs:
+                continue
+            offsets = stubs[bar] if stubs is not None else [None]
+            for offset in offsets:
+                sx = ends[bar][0] if offset is None else x + offset
+                self.stub(row, net, sx, ends[bar][1])
+        return {"bottom": bottom, "top": top, "ends": ends}
+
+    # Substrate bar with taps
+    def vss_bar(self, y, x0=VSS_STRAP_X - 0.5, x1=117.0, taps=(6.5, 20, 32, 42, 52, 68, 78, 88, 100, 110)):
+        self.rect("m1", x0, y - 0.2, x1, y + 0.2)
+        for tx in taps:
+            self.place("ptap", tx - 0.5, y - 0.5)
+        self.via("m1", VSS_STRAP_X, y)
+        self.vss_points.append(y)
+
+
+def build(devices, geometry):
+    core = Core(devices, geometry)
+    core.vss_points = []
+    g = geometry
+
+    # Place the VTUNE decoupling MIM at the bottom
+    decap_w, decap_l = SIZES["decap"]["w"], SIZES["decap"]["l"]
+    decap_x, decap_y = AXIS - decap_w / 2, 1.6
+    core.place("decap", decap_x, decap_y)
+    decap_top = decap_y + decap_l
+
+    # Band logic beside the decap
+    print("core: band logic")
+    band_y = 8.0
+    core.vss_bar(band_y - 1.8, x1=decap_x - 2.0, taps=(6.5, 20, 30))
+    tracks_y = band_y + max(g[n]["top"] for n in ("inverter_p", "inverter_n", "follower", "sink")) + 2.4
+    for i, net in enumerate(["VDD", "VSS", "B0", "B1", "g0", "g1", "bias0", "bias1"]):
+        core.track("band", net, tracks_y + 0.8 * i)
+    band = [
+        ("inverter_p", ("VDD", "g0", "B0")),
+        ("inverter_p", ("VDD", "g1", "B1")),
+        ("ntap", None),
+        ("inverter_n", ("VSS", "g0", "B0")),
+        ("inverter_n", ("VSS", "g1", "B1")),
+        ("follower", ("VDD", "bias0", "B0")),
+        ("follower", ("VDD", "bias1", "B1")),
+        ("sink", ("VSS", "bias0", "g0")),
+        ("sink", ("VSS", "bias1", "g1")),
+    ]
+    x = 6.5
+    for name, nets in band:
+        if nets is None:
+            core.place("ntap", x, band_y - 0.2)
+            core.stub("band", "VDD", x + 0.5, band_y + 0.3)
+            core.rect("nwell", 5.0, band_y - 0.75, x + 1.5, band_y + 1.35)
+        else:
+            core.mos(name, x, band_y, nets, "band")
+        x += 3.5
+
+    # Tie the decap's bottom plate to VSS
+    vss_y = core.reach("band", "VSS", decap_x - 2.2)
+    core.rect("m5", decap_x - 2.7, vss_y - 0.5, decap_x, vss_y + 0.5)
+    core.stack(decap_x - 2.2, vss_y, "m3", "m5")
+    core.reach("band", "VSS", VSS_STRAP_X)
+    core.via("m2", VSS_STRAP_X, vss_y)
+
+    # Take VTUNE from the decap's top plate
+    vtune_y = decap_top + 2.4
+    core.rect("tm1", AXIS - 1.0, decap_top - 1.0, AXIS + 1.0, vtune_y)
+    core.stack(AXIS, vtune_y, "m3", "tm1")
+    vtune_points = [vtune_y]
+
+    # Bank lanes: resistor, MIM, switch, MIM, resistor
+    print("core: bank")
+    cap_w, cap_l = SIZES["bank_cap"]["w"], SIZES["bank_cap"]["l"]
+    cap_x1 = TANK_X["TANKP"] - 1.5
+    plate_x0 = cap_x1 - cap_w - 0.6
+    res_x = plate_x0 - 1.8
+    sw = g["bank_switch"]
+    sw_x = AXIS - (sw["right"] - sw["left"]) / 2
+    lane_y = vtune_y + 3.0
+    gate_points = {"g0": [], "g1": []}
+    bias_points = {"bias0": [], "bias1": []}
+    for lane, (band_net, bias_net) in enumerate([("g0", "bias0"), ("g1", "bias1"), ("g1", "bias1")]):
+        row = f"lane{lane}"
+        core.vss_bar(lane_y - 2.0)
+        net_y = lane_y + sw["top"] + 2.0
+        core.track(row, "p", net_y)
+        core.track(row, "n", net_y)
+        core.track(row, band_net, net_y + 0.9)
+        core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9))
+        gate_points[band_net].append(net_y + 0.9)
+        strap_x = GATE_STRAP_X[band_net]
+        core.reach(row, band_net, strap_x)
+        core.via("m3", strap_x, net_y + 0.9)
+
+        for side, sign, tank in (("p", -1, "TANKP"), ("n", 1, "TANKN")):
+            # Bank MIM, top plate up to the tank line
+            cap_left = cap_x1 - cap_w if sign < 0 else 2 * AXIS - cap_x1
+            core.place("bank_cap", cap_left, net_y - cap_l / 2)
+            tab_from = cap_left + cap_w - 0.6 if sign < 0 else cap_left + 0.6
+            core.rect("tm1", tab_from, net_y - 1.0, TANK_X[tank] - sign * 1.0, net_y + 1.0)
+            core.square("topvia2", TANK_X[tank], net_y, 0.9)
+
+            # Bottom plate down to the lane track
+            plate_edge = plate_x0 if sign < 0 else 2 * AXIS - plate_x0
+            via_x = plate_edge + sign * 1.0
+            core.rect("m5", plate_edge + sign * 1.4, net_y - 0.5, plate_edge - sign * 0.5, net_y + 0.5)
+            core.stack(via_x, net_y, "m3", "m5")
+            core.reach(row, side, via_x)
+
+            # Bias resistor laid along x, its inner end on the track
+            rx = res_x if sign < 0 else 2 * AXIS - res_x
+            core.place("bias_res", rx, net_y + sign * 0.25, -sign * math.pi / 2)
+            inner = rx - sign * 0.28
+            far = rx + sign * (SIZES["bias_res"]["l"] + 0.28)
+            core.stack(inner, net_y, "m1", "m3")
+            core.reach(row, side, inner)
+            core.stack(far, net_y, "m1", "m3")
+            strap = far - sign * BIAS_STRAP_OFFSET[bias_net]
+            core.rect("m3", far, net_y - 0.2, strap, net_y + 0.2)
+            core.via("m3", strap, net_y)
+            bias_points[bias_net].append((strap, net_y))
+        lane_y += max(net_y + 1.9 - lane_y, cap_l + 2.7)
+
+    # Bias straps down to the band tracks
+    for net, points in bias_points.items():
+        for x, y in points:
+            track_y = core.reach("band", net, x)
+            core.rect("m4", x - 0.2, track_y, x + 0.2, y)
+            core.via("m3", x, track_y)
+
+    # Band gate straps up to the lanes
+    for net, ys in gate_points.items():
+        strap_x = GATE_STRAP_X[net]
+        track_y = core.reach("band", net, strap_x)
+        core.via("m3", strap_x, track_y)
+        core.rect("m4", strap_x - 0.2, track_y, strap_x + 0.2, max(ys))
+
+    # Varactors, mirrored about the axis
+    print("core: varactors")
+    var_y = lane_y + 0.5
+    core.vss_bar(var_y - 2.0)
+    var = g["varactor"]
+    count = SIZES["varactor"]["count"]
+    var_top = var_y + var["top"]
+    core.track("var", "VTUNE", var_top + 2.4)
+    core.track("var", "TANKP", var_top + 3.6, 1.0)
+    core.track("var", "TANKN", var_top + 3.6, 1.0)
+    width = var["right"] - var["left"]
+    pitch = 2.0
+    for sign, net in ((-1, "TANKP"), (1, "TANKN")):
+        xs = [AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count)]
+        xs.sort()
+        for i, vx in enumerate(xs):
+            stubs = {"gate": [None]}
+            if i == 0:
+                stubs["bottom"] = [None]
+            if i == count - 1:
+                stubs["top"] = [None]
+            core.mos("varactor", vx, var_y, ("VTUNE", "VTUNE", net), "var", extend=(1.4, 1.4), stubs=stubs)
+    vtune_track = core.reach("var", "VTUNE", AXIS)
+    core.via("m3", AXIS, vtune_track)
+    core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, vtune_track)
+    core.label("m3", "VTUNE", AXIS, vtune_track)
+    for net in ("TANKP", "TANKN"):
+        core.stack(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2")
+
+    # Injection switch on the axis
+    print("core: injection switch")
+    switch_y = var_top + 6.0
+    core.vss_bar(switch_y - 2.0)
+    s = g["switch"]
+    s_x = AXIS - (s["right"] - s["left"]) / 2
+    s_top = switch_y + s["top"]
+    core.track("switch", "TANKP", s_top + 2.0, 1.0)
+    core.track("switch", "TANKN", s_top + 3.5, 1.0)
+    span = s["right"] - s["left"]
+    ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0),
+                    stubs={"bottom": [span * k / 6 + 1.0 for k in range(6)],
+                           "top": [span * k / 6 + 3.0 for k in range(6)]})
+    core.label("m1", "GATE", ends["ends"]["gate"][0], ends["ends"]["gate"][1])
+    for net in ("TANKP", "TANKN"):
+        core.stack(TANK_X[net], core.reach("switch", net, TANK_X[net]), "m3", "tm2")
+
+    # Cross-coupled pair, common centroid with end dummies
+    print("core: pair")
+    pair_y = s_top + 6.5
+    core.vss_bar(pair_y - 2.0)
+    unit = g["pair_unit"]
+    p_top = pair_y + unit["top"]
+    core.track("pair", "VSS", p_top + 2.0)
+    core.track("pair", "TANKP", p_top + 3.1, 1.0)
+    core.track("pair", "TANKN", p_top + 4.6, 1.0)
+    groups = SIZES["pair"]["units"] // 2
+    order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
+    unit_pitch = 2.2
+    unit_w = unit["right"] - unit["left"]
+    x0 = AXIS - (unit_pitch * (len(order) - 1) + unit_w) / 2
+    nets = {"A": ("TAIL", "TANKP", "TANKN"), "B": ("TAIL", "TANKN", "TANKP"), "D": ("TAIL", None, "VSS")}
+    for i, kind in enumerate(order):
+        ux = x0 + unit_pitch * i
+        stubs = {"gate": [None]} if kind == "D" else {"gate": [None], "top": [None]}
+        core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.0), stubs=stubs,
+                 dummy=(kind == "D"))
+    core.label("m1", "TAIL", AXIS, pair_y + unit["bottom"] - 0.6)
+    core.reach("pair", "VSS", VSS_STRAP_X)
+    core.via("m2", VSS_STRAP_X, core.tracks[("pair", "VSS")]["y"])
+    core.vss_points.append(core.tracks[("pair", "VSS")]["y"])
+    for net in ("TANKP", "TANKN"):
+        core.stack(TANK_X[net], core.reach("pair", net, TANK_X[net]), "m3", "tm2")
+
+    # Tank lines and coil pads on TopMetal2
+    print("core: tank lines")
+    pad_y = core.tracks[("pair", "TANKN")]["y"] + 6.0
+    bottom_y = core.tracks[("lane0", "p")]["y"] - 2.0
+    for net, x in TANK_X.items():
+        core.rect("tm2", x - 2.0, bottom_y, x + 2.0, pad_y)
+        core.rect("tm2", x - 4.0, pad_y, x + 4.0, pad_y + 8.0)
+        core.label("tm2", net, x, pad_y + 4.0)
+
+    # VSS strap on Metal2 at the left edge
+    core.rect("m2", VSS_STRAP_X - 0.2, min(core.vss_points) - 0.2, VSS_STRAP_X + 0.2, max(core.vss_points) + 0.2)
+    core.label("m1", "VSS", VSS_STRAP_X + 1.0, core.vss_points[0])
+    for net in ("VDD", "B0", "B1"):
+        track = core.tracks[("band", net)]
+        core.label("m3", net, min(track["xs"]), track["y"])
+
+    core.draw_tracks()
+    return core
+
+
+def main():
+    os.makedirs("build/layout", exist_ok=True)
+    devices, geometry = make_devices()
+    core = build(devices, geometry)
+    library = gdstk.Library("sneld", unit=1e-6, precision=1e-9)
+    library.add(core.top, *core.top.dependencies(True))
+    library.write_gds(OUT)
+    (x0, y0), (x1, y1) = core.top.bounding_box()
+    print(f"core: wrote {OUT}, {x1 - x0:.1f} x {y1 - y0:.1f} um from ({x0:.1f}, {y0:.1f})")
+
+
+if __name__ == "__main__":
+    main()
