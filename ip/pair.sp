@@ -9,10 +9,4 @@
 * needed at ss_hot with the switch's mean conductance on the tank.
 xleft TANKP TANKN TAIL VSS sg13_lv_nmos w=24u l=0.13u ng=12   ; 2 mA at gm/ID 6, 78.5 uA/um
 xright TANKN TANKP TAIL VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; as xleft
-
-* wire load estimates
-cgatep TANKN VSS 3f                                            ; drain-to-gate crossing
-cgaten TANKP VSS 3f                                            ; as cgatep
-ctail TAIL VSS 4f                                              ; source strap
-
 .ends pair

@@ -11,8 +11,4 @@
 * of input range at 150 fF needs 0.94 mS). Its mean conductance, about g2/1.6, is in the
 * tank-loss budget, which must leave 0.28 V of single-ended swing at ss_hot.
 xinject TANKP GATE TANKN VSS sg13_lv_nmos w=60u l=0.13u ng=60  ; 10 um locked over 0.37 GHz of input at tt, so six times that
-
-* wire load estimates
-cgate GATE VSS 2f                                              ; short feed on the tank axis
-
 .ends switch

@@ -358,11 +358,16 @@ def build(devices, geometry):
         xs.sort()
         for i, vx in enumerate(xs):
             stubs = {"gate": [None]}
-            if i == 0:
+            if i == 0 and sign < 0:
                 stubs["bottom"] = [None]
             if i == count - 1:
                 stubs["top"] = [None]
-            core.mos("varactor", vx, var_y, ("VTUNE", "VTUNE", net), "var", extend=(1.4, 1.4), stubs=stubs)
+            ends = core.mos("varactor", vx, var_y, ("VTUNE", "VTUNE", net), "var",
+                            extend=(pitch + 0.1, pitch + 0.1), stubs=stubs)
+
+    # Join the two sides' lower bars across the axis
+    bar_y = ends["bottom"] - 0.6
+    core.rect("m1", AXIS - 3.0, bar_y - 0.2, AXIS + 3.0, bar_y + 0.2)
     vtune_track = core.reach("var", "VTUNE", AXIS)
     core.via("m3", AXIS, vtune_track)
     core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, vtune_track)
@@ -393,7 +398,6 @@ def build(devices, geometry):
     core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    core.track("pair", "VSS", p_top + 2.0)
     core.track("pair", "TANKP", p_top + 3.1, 1.0)
     core.track("pair", "TANKN", p_top + 4.6, 1.0)
     groups = SIZES["pair"]["units"] // 2
@@ -401,16 +405,24 @@ def build(devices, geometry):
     unit_pitch = 2.2
     unit_w = unit["right"] - unit["left"]
     x0 = AXIS - (unit_pitch * (len(order) - 1) + unit_w) / 2
-    nets = {"A": ("TAIL", "TANKP", "TANKN"), "B": ("TAIL", "TANKN", "TANKP"), "D": ("TAIL", None, "VSS")}
+    nets = {"A": ("TAIL", "TANKP", "TANKN"), "B": ("TAIL", "TANKN", "TANKP"), "D": ("TAIL", None, "TAIL")}
     for i, kind in enumerate(order):
         ux = x0 + unit_pitch * i
-        stubs = {"gate": [None]} if kind == "D" else {"gate": [None], "top": [None]}
-        core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.0), stubs=stubs,
-                 dummy=(kind == "D"))
+        stubs = {} if kind == "D" else {"gate": [None], "top": [None]}
+        ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.0), stubs=stubs,
+                        dummy=(kind == "D"))
+
+        # Tie each dummy's gate down to its source bar
+        if kind == "D":
+            side = -1 if i == 0 else 1
+            edge = ux + (unit["left"] if side < 0 else unit["right"])
+            post = edge + side * 1.2
+            gate_y, bar_y = ends["ends"]["gate"][1], ends["bottom"] - 0.6
+            middle = ends["ends"]["gate"][0]
+            core.rect("m1", middle, gate_y - 0.15, post + side * 0.3, gate_y + 0.15)
+            core.rect("m1", post, bar_y - 0.2, post + side * 0.3, gate_y + 0.15)
+            core.rect("m1", middle, bar_y - 0.2, post, bar_y + 0.2)
     core.label("m1", "TAIL", AXIS, pair_y + unit["bottom"] - 0.6)
-    core.reach("pair", "VSS", VSS_STRAP_X)
-    core.via("m2", VSS_STRAP_X, core.tracks[("pair", "VSS")]["y"])
-    core.vss_points.append(core.tracks[("pair", "VSS")]["y"])
     for net in ("TANKP", "TANKN"):
         core.stack(TANK_X[net], core.reach("pair", net, TANK_X[net]), "m3", "tm2")
 
