@@ -1,10 +1,11 @@
 # Sneld divide-by-two
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune unit test clean
+.PHONY: lock tables tune layout layout-plot unit test clean
 
 lock:
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -14,6 +15,12 @@ tables:
 
 tune:
 	$(PYTHON) benches/tune.py --corner $(CORNER)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
