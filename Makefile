@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings unit test clean
+.PHONY: lock tables tune crossings layout extract layout-plot unit test clean
 
 lock:
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -19,11 +19,22 @@ tune:
 crossings:
 	$(PYTHON) benches/crossings.py
 
+layout:
+	$(PYTHON) layout/core.py
+
+extract: layout
+	signoff extract signoff/core.toml
+	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit extract
 	signoff run signoff/sneld.toml
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

@@ -132,3 +132,55 @@ budget. The switch is now 60 um wide. Each attempt is kept in
 switch's gate capacitance (about 90 fF at 60 um), and a larger coupling MIM
 does not help. The EMF for 400 mV at the gate is recorded for each frequency
 by ``make tune``, so you must drive INP with the EMF from the settings file.
+
+Start-up
+--------
+
+**Weak start at ss_hot, band 0.** The free-running tank at ``ss_hot``, band 0
+and VTUNE 0.54 V settled at 342.6 mV differential, below the 400 mV that the
+buffer needs (core testbench, schematic). Loss and the pair's negative
+conductance were within 8% of each other. The coil at 125 C made 73% of the
+loss, and the bank switches' on-resistance, the 0.2 um varactor gates, the
+buffer load and a 3.1 mA tail did the rest (tank-loss block testbench,
+``benches/blocks/tankloss.py``). The varactor gates are now 0.15 um long and
+1.4 um wide, which halves their loss, and the bank switches are 36 um wide.
+The swing there is now 440.3 mV, with the tail unchanged. A bigger pair or
+64 um bank switches gave more margin but pulled the top of band 3 down by 0.85
+to 1 GHz.
+
+**Tuning points read before they settled.** The first ``make tune`` read the
+free-running frequency after 4 ns, while the weakest points were still
+growing. A point now counts only when its swing over the last 1 ns agrees with
+the 1 ns before within 2%, after 12 ns, and a refused point is never
+interpolated through.
+
+Core layout
+-----------
+
+**Latch-up spacing.** KLayout DRC found 19 LU.b errors, because N+ active near
+the axis was more than 20 um from a substrate tie. Substrate taps now sit
+every 10 um along each VSS bar.
+
+**Metal2 spacing at the pair.** In a two-finger pair unit the drain bar ended
+at the middle strip, so its connection landed 0.38 um from the gate's (M2.b).
+The drain bar is extended by 1 um. Vertical connections of 0.3 um on 0.4 um
+via pads also left notches narrower than 0.21 um, so they are 0.4 um wide.
+
+**Ideal capacitors in LVS.** LVS refuses ideal elements, so the wire-load
+estimates in the pair, switch and core schematics were removed. The core's
+extraction replaces them.
+
+**Split varactors.** Neighbouring varactors' source and drain bars did not
+overlap, so LVS found each with floating terminals. The bars now reach one
+pitch plus 0.1 um.
+
+**Dummies counted as devices.** Pair dummies with their gate on VSS were
+reported as extra devices. Their gate, source and drain all tie to TAIL.
+
+**Varactor halves joined on the axis.** The two halves' VTUNE connections met
+on the axis and broke V2.b. The lower bars now join across the axis with one
+connection.
+
+**Testbench module name.** ``benches/lock.py`` shadows the package module
+``sneld.lock`` when both are imported, so the core testbench imports the
+detector as ``sneld.lock as detector``.
