@@ -15,10 +15,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 SIZES = {
     "pair": {"w": 24, "l": 0.13, "ng": 12, "units": 6},
     "switch": {"w": 60, "l": 0.13, "ng": 60},
-    "bank_switch": {"w": 32, "l": 0.13, "ng": 16},
+    "bank_switch": {"w": 36, "l": 0.13, "ng": 18},
     "bank_cap": {"w": 4.75, "l": 4.75},
     "bias_res": {"w": 0.5, "l": 40},
-    "varactor": {"w": 1, "l": 0.2, "count": 13},
+    "varactor": {"w": 1.4, "l": 0.15, "count": 13},
     "decap": {"w": 36.5, "l": 36.5},
     "inverter_p": {"w": 0.6, "l": 0.13},
     "inverter_n": {"w": 0.3, "l": 0.13},
