@@ -173,12 +173,13 @@ class Core:
             self.rect("m3", min(xs) - 0.2, track["y"] - half, max(xs) + 0.2, track["y"] + half)
 
     # MOS device with its source, drain and gate bars
-    def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False):
+    def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
         strips = [(s[0] + x, s[1] + y, s[2] + x, s[3] + y) for s in g["strips"]]
         fingers = [(f[0] + x, f[1] + y, f[2] + x, f[3] + y) for f in g["fingers"]]
+        gate_y = top + 1.4 + lift
         lower = [s for i, s in enumerate(strips) if i % 2 == 0 or dummy]
         upper = [s for i, s in enumerate(strips) if i % 2 == 1 and not dummy]
 
@@ -193,16 +194,16 @@ class Core:
 
         # Strap the gates with poly and contacts
         for f in fingers:
-            self.rect("poly", f[0], f[3] - 0.01, f[2], top + 1.25)
-        self.rect("poly", fingers[0][0] - 0.15, top + 1.2, fingers[-1][2] + 0.15, top + 1.6)
+            self.rect("poly", f[0], f[3] - 0.01, f[2], gate_y - 0.15)
+        self.rect("poly", fingers[0][0] - 0.15, gate_y - 0.2, fingers[-1][2] + 0.15, gate_y + 0.2)
         for f in fingers:
-            self.square("cont", (f[0] + f[2]) / 2, top + 1.4, 0.16)
-        self.rect("m1", fingers[0][0] - 0.15, top + 1.25, fingers[-1][2] + 0.15, top + 1.55)
+            self.square("cont", (f[0] + f[2]) / 2, gate_y, 0.16)
+        self.rect("m1", fingers[0][0] - 0.15, gate_y - 0.15, fingers[-1][2] + 0.15, gate_y + 0.15)
 
         ends = {
             "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.6),
             "top": ((upper[-1][2] + extend[1] - 0.2) if upper else None, top + 0.6),
-            "gate": ((fingers[0][0] + fingers[-1][2]) / 2, top + 1.4),
+            "gate": ((fingers[0][0] + fingers[-1][2]) / 2, gate_y),
         }
         for bar, net in zip(("bottom", "top", "gate"), nets):
             if stubs is not None and bar not in stubs:
@@ -348,49 +349,43 @@ def build(devices, geometry):
     var = g["varactor"]
     count = SIZES["varactor"]["count"]
     var_top = var_y + var["top"]
-    core.track("var", "VTUNE", var_top + 2.4)
-    core.track("var", "TANKP", var_top + 3.6, 1.0)
-    core.track("var", "TANKN", var_top + 3.6, 1.0)
+    core.track("var", "TANKP", var_top + 2.6, 0.6)
+    core.track("var", "TANKN", var_top + 2.6, 0.6)
     width = var["right"] - var["left"]
-    pitch = 2.0
+    pitch = 1.3
     for sign, net in ((-1, "TANKP"), (1, "TANKN")):
         xs = [AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count)]
-        xs.sort()
-        for i, vx in enumerate(xs):
-            stubs = {"gate": [None]}
-            if i == 0 and sign < 0:
-                stubs["bottom"] = [None]
-            if i == count - 1:
-                stubs["top"] = [None]
-            ends = core.mos("varactor", vx, var_y, ("VTUNE", "VTUNE", net), "var",
-                            extend=(pitch + 0.1, pitch + 0.1), stubs=stubs)
+        for vx in sorted(xs):
+            ends = core.mos("varactor", vx, var_y, ("VTUNE", None, net), "var",
+                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True)
 
-    # Join the two sides' lower bars across the axis
+    # Join the two sides' VTUNE bars across the axis and drop to the decap
     bar_y = ends["bottom"] - 0.6
     core.rect("m1", AXIS - 3.0, bar_y - 0.2, AXIS + 3.0, bar_y + 0.2)
-    vtune_track = core.reach("var", "VTUNE", AXIS)
-    core.via("m3", AXIS, vtune_track)
-    core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, vtune_track)
-    core.label("m3", "VTUNE", AXIS, vtune_track)
+    core.stack(AXIS, bar_y, "m1", "m4")
+    core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, bar_y)
+    core.label("m1", "VTUNE", AXIS - 1.0, bar_y)
     for net in ("TANKP", "TANKN"):
         core.stack(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2")
 
     # Injection switch on the axis
     print("core: injection switch")
-    switch_y = var_top + 6.0
+    switch_y = var_top + 7.0
     core.vss_bar(switch_y - 2.0)
     s = g["switch"]
     s_x = AXIS - (s["right"] - s["left"]) / 2
     s_top = switch_y + s["top"]
-    core.track("switch", "TANKP", s_top + 2.0, 1.0)
-    core.track("switch", "TANKN", s_top + 3.5, 1.0)
     span = s["right"] - s["left"]
-    ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0),
-                    stubs={"bottom": [span * k / 6 + 1.0 for k in range(6)],
-                           "top": [span * k / 6 + 3.0 for k in range(6)]})
+    ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0), stubs={},
+                    lift=0.8)
     core.label("m1", "GATE", ends["ends"]["gate"][0], ends["ends"]["gate"][1])
-    for net in ("TANKP", "TANKN"):
-        core.stack(TANK_X[net], core.reach("switch", net, TANK_X[net]), "m3", "tm2")
+
+    # Double the drain and source bars on Metal2 and drop each tank line onto its own bar
+    for bar_y, net in ((ends["bottom"] - 0.6, "TANKN"), (ends["top"] + 0.6, "TANKP")):
+        core.rect("m2", s_x + s["left"], bar_y - 0.2, s_x + s["right"], bar_y + 0.2)
+        for k in range(16):
+            core.square("via1", round((s_x + s["left"] + 0.8 + k * (span - 1.6) / 15) / 0.005) * 0.005, bar_y, 0.19)
+        core.stack(TANK_X[net], bar_y, "m1", "tm2")
 
     # Cross-coupled pair, common centroid with end dummies
     print("core: pair")
