@@ -393,8 +393,8 @@ def build(devices, geometry):
     core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    core.track("pair", "TANKP", p_top + 3.1, 1.0)
-    core.track("pair", "TANKN", p_top + 4.6, 1.0)
+    core.track("pair", "TANKP", p_top + 4.0, 0.6)
+    core.track("pair", "TANKN", p_top + 9.0, 0.6)
     groups = SIZES["pair"]["units"] // 2
     order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
     unit_pitch = 2.2
@@ -405,7 +405,7 @@ def build(devices, geometry):
         ux = x0 + unit_pitch * i
         stubs = {} if kind == "D" else {"gate": [None], "top": [None]}
         ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.0), stubs=stubs,
-                        dummy=(kind == "D"))
+                        dummy=(kind == "D"), lift=0.8)
 
         # Tie each dummy's gate down to its source bar
         if kind == "D":
