@@ -424,9 +424,9 @@ def build(devices, geometry):
     # Tank lines and coil pads on TopMetal2
     print("core: tank lines")
     pad_y = core.tracks[("pair", "TANKN")]["y"] + 6.0
-    bottom_y = core.tracks[("lane0", "p")]["y"] - 2.0
+    bottom_y = core.tracks[("lane0", "p")]["y"] - 1.0
     for net, x in TANK_X.items():
-        core.rect("tm2", x - 2.0, bottom_y, x + 2.0, pad_y)
+        core.rect("tm2", x - 1.0, bottom_y, x + 1.0, pad_y)
         core.rect("tm2", x - 4.0, pad_y, x + 4.0, pad_y + 8.0)
         core.label("tm2", net, x, pad_y + 4.0)
 
