@@ -375,16 +375,12 @@ def build(devices, geometry):
     s = g["switch"]
     s_x = AXIS - (s["right"] - s["left"]) / 2
     s_top = switch_y + s["top"]
-    span = s["right"] - s["left"]
     ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0), stubs={},
                     lift=0.8)
     core.label("m1", "GATE", ends["ends"]["gate"][0], ends["ends"]["gate"][1])
 
-    # Double the drain and source bars on Metal2 and drop each tank line onto its own bar
+    # Drop each tank line onto its own bar
     for bar_y, net in ((ends["bottom"] - 0.6, "TANKN"), (ends["top"] + 0.6, "TANKP")):
-        core.rect("m2", s_x + s["left"], bar_y - 0.2, s_x + s["right"], bar_y + 0.2)
-        for k in range(16):
-            core.square("via1", round((s_x + s["left"] + 0.8 + k * (span - 1.6) / 15) / 0.005) * 0.005, bar_y, 0.19)
         core.stack(TANK_X[net], bar_y, "m1", "tm2")
 
     # Cross-coupled pair, common centroid with end dummies
@@ -393,8 +389,8 @@ def build(devices, geometry):
     core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    core.track("pair", "TANKP", p_top + 4.0, 0.6)
-    core.track("pair", "TANKN", p_top + 9.0, 0.6)
+    core.track("pair", "TANKP", p_top + 3.2, 0.6)
+    core.track("pair", "TANKN", p_top + 6.2, 0.6)
     groups = SIZES["pair"]["units"] // 2
     order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
     unit_pitch = 2.2
