@@ -126,7 +126,7 @@ def figures(plot, stop=STOP):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--band", type=int, default=os.environ.get("SIGNOFF_BAND"))
+    parser.add_argument("--band", type=float, default=os.environ.get("SIGNOFF_BAND"))
     parser.add_argument("--stop", type=float, default=STOP, help="transient length in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args()
