@@ -50,9 +50,9 @@ inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 * probes
 .save v(vdd) v(vtune) v(outp) v(outn) i(vsupply)
 .save v(xdut.gate) v(xdut.tankp) v(xdut.tankn) v(xdut.tail) v(xdut.xbuffer.gatep) v(xdut.xbuffer.gaten)
-.save v(xdut.xcore.xtuning.p0) v(xdut.xcore.xtuning.n0) v(xdut.xcore.xtuning.g0)
-.save v(xdut.xcore.xtuning.p1a) v(xdut.xcore.xtuning.n1a) v(xdut.xcore.xtuning.p1b)
-.save v(xdut.xcore.xtuning.n1b) v(xdut.xcore.xtuning.g1)
+.save v(xdut.xcore.xtuning_p0) v(xdut.xcore.xtuning_n0) v(xdut.xcore.xtuning_g0)
+.save v(xdut.xcore.xtuning_p1a) v(xdut.xcore.xtuning_n1a) v(xdut.xcore.xtuning_p1b)
+.save v(xdut.xcore.xtuning_n1b) v(xdut.xcore.xtuning_g1)
 
 * control
 .options method=gear reltol=1e-3

@@ -45,7 +45,7 @@ def run_sleep(corner):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / "sleep.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = body.replace(".include ../ip/", f".include {ROOT / 'ip'}/")
+    body = body.replace(".include ../", f".include {ROOT}/")
     (folder / "sleep.sp").write_text(f"{title}\n{spice.header(corner)}{body}")
     text = spice.run("sleep.sp", folder)
     values = {}

@@ -61,7 +61,7 @@ def stress_pairs(plot):
         ("buffer gate-source", v["xdut.xbuffer.gatep"], ground),
         ("buffer gate-source", v["xdut.xbuffer.gaten"], ground),
     ]
-    bank = {name: vector(plot, f"v(xdut.xcore.xtuning.{name})")
+    bank = {name: vector(plot, f"v(xdut.xcore.xtuning_{name})")
             for name in ("p0", "n0", "g0", "p1a", "n1a", "p1b", "n1b", "g1")}
     for drain, source, gate in (("p0", "n0", "g0"), ("p1a", "n1a", "g1"), ("p1b", "n1b", "g1")):
         pairs += [("bank gate-drain", bank[drain], bank[gate]),

@@ -1,15 +1,12 @@
 * Sneld power-down bench
 
 * include
-.include ../ip/pair.sp
-.include ../ip/switch.sp
-.include ../ip/tuning.sp
+.include ../build/extracted/sneld_core_fingers.spice
 .include ../ip/sneld_input.sp
 .include ../ip/sneld_bias.sp
 .include ../ip/sneld_buffer.sp
 .include ../ip/sneld_decap.sp
 .include ../ip/sneld_coil.sp
-.include ../ip/sneld_core.sp
 .include ../ip/sneld.sp
 
 * parameters

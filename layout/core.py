@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes (um), from ip/pair.sp, ip/switch.sp and ip/tuning.sp
 SIZES = {
     "pair": {"w": 24, "l": 0.13, "ng": 12, "units": 6},
-    "switch": {"w": 60, "l": 0.13, "ng": 60},
+    "switch": {"w": 44, "l": 0.13, "ng": 22},
     "bank_switch": {"w": 36, "l": 0.13, "ng": 18},
     "bank_cap": {"w": 4.75, "l": 4.75},
     "bias_res": {"w": 0.5, "l": 40},
@@ -286,7 +286,8 @@ def build(devices, geometry):
     lane_y = vtune_y + 3.0
     gate_points = {"g0": [], "g1": []}
     bias_points = {"bias0": [], "bias1": []}
-    for lane, (band_net, bias_net) in enumerate([("g0", "bias0"), ("g1", "bias1"), ("g1", "bias1")]):
+    lanes = [("g0", "bias0", "0"), ("g1", "bias1", "1a"), ("g1", "bias1", "1b")]
+    for lane, (band_net, bias_net, unit) in enumerate(lanes):
         row = f"lane{lane}"
         core.vss_bar(lane_y - 2.0)
         net_y = lane_y + sw["top"] + 2.0
@@ -313,6 +314,7 @@ def build(devices, geometry):
             core.rect("m5", plate_edge + sign * 1.4, net_y - 0.5, plate_edge - sign * 0.5, net_y + 0.5)
             core.stack(via_x, net_y, "m3", "m5")
             core.reach(row, side, via_x)
+            core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
             # Bias resistor laid along x, its inner end on the track
             rx = res_x if sign < 0 else 2 * AXIS - res_x
@@ -378,6 +380,10 @@ def build(devices, geometry):
     ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0), stubs={},
                     lift=0.8)
     core.label("m1", "GATE", ends["ends"]["gate"][0], ends["ends"]["gate"][1])
+
+    # Run each bar out under its own tank line
+    core.rect("m1", s_x + s["left"] + 0.5, ends["bottom"] - 0.8, TANK_X["TANKN"] + 1.0, ends["bottom"] - 0.4)
+    core.rect("m1", TANK_X["TANKP"] - 1.0, ends["top"] + 0.4, s_x + s["right"] - 0.5, ends["top"] + 0.8)
 
     # Drop each tank line onto its own bar
     for bar_y, net in ((ends["bottom"] - 0.6, "TANKN"), (ends["top"] + 0.6, "TANKP")):

@@ -34,7 +34,11 @@ def logical_lines(text):
 
 
 def merge(text):
-    """Return the netlist with parallel fingers of one device written as one instance with ng fingers."""
+    """Return the netlist with the parallel fingers of one device written as one finger with m copies.
+
+    Each copy keeps the finger's own RF gate model, which an instance with ng fingers would
+    not, and the kit scales mismatch by m, so the run matches the finger-by-finger netlist.
+    """
     out, groups, order = [], collections.OrderedDict(), []
     for line in logical_lines(text):
         words = line.split()
@@ -46,16 +50,15 @@ def merge(text):
         if "w" not in params or "l" not in params or params.get("ng", "1") != "1" or "m" in params:
             raise MergeError(f"unexpected MOS line: {line}")
         rest = tuple(sorted((key, value) for key, value in params.items()
-                            if key not in ("w", "ad", "as", "pd", "ps")))
+                            if key not in ("ad", "as", "pd", "ps")))
         key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), rest)
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0,
+            groups[key] = {"drain": drain, "source": source, "count": 0,
                            "area": collections.Counter(), "perimeter": collections.Counter()}
             order.append(key)
             out.append(key)
         group = groups[key]
-        group["w"] += number(params["w"])
-        group["ng"] += 1
+        group["count"] += 1
         group["area"][drain] += number(params.get("ad", "0"))
         group["area"][source] += number(params.get("as", "0"))
         group["perimeter"][drain] += number(params.get("pd", "0"))
@@ -70,10 +73,10 @@ def merge(text):
         model, gate, bulk, _, rest = item
         group = groups[item]
         drain, source = group["drain"], group["source"]
-        share = 2.0 if drain == source else 1.0
+        share = group["count"] * (2.0 if drain == source else 1.0)
         extra = " ".join(f"{key}={value}" for key, value in rest)
         written.append(
-            f"XM{index} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u ng={group['ng']} "
+            f"XM{index} {drain} {gate} {source} {bulk} {model} m={group['count']} "
             f"ad={group['area'][drain] / share * 1e12:.6g}p as={group['area'][source] / share * 1e12:.6g}p "
             f"pd={group['perimeter'][drain] / share * 1e6:.6g}u ps={group['perimeter'][source] / share * 1e6:.6g}u "
             f"{extra}".rstrip())

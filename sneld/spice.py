@@ -9,8 +9,9 @@ LIMITS = ROOT / "signoff" / "sneld.limits.toml"
 CROSSINGS = ROOT / "tune" / "crossings.toml"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 IP = ROOT / "ip"
-CELLS = ["pair", "switch", "tuning", "sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
-LEVELS = ["sneld_coil", "sneld_core", "sneld"]
+CELLS = ["sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
+CORE = ROOT / "build" / "extracted" / "sneld_core_fingers.spice"
+LEVELS = ["sneld_coil", "sneld"]
 
 
 class SimulationError(RuntimeError):
@@ -66,7 +67,8 @@ def bench_files(folder, corner=None, fin=None, temp=None):
     """Write corner.spice, netlist.spice and top.spice into a run folder.
 
     Under signoff the header and the cells come from $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST; otherwise they are made here from the limits file and ip/.
+    $SIGNOFF_NETLIST; otherwise they are made here from the limits file, ip/
+    and the drawn core's extraction that make extract writes.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,7 +79,10 @@ def bench_files(folder, corner=None, fin=None, temp=None):
         (folder / "netlist.spice").write_text(f".include {given_cells}\n")
     else:
         (folder / "corner.spice").write_text(header(corner, fin, temp))
-        (folder / "netlist.spice").write_text("".join(f".include {IP / cell}.sp\n" for cell in CELLS))
+        if not CORE.is_file():
+            raise SimulationError(f"{CORE.relative_to(ROOT)} is missing; run make extract")
+        text = f".include {CORE}\n" + "".join(f".include {IP / cell}.sp\n" for cell in CELLS)
+        (folder / "netlist.spice").write_text(text)
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
 
 
