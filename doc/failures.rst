@@ -184,3 +184,25 @@ connection.
 **Testbench module name.** ``benches/lock.py`` shadows the package module
 ``sneld.lock`` when both are imported, so the core testbench imports the
 detector as ``sneld.lock as detector``.
+
+**Tank wiring four times the estimate.** The first drawn core put 52.8 and
+53.5 fF of wiring on TANKP and TANKN, 19.9 fF of it between them, against the
+11 fF a node that the schematic had assumed (``signoff extract``). Its
+extraction ran from 18.14 to 20.66 GHz at ``tt``, short of the band, and
+``ss_hot`` band 0 settled at 327 mV. The tank lines now drop onto each device
+from the top metal, VTUNE runs under the varactors and the pair's tracks are
+spaced out, which gives 36.8 and 38.1 fF (11.8 fF between the nodes). The rest
+of the loss of span was taken back by a smaller buffer load, a 44 um switch in
+2 um fingers and a 435 pH coil.
+
+**Merged fingers change the RF model.** Written as one instance with ng
+fingers, the extracted varactor gave 26.8 fF at 20 GHz where its 13 separate
+fingers gave 38.9 fF, because the kit's RF model then puts its gate resistance
+on the whole device. ``layout/fingers.py`` now writes each device as one finger
+with m copies, which gives the same admittance as the finger-by-finger netlist
+and runs about four times faster.
+
+**Gap between bands at ss_hot.** At ``ss_hot`` band 1 tops out at 20.247 GHz
+and band 2 starts at 20.269 GHz, so 40.5 GHz of input fell between them and
+``make tune`` recorded nothing. A target within 50 MHz of a band's usable end
+now takes that end, which is a tenth of the half lock range.

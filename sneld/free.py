@@ -5,6 +5,7 @@ from sneld import measure
 
 SPAN = 1e-9
 TOLERANCE = 0.02
+EDGE_GHZ = 0.05
 
 
 def judge(time, tank_p, tank_n, stop, span=SPAN):
@@ -32,10 +33,12 @@ def segments(points):
     return runs
 
 
-def choose(sweep, target_ghz, bands=range(4)):
+def choose(sweep, target_ghz, bands=range(4), edge_ghz=EDGE_GHZ):
     """Band and VTUNE whose free-running output is the target, nearest the middle of its usable span.
 
     Only neighbouring usable points are interpolated, so a refused point is never bridged.
+    A target that falls between two bands takes the nearer band end if that end lies within
+    edge_ghz, a small part of the half lock range.
     """
     best = None
     for band in bands:
@@ -50,5 +53,18 @@ def choose(sweep, target_ghz, bands=range(4)):
             if best is None or middle < best[2]:
                 best = (band, vtune, middle)
     if best is None:
-        return None
+        return nearest_end(sweep, target_ghz, bands, edge_ghz)
     return best[0], round(best[1], 3)
+
+
+def nearest_end(sweep, target_ghz, bands, edge_ghz):
+    """The usable span end nearest the target, if it lies within edge_ghz."""
+    ends = []
+    for band in bands:
+        for run in segments([p for p in sweep if p["band"] == band]):
+            for point in (run[0], run[-1]):
+                ends.append((abs(point["free_ghz"] - target_ghz), band, point["vtune"]))
+    if not ends or min(ends)[0] > edge_ghz:
+        return None
+    _, band, vtune = min(ends)
+    return band, round(vtune, 3)

@@ -54,3 +54,13 @@ def test_choose_prefers_the_middle_of_a_span():
              point(1, 0.3, 19.9), point(1, 0.6, 20.3), point(1, 0.9, 20.7)]
     assert free.choose(sweep, 20.0)[0] == 1
     assert free.choose(sweep, 19.2)[0] == 0
+
+
+def test_choose_takes_a_band_end_just_short_of_the_target():
+    sweep = [point(1, 0.9, 20.20), point(1, 1.08, 20.247), point(2, 0.135, 20.269), point(2, 0.3, 20.34)]
+    assert free.choose(sweep, 20.25) == (1, 1.08)
+
+
+def test_choose_refuses_a_gap_wider_than_the_edge():
+    sweep = [point(1, 0.9, 20.10), point(1, 1.08, 20.15), point(2, 0.135, 20.35), point(2, 0.3, 20.40)]
+    assert free.choose(sweep, 20.25) is None
