@@ -7,16 +7,16 @@ FIN ?= 40.32e9
 
 .PHONY: lock tables tune crossings layout extract layout-plot unit test clean
 
-lock:
+lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
 
 tables:
 	$(PYTHON) -m sneld.tables --corner tt --out build/tables
 
-tune:
+tune: extract
 	for corner in $(CORNERS); do $(PYTHON) benches/tune.py --corner $$corner || exit 1; done
 
-crossings:
+crossings: extract
 	$(PYTHON) benches/crossings.py
 
 layout:

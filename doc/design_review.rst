@@ -31,3 +31,30 @@ budget).
    "R10", "Measuring g2 at the free-running swing ignores that the switch's mean conductance lowers the locked swing to 0.64 to 0.7 of it at ss_cold, and g2 then reads about 1.5 times high.", "high", "The tank is held at the swing of a locked transient at the same setting.", "model_agreement at ss_cold, the g2 block run printing the swing it used", "Open. The g2 measurement and the model are not built."
    "R11", "An off bank node biased at the full band bit, with the switch's gate-drain held within 1.6 V, leaves only 0.28 V at 1.32 V for the coupled swing, and a MIM that small cannot give the bank's span.", "medium", "The off level is one body-affected NMOS drop below the band bit (about 1.17 V at 1.32 V).", "oxide_stress on every ``lock`` run, the cold high-supply crossing", "Built as a follower in the tuning cell (see R1)."
    "R12", "The bulk-voltage exception left out source-bulk, though the switch's source sits on the tank at 1.87 V to bulk, and named inversion as the only reason where some of these gates are depleted.", "low", "The exception is stated by node (every terminal on TANKP, TANKN or GATE), covers source-bulk, and gives inversion or depletion as the reason.", "the bulk voltages printed by ``lock``, the datasheet's exception", "``lock`` reports the largest terminal-to-bulk voltage (bulk_v) beside stress_v. The datasheet's statement of the exception is not yet written."
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit, every block as first-cut transistors and locked at
+tt, was reviewed the same way: its netlists and waveforms were read, and its
+tuning, lock, wake-up and free-running runs were repeated at ss_cold, ss_hot,
+ff_hot and the cold high-supply crossings on the schematic. R13 to R19 came
+from that review and R20 to R22 from a reading of their fixes. The status
+column gives the runs of this revision, with the drawn core's extraction in
+every macro testbench (``signoff run signoff/sneld.toml``, the ``core``
+testbench under ``signoff run signoff/core.toml``, and ``make crossings``).
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 4, 30, 6, 26, 16, 18
+
+   "R13", "At ss_hot, band 0 and VTUNE 0.4 V the free-running tank settled at 323 mV after 8 ns, and ``make tune`` read its frequency from the unsettled ring after 4 ns.", "high", "The core's own row holds the free-running swing at 400 mV or more at band 0 and band 3, VTUNE at VDD/2, at every corner, with the margin taken from less loss. ``make tune`` counts a point only once its swing has settled.", "core_swing, wake_up and output_swing at ss_hot, a test of an unsettled point", "The varactor gates are 0.15 um long, the bank switches 36 um wide and the buffer's load on the tank is halved, with the tail unchanged. ``make tune`` runs 12 ns and refuses a point whose last 1 ns differs from the one before by more than 2% (``tests/test_free.py``). See the README for core_swing at every corner."
+   "R14", "At -40 C and 1.32 V and 43.5 GHz, stress_v reached 1.637 V on the varactor (slow) and 1.616 V on an off bank switch (fast).", "high", "Each crossing has its own settings file and stress floor, and the off bank switch must hold 1.6 V at the fast cold high-supply crossing.", "the crossing runs", "Run with ``make crossings``, recorded in the crossings page. The varactor and the bank now stay under 1.6 V there, but the pair's drain-source voltage reaches 1.601 V (slow) and 1.635 V (fast), which is listed as pending with three more misses of the tuning span at the crossings."
+   "R15", "The supply current swung from -6 to +27 mA at 2f with no decoupling in the macro, behind an ideal source in every testbench.", "medium", "``sneld_decap`` of at least 2 pF, every whole-circuit testbench fed through 0.5 ohm and 100 pH, and the 2f ripple printed.", "supply_ripple on every ``lock`` run", "``sneld_decap`` holds 2.8 pF of cap_cmim. The project's supply_ripple row (at most 50 mV) is met at every corner, worst 21.6 mV at tt and 43.5 GHz."
+   "R16", "VTUNE carried 0.80 to 0.97 V of 2f ripple at ff_hot and 43.5 GHz behind a 150 fF decap.", "medium", "About 2 pF of decoupling on VTUNE inside the tuning cell.", "vtune_ripple on every ``lock`` run", "The tuning cell holds 2.0 pF. The project's vtune_ripple row (at most 30 mV peak to peak) is met at every corner, worst 10.3 mV at tt and 43.5 GHz."
+   "R17", "While EN was low the buffer-bias mirror still ran from IBIAS, about 0.19 mA from VDD at ff_hot.", "medium", "EN also cuts the mirror, ``sleep`` prints the current with IBIAS present, and wake_up must still be met.", "``sleep`` (idd_bias_on_ua), wake_up at every corner", "EN opens the mirror's input branch and lifts its gate line. The sleep testbench gives 0.869 uA with IBIAS present at ff_hot, and wake_up is met at every corner, worst 7.31 ns at ss_hot and 38.88 GHz."
+   "R18", "``.ci/run`` installed with pip into the first Python on PATH, which a distribution's Python refuses.", "low", "CI makes its own virtual environment under ``build/``.", "``.ci/run`` in a clean clone", "Done. ``.ci/run`` makes ``build/venv`` and puts it first on PATH."
+   "R19", "``lockrange`` fell back to a stale EMF for a corner with no lock rows.", "low", "Such a corner is a plain error.", "a test of the setting look-up", "Done. ``sneld.setting.nearest`` raises a plain error (``tests/test_setting.py``), and ``make tune`` reads its vectors through the testbench's reader."
+   "R20", "Raising the tail to meet R13 would push stress_v past 1.6 V at ff_hot and the cold high-supply crossings.", "high", "The margin comes from less loss or better gm efficiency, with the tail bounded by stress_v.", "core_swing, oxide_stress at every corner, the crossings", "The tail is unchanged at 4 mA. oxide_stress is met at every corner, worst 1.506 V at ss_cold and 43.5 GHz. The cold high-supply crossings miss on the pair, see R14."
+   "R21", "1.2 pF on VTUNE still left 21 to 28 mV of ripple at ff_hot.", "low", "About 2 pF, at most 30 mV peak to peak.", "vtune_ripple on every ``lock`` run", "See R16."
+   "R22", "The sleep copy with IBIAS present took its reference from the measured supply, so it read the reference current whether or not the mirror was cut.", "low", "That copy's reference comes from a source of its own.", "``sleep`` (idd_bias_on_ua)", "Done in ``benches/sleep.sp``."
