@@ -132,7 +132,7 @@ def plot_waves(plot, fin, path):
     phase.plot([t * 1e9 for t, _ in pairs], [value for _, value in pairs], ".")
     phase.set_xlabel("time (ns)")
     phase.set_ylabel("output crossing after LO crossing (deg)")
-    figure.suptitle(f"Sneld locked at {fin / 1e9:.2f} GHz (schematic, lock bench)")
+    figure.suptitle(f"Sneld locked at {fin / 1e9:.2f} GHz (extracted core, lock bench)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     print(f"plot written to {path}")

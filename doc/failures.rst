@@ -191,9 +191,10 @@ detector as ``sneld.lock as detector``.
 extraction ran from 18.14 to 20.66 GHz at ``tt``, short of the band, and
 ``ss_hot`` band 0 settled at 327 mV. The tank lines now drop onto each device
 from the top metal, VTUNE runs under the varactors and the pair's tracks are
-spaced out, which gives 36.8 and 38.1 fF (11.8 fF between the nodes). The rest
-of the loss of span was taken back by a smaller buffer load, a 44 um switch in
-2 um fingers and a 435 pH coil.
+spaced out, and the switch is drawn in 2 um fingers, which gives 34.6 and
+36.0 fF (10.0 fF between the nodes). The rest of the lost span was taken back
+by a smaller buffer load, a 44 um switch and a 435 pH coil, which together
+brought ``ss_hot`` band 0 to 429 mV (core testbench, extracted).
 
 **Merged fingers change the RF model.** Written as one instance with ng
 fingers, the extracted varactor gave 26.8 fF at 20 GHz where its 13 separate

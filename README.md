@@ -5,7 +5,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 ```
             VDD (centre tap)
                |
-        +------L------+            coil model, 450 pH differential, Q = 10 at 20 GHz
+        +------L------+            coil model, 435 pH differential, Q = 10 at 20 GHz
         |             |
  TANKP  +--+--[SW]--+-+  TANKN      SW: injection switch, gate = GATE
         |  |   |    | |
@@ -37,56 +37,71 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | File | Contents |
 |---|---|
 | `ip/pair.sp` | cross-coupled sg13_lv NMOS, 24 um each |
-| `ip/switch.sp` | injection NMOS, 60 um, from TANKP to TANKN |
-| `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank and 26 varactor gates |
+| `ip/switch.sp` | injection NMOS, 44 um in 2 um fingers, from TANKP to TANKN |
+| `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank with 36 um switches, 26 varactor gates of 1.4 by 0.15 um, 2 pF on VTUNE |
 | `ip/sneld_input.sp` | 864 fF coupling MIM and 2 kohm gate bias to VDD |
-| `ip/sneld_bias.sp` | reference diode, tail and buffer mirrors, EN switch and pull-downs |
-| `ip/sneld_buffer.sp` | AC-coupled common-source pair with rppd loads and neutralisation |
+| `ip/sneld_bias.sp` | reference diode, tail and buffer mirrors, EN switches and pull-downs |
+| `ip/sneld_buffer.sp` | AC-coupled common-source pair (21 um, 133 fF coupling) with rppd loads and neutralisation |
+| `ip/sneld_decap.sp` | 2.8 pF of cap_cmim from VDD to VSS |
 | `ip/sneld_coil.sp` | lumped coil model (the PDK has no inductor model) |
 | `ip/sneld_core.sp`, `ip/sneld.sp` | the core (pair, switch, tuning) and the macro top level |
+| `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring |
+
+The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 104.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
+
+![Drawn core](doc/core_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/sneld.toml BENCH --corner CORNER` runs and the CI `signoff run` of this revision with the settings recorded in `tune/tt.csv`. Only `tt` (27 C, 1.2 V) has recorded settings so far, so the rows that also run at `ss_cold`, `ss_hot` and `ff_hot` stay open there.
+Every figure below comes from this revision's `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml`, with the drawn core's extraction and the other cells as schematics, and the settings in `tune/`. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
 
-| Row | Limit | Result | Bench, corner | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_channels_typical | at most 10 deg | 0.12 to 0.47 deg on the four channels | lock, tt | met |
-| lock_band | at most 10 deg | 0.10 to 0.57 deg from 38.5 to 43.5 GHz | lock, tt | tt met, other corners open |
-| lock_channels | at most 10 deg | 0.12 and 0.47 deg on channels 1 and 4 | lock, tt | tt met, other corners open |
-| lock_mismatch | at most 10 deg | 0.13 to 0.65 deg over 6 samples at 38.5 and 43.5 GHz | lock, tt | met |
-| lock_range | at least 1.0 GHz | 2.12 GHz (39.912 to 42.032 GHz, band 2, VTUNE 0.45 V) | lockrange, tt | tt met, other corners open |
-| power | at most 16 mW | 10.35 to 10.73 mW | lock, tt | met |
-| output_swing | at least 300 mV | 736 to 750 mV | lock, tt | tt met, other corners open |
-| wake_up | at most 10 ns | 4.53 ns (38.88 GHz), 3.85 ns (43.20 GHz) | wake, tt | tt met, other corners open |
-| power_down | at most 2 uA | 0.955 uA (band 0), 0.926 uA (band 3) | sleep, ff_hot | met |
-| oxide_stress | at most 1.6 V | 1.229 V (38.5 GHz), 1.439 V (43.5 GHz) | lock, tt | tt met, other corners open |
-| model_agreement | at most 15% | the model is not built yet | lockrange | open |
-| lock_wide (stretch) | at most 10 deg | locks from 38.0 to 44.5 GHz; 37.5 GHz is below the lowest band | lock, tt | open |
+| lock_band | at most 10 deg | 0.61 deg | ss_hot, 40.5 GHz | met |
+| lock_channels_typical | at most 10 deg | 0.28 deg | tt only | met |
+| lock_channels | at most 10 deg | 0.32 deg | ff_hot, 43.2 GHz | met |
+| lock_mismatch | at most 10 deg | 0.35 deg | tt, 43.5 GHz, 6 samples | met |
+| lock_range | at least 1.0 GHz | 1.02 GHz | ss_hot | met |
+| power | at most 16 mW | 9.61 mW | tt only | met |
+| output_swing | at least 300 mV | 322 mV | ss_hot, 38.5 GHz | met |
+| wake_up | at most 10 ns | 7.31 ns | ss_hot, 38.88 GHz | met |
+| power_down | at most 2 uA | 0.857 uA | ff_hot only | met |
+| core_swing | at least 400 mV | 429 mV | ss_hot, band 0 | met |
+| oxide_stress (own row) | at most 1.6 V | 1.506 V | ss_cold, 43.5 GHz | met |
+| supply_ripple (own row) | at most 50 mV | 21.6 mV | tt, 43.5 GHz | met |
+| vtune_ripple (own row) | at most 30 mV | 10.3 mV | tt, 43.5 GHz | met |
+| model_agreement | at most 15% | the model is not built yet | | open |
+| lock_wide (stretch) | at most 10 deg | 37.5, 38.0, 44.0 and 44.5 GHz have no setting at tt | tt only | open |
 
-The free-running output spans 18.81 GHz (band 0, VTUNE 0.15 V) to 22.54 GHz (band 3, VTUNE 1.2 V) at `tt` in the `make tune` sweep. The EMF that puts 400 mV on the switch gate rises from 0.596 V at 38 GHz to 0.680 V at 44.5 GHz, because the 50 ohm source works against the 60 um switch's gate capacitance.
+The single-band lock range is 2.12 GHz at `tt`, 1.72 GHz at `ss_cold`, 1.02 GHz at `ss_hot` and 2.22 GHz at `ff_hot`. The free-running core (`core` testbench, VTUNE at VDD/2) swings 1011 and 1140 mV at `tt`, 1088 and 1272 mV at `ss_cold`, 429 and 822 mV at `ss_hot` and 817 and 943 mV at `ff_hot` (band 0 and band 3). With IBIAS present and EN low the macro draws 0.869 uA at `ff_hot` (sleep testbench), because EN also cuts the buffer-bias mirror.
 
-The largest terminal-to-bulk voltage is 1.99 V at 43.5 GHz, on the tank nodes. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock bench prints it as `bulk_v` and bounds nothing with it.
+The band and VTUNE settings of each corner are recorded in `tune/CORNER.csv`. At `tt` the free-running output runs from 19.13 GHz (band 0, VTUNE 0.15 V) to 22.00 GHz (band 3, VTUNE 1.2 V), and the source EMF that puts 400 mV on the switch gate rises from 0.56 V at 38.5 GHz to 0.61 V at 43.5 GHz.
 
-One 15 ns lock run at 43.5 GHz takes 71.6 CPU seconds at `tt` and 62.8 s at `ff_hot` on one thread (two runs of the lock bench's simulation side by side, the `ff_hot` one with the `tt` setting, which also locks). The ceiling is 90 s. On a fully loaded machine the same figure read up to 96 s at 44.5 GHz, so the stretch points sit near the ceiling. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone took 411 s on 8 cores, most of it in the `tt` lock, wake and lockrange runs, since the other corners stop at once for want of settings.
+The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock testbench prints it as `bulk_v` and bounds nothing with it.
+
+The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Five figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 43.5 GHz at both cold high-supply crossings (1.601 and 1.635 V), and three input frequencies that have no setting when the MIMs move against the transistors.
+
+One 15 ns lock run on the extracted core takes 20 to 37 CPU seconds at `ff_hot` and 25 to 44 s at `tt` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
 ## Use
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off. While rows are still pending the last line reads SIGNOFF OPEN, and `signoff/pending` lists each with its reason.
+You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer with the packages in `requirements.txt` (gdstk and klayout draw the core), and the `signoff` command. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off. While rows are still pending the last line reads SIGNOFF OPEN, and `signoff/pending` lists each with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | runs the Python tests, then `signoff run signoff/sneld.toml` |
+| `make` | draws and extracts the core, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
+| `make test` | runs the Python tests, draws and extracts the core, then `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` |
 
-`make tune` rewrites `tune/tt.csv` from a free-running sweep and locked calibration runs. It takes about 4 minutes on 8 cores and stays out of CI, so the committed file is what the benches read. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock bench with a plain message, and no other corner's file is used.
+`make layout` writes `build/layout/sneld_core.gds`, and `make extract` extracts it and merges its fingers into `build/extracted/sneld_core_fingers.spice`, which every testbench outside sign-off reads. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+
+`.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
 ## Lock
 
-Lock is judged by `sneld/lock.py` over the last 100 output cycles of a 15 ns transient. Each rising zero crossing of OUTP - OUTN is paired with every second rising crossing of the LO, and the spread of their phases must stay under 10 degrees. A run that ends early, a truncated raw file and a window with too few cycles are errors. The gate amplitude (`gate_mv`) is the Fourier component at the LO frequency over the same window, and a run more than 5% off 400 mV exits with an error.
+Lock is judged by `sneld/lock.py` over the last 100 output cycles of a 15 ns transient. Each rising zero crossing of OUTP - OUTN is paired with every second rising crossing of the LO, and the spread of their phases must stay under 10 degrees. A run that ends early, a truncated raw file and a window with too few cycles are errors. The gate amplitude (`gate_mv`) is the Fourier component at the LO frequency over the same window, and a run more than 5% off 400 mV exits with an error. Every whole-circuit testbench feeds VDD through 0.5 ohm and 100 pH, and the lock testbench prints the 2f ripple on the macro's VDD and the ripple on VTUNE.
 
 ## Documents
 
-`doc/design_review.rst` holds the design review of the plan with the test that covers each finding, and `doc/failures.rst` the design failures met while building the cells, each with its cause and fix.
+`doc/design_review.rst` holds the design reviews with the test that covers each finding, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met while building the cells and the layout, each with its cause and fix. `doc/attempts/` keeps the recorded attempts at a row.
