@@ -71,7 +71,7 @@ Every figure below comes from this revision's `signoff run signoff/sneld.toml` a
 | supply_ripple (own row) | at most 50 mV | 21.6 mV | tt, 43.5 GHz | met |
 | vtune_ripple (own row) | at most 30 mV | 10.3 mV | tt, 43.5 GHz | met |
 | model_agreement | at most 15% | the model is not built yet | | open |
-| lock_wide (stretch) | at most 10 deg | 37.5, 38.0, 44.0 and 44.5 GHz have no setting at tt | tt only | open |
+| lock_wide (stretch) | at most 10 deg | 37.5, 38.0 and 44.5 GHz have no setting at tt | tt only | open |
 
 The single-band lock range is 2.12 GHz at `tt`, 1.72 GHz at `ss_cold`, 1.02 GHz at `ss_hot` and 2.22 GHz at `ff_hot`. The free-running core (`core` testbench, VTUNE at VDD/2) swings 1011 and 1140 mV at `tt`, 1088 and 1272 mV at `ss_cold`, 429 and 822 mV at `ss_hot` and 817 and 943 mV at `ff_hot` (band 0 and band 3). With IBIAS present and EN low the macro draws 0.869 uA at `ff_hot` (sleep testbench), because EN also cuts the buffer-bias mirror.
 
@@ -81,7 +81,7 @@ The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceed
 
 The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Five figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 43.5 GHz at both cold high-supply crossings (1.601 and 1.635 V), and three input frequencies that have no setting when the MIMs move against the transistors.
 
-One 15 ns lock run on the extracted core takes 20 to 37 CPU seconds at `ff_hot` and 25 to 44 s at `tt` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of this revision took 737 s on 8 cores, with an empty HOME and the system Python first on PATH.
+One 15 ns lock run on the extracted core takes 20 to 37 CPU seconds at `ff_hot` and 25 to 44 s at `tt` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of this revision took 751 s on 8 cores, with an empty HOME and the system Python first on PATH.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
