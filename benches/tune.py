@@ -21,6 +21,7 @@ OXIDE_V = 1.6
 FLOOR_MARGIN = 0.02
 FIRST_EMF = 0.6
 
+
 def lock_frequencies(corner):
     """Input frequencies of every lock row that runs at this corner."""
     limits = tomllib.loads(spice.LIMITS.read_text())
@@ -33,6 +34,7 @@ def lock_frequencies(corner):
         found.update(row.get("at", {}).get("fin", []))
     return sorted(found)
 
+
 def free_run(corner, band, vtune):
     """Free-running frequency, differential swing and tank peak of one band and VTUNE."""
     folder = ROOT / "build" / "tune" / corner / f"free_b{band}_{vtune:.3f}"
@@ -40,6 +42,7 @@ def free_run(corner, band, vtune):
     point = free.judge(lock.vector(plot, "time"), lock.vector(plot, "v(xdut.tankp)"),
                        lock.vector(plot, "v(xdut.tankn)"), FREE_STOP)
     return dict(point, band=band, vtune=vtune)
+
 
 def calibrate(corner, fin, band, vtune):
     """Scale the source EMF twice from locked runs so that the gate sees 400 mV."""
@@ -53,6 +56,7 @@ def calibrate(corner, fin, band, vtune):
                                        CALIBRATE_STOP - 40 / fin, CALIBRATE_STOP)
         emf = round(emf * lock.GATE_MV / gate, 4)
     return emf, gate
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -102,6 +106,7 @@ def main():
     path.write_text("\n".join(lines) + "\n")
     print(f"tune {corner}: wrote {path.relative_to(ROOT)}", flush=True)
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

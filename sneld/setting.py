@@ -44,10 +44,8 @@ def free_running(corner, folder=FOLDER):
 
 def nearest(corner, target_ghz, folder=FOLDER):
     """Free-running row nearest a target, with the EMF recorded for the lock row nearest twice its frequency."""
-    table = rows(corner, folder)
-    sweep = [(int(row["band"]), float(row["vtune_v"]), float(row["free_ghz"]))
-             for row in table if row["kind"] == "free"]
-    locked = [row for row in table if row["kind"] == "lock"]
+    sweep = free_running(corner, folder)
+    locked = [row for row in rows(corner, folder) if row["kind"] == "lock"]
     if not sweep:
         raise SettingError(f"no free-running rows recorded for corner {corner}")
     if not locked:
