@@ -21,8 +21,6 @@ STOP = 12e-9
 SPAN = 1e-9
 SETTLE = 0.02
 STARTED_MV = 20.0
-FIXTURE = ["sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
-CORE = ["pair", "switch", "tuning"]
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -51,11 +49,9 @@ def bench_files(folder, corner, band, stop):
     spice.bench_files(folder, corner)
     given = os.environ.get("SIGNOFF_NETLIST")
     if given and os.environ.get("SIGNOFF_HEADER"):
-        # Add whatever the given netlist lacks, so that a drawn sneld_core replaces the schematic's.
+        # Add the fixture cells that the given netlist lacks; it holds the drawn sneld_core.
         have = defined(given)
-        extra = [cell for cell in FIXTURE + CORE if cell not in have]
-        if "sneld_core" in have:
-            extra = [cell for cell in extra if cell not in CORE]
+        extra = [cell for cell in spice.CELLS if cell not in have]
         text = f".include {given}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
         (folder / "netlist.spice").write_text(text)
         levels = [level for level in spice.LEVELS if level not in have]
