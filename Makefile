@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout extract layout-plot unit test clean
+.PHONY: lock tables tune crossings layout extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -28,6 +28,9 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+datasheet: extract layout-plot
+	$(PYTHON) doc/datasheet.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

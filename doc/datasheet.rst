@@ -1,0 +1,225 @@
+Sneld datasheet
+===============
+
+Sneld is a direct injection-locked divide-by-two on IHP SG13G2, delivered as a
+hard macro. It takes the first LO of a 60 GHz dual-conversion receiver (38.88
+to 43.20 GHz on channels 1 to 4) and gives your I/Q mixers a locked
+differential second LO at half that frequency. A cross-coupled NMOS pair
+oscillates on a centre-tapped LC tank near half the input frequency, and an
+NMOS switch across the tank, gated by the LO, pulls the tank's zero crossings
+onto alternate input cycles. Four MIM bands and a MOS varactor pair place the
+free-running frequency, so a narrow single-band lock range still covers 38.5
+to 43.5 GHz. A common-source buffer drives the mixer gates, and EN powers the
+whole macro down.
+
+The drawn core (pair, switch, band bank and varactors) is 118.5 by 104.5 um.
+The pair sits in common centroid between dummies, the switch is placed on the
+axis, and the bank and varactors are mirrored about it. TANKP and TANKN leave
+on the top metal for the coil's pads. The core is clean in the kit's KLayout
+DRC and matches its schematic in LVS.
+
+.. image:: core_layout.png
+   :alt: Drawn core, main layers
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 30 48
+
+   * - Port
+     - Direction
+     - Level
+     - Note
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - One supply and one ground. The testbenches feed VDD through 0.5 ohm and
+       100 pH of rail, and the macro's own 2.8 pF decap carries the 2f current.
+   * - INP
+     - input
+     - 400 mV peak at GATE, from a 50 ohm source with an EMF of 0.544 to
+       0.619 V peak
+     - The first LO, AC-coupled through an 864 fF MIM with a 2 kohm gate bias
+       to VDD. The EMF needed at each input frequency and corner is given in
+       the source EMF table below.
+   * - IBIAS
+     - input
+     - 100 uA into the pin
+     - Reference current. The testbenches move it by 10% with the corner.
+   * - EN
+     - input
+     - CMOS
+     - High runs the macro, low powers it down.
+   * - B1, B0
+     - input
+     - CMOS
+     - Band, from 0 (most capacitance, lowest frequency) to 3.
+   * - VTUNE
+     - input
+     - from the corner's stress floor to VDD
+     - Varactor control, driven through a 1 kohm DAC, with 2 pF on the pin.
+   * - OUTP, OUTN
+     - output
+     - 300 mV peak differential or more at the mixer gates
+     - Each side drives a 200 fF MIM into a 30 fF mixer gate biased through
+       5 kohm.
+
+The stress floor is the peak tank voltage less 1.6 V, plus 20 mV. Below it the
+varactor oxide sees more than 1.6 V, so you must never set VTUNE lower than
+the recorded settings of your corner.
+
+Settings against input frequency
+--------------------------------
+
+The divider locks only within about 1 to 2 GHz of twice its free-running
+frequency, so you must set the band and VTUNE for each channel. The tables
+below give the setting recorded for every input frequency at the four corners
+``tt`` (27 C, 1.2 V), ``ss_cold`` (-40 C, 1.08 V), ``ss_hot`` (125 C, 1.08 V)
+and ``ff_hot`` (125 C, 1.32 V). They were written by ``make tune`` from
+free-running sweeps and locked calibration runs of the extracted core, with
+the other cells as schematics, and the sign-off lock runs use exactly these
+settings. Only free-running points whose swing had settled and whose VTUNE lies
+above the stress floor were kept.
+
+Silicon will not sit at a named corner, so your receiver should find the band
+and VTUNE by its own calibration. The spread between the corners shows how far
+that calibration must reach. Note that the 44.0 GHz row at ``tt`` was recorded
+after the last sign-off run, which found no setting there, so it has not been
+judged by sign-off.
+
+.. image:: datasheet_settings.png
+   :alt: Band and VTUNE against input frequency at each corner
+
+.. include:: datasheet_settings.rst
+
+Results
+-------
+
+Every figure in this section comes from the last full sign-off run
+(``signoff run signoff/sneld.toml`` and ``signoff run signoff/core.toml``)
+unless its caption names another run. The macro testbenches (lock, lock range,
+wake and sleep) simulate the drawn core's capacitance-only extraction, with
+each device's fingers merged into one instance, and the other cells
+(input network, bias, buffer, decap and coil model) as schematics. Note that
+the sign-off tool's own table labels these figures "schematic" although the
+core is the extracted layout. This is a labelling quirk of the tool. The
+``core_swing`` row simulates Magic's own extracted netlist of the core, every
+finger a device, with the rest of the macro as its fixture.
+
+Each row of the table is judged at all four corners unless a corner reads "not
+run". The worst figure is the one nearest its limit over every corner,
+input frequency and mismatch sample, and the corner columns give the worst
+figure at each corner. No figure in this section comes from a model.
+
+.. include:: datasheet_results.rst
+
+``ss_hot`` is the limiting corner for lock range, output swing, wake-up and the
+core's free-running swing, since the slow devices at 125 C and 1.08 V give
+the pair the least gain.
+``model_agreement`` stays open until the lock-range model is built, and
+``lock_wide`` and ``phase_noise`` are stretch rows that the run did not
+measure.
+
+The output swing at the mixer gates is plotted below for every corner from
+the same run. It is lowest at the bottom of the range at ``ss_hot``, where the
+tank runs in band 0 with the most capacitance.
+
+.. image:: datasheet_swing.png
+   :alt: Output swing against input frequency at each corner
+
+Power-down
+----------
+
+With EN low, the bias cell disconnects the tail gate line from the reference
+diode and pulls it to VSS, opens the input branch of the buffer-bias mirror,
+lifts the mirror's PMOS gates to VDD and pulls the buffer bias to VSS. The band
+bank has no DC path in either state. The ``power_down`` row is judged at
+``ff_hot`` with IBIAS off, the largest leakage case. Because EN also cuts the
+buffer-bias mirror, the supply current rises only slightly if your reference
+keeps driving IBIAS during power-down. The sleep testbench measures the supply
+current of the macro alone, with the reference fed from a source of its own,
+and averages it over the last 5 ns of a 20 ns transient. The three currents
+are in the power-down table above.
+
+Wake-up
+-------
+
+After EN rises, the oscillation grows from the tank's own noise and the input
+pulls it into lock. The ``wake_up`` row counts the time from the enable edge
+until the output phase stays within 10 degrees of its final value and the
+amplitude stays above 90% of it, over a 25 ns transient. The plot shows one
+wake testbench run at ``tt`` and 40.32 GHz (channel 2), made by
+``make datasheet`` on the extracted core with the other cells as schematics.
+Its legend gives the settling time of that run.
+
+.. image:: datasheet_wake.png
+   :alt: EN and the differential output during wake-up at tt, 40.32 GHz
+
+Device stress
+-------------
+
+The ``oxide_stress`` row holds the largest gate-source, gate-drain and
+drain-source voltage of every core and buffer device to 1.6 V, locked at 38.5
+and 43.5 GHz. The models also list 1.6 V for gate-bulk and drain-bulk, and the
+macro exceeds that by design on three nodes. Every terminal on TANKP, TANKN
+or GATE (for example the pair's drains and gates and the switch's drain, source
+and gate) swings above VDD while its bulk is grounded, so its terminal-to-bulk
+voltage reaches VDD plus the single-ended swing. The sign-off lock runs put it
+close to 2 V, as the bulk voltage table above shows.
+
+This is safe for two reasons. A gate on these nodes is either inverted, so its
+oxide sees the gate-channel voltage that ``oxide_stress`` already bounds, or
+depleted, so the depletion layer takes part of the gate-bulk voltage. The
+drain and source junctions break down far above 1.6 V. The lock testbench
+prints the largest terminal-to-bulk voltage as ``bulk_v`` and no row bounds it.
+The Sneld architecture (Device stress) gives the budget behind this exception,
+and the Design review (R12) records how it came to be stated by node.
+
+The crossings of transistor and passive corners, supply and temperature that
+sign-off does not run are reported in Crossings (Results). Two of them, at
+-40 C and 1.32 V, put the pair's drain-source voltage just above 1.6 V at
+43.5 GHz.
+
+CPU time
+--------
+
+One 15 ns lock run on the extracted core takes 20 to 37 CPU seconds at
+``ff_hot`` and 25 to 44 s at ``tt`` on one thread, read from the lock
+testbench's ``cpu_s`` during the sign-off run with eight runs side by side. The
+``core`` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. A CI
+run from a fresh clone, ``make tables`` and ``make test`` included, took 751
+and 758 s of wall time on 8 cores.
+
+Lock-range model
+----------------
+
+The figures of this section come from the lock-range testbench and are
+plotted in ``doc/datasheet_lockrange.png``.
+
+Planted faults
+--------------
+
+Sign-off applies each planted fault to a copy of the design and must see the
+named check fail. A fault that passes would show that the check cannot catch
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 16 16
+
+   * - Fault
+     - Change
+     - Run
+     - Must fail
+   * - ``sleep_pulldown``
+     - The BBIAS pull-down is gated by EN instead of ENB, so it is off in
+       power-down. BBIAS floats up on leakage and the buffer pair conducts.
+     - sneld sign-off
+     - ``power_down`` at ``ff_hot``
+   * - ``core_tank_via``
+     - The TopVia2 that joins each TANKN-side bank MIM's top plate to the
+       TANKN line is left out, so the three top plates are open.
+     - core sign-off, after ``make layout``
+     - LVS

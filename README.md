@@ -93,6 +93,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 |---|---|
 | `make` | draws and extracts the core, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
 | `make test` | runs the Python tests, draws and extracts the core, then `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` |
+| `make datasheet` | draws and extracts the core, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
 `make layout` writes `build/layout/sneld_core.gds`, and `make extract` extracts it and merges its fingers into `build/extracted/sneld_core_fingers.spice`, which every testbench outside sign-off reads. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
