@@ -23,14 +23,18 @@ vdac dac 0 {vtune}
 rdac dac vtune 1k
 
 * held tank
-* Each side swings half the differential amplitude about VDD at flo/2. The sources
-* carry the current of every block on the tank, so the oscillator's balance and the
-* switch's pull can be read from them at each input phase.
-vtankp tankp 0 dc {vdd} sin({vdd} {amplitude/2} {flo/2} 0 0 0)
-vtankn tankn 0 dc {vdd} sin({vdd} {-amplitude/2} {flo/2} 0 0 0)
+* Two sources in series across the tank hold its differential swing at flo/2 and leave
+* its common mode free, as the coil and pair set it. The current through them is what
+* every block on the tank draws differentially, so the oscillator's balance and the
+* switch's pull can be read from it at each input phase.
+vtankp tankp middle dc 0 sin(0 {amplitude/2} {flo/2} 0 0 0)
+vtankn middle tankn dc 0 sin(0 {amplitude/2} {flo/2} 0 0 0)
 
 * first LO through 50 ohm
-vlo emf 0 dc 0 sin(0 {emf} {flo} 0 0 {phase})
+* The source is zero at the operating point and steps onto its phase at t = 0, so the
+* input's coupling MIM starts charged to the mean of the wave. A SIN source with a phase
+* would charge it to its first value, which leaves GATE up to 0.45 V off VDD for ns.
+blo emf 0 v = {emf} * sin(2 * pi * {flo} * time + {phase} * pi / 180) * (time > 0 ? 1 : 0)
 rsource emf inp 50
 
 * DUT
@@ -50,7 +54,7 @@ xmixbiasp mgp mid 0 rppd w=1u l=19u b=0
 xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 
 * probes
-.save i(vtankp) i(vtankn) v(gate)
+.save i(vtankp) v(gate) v(tankp) v(tankn)
 
 * control
 .options method=gear reltol=1e-3

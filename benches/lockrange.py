@@ -25,6 +25,7 @@ TARGET_GHZ = 20.5
 SPREAD = 0.2e9
 DRIFT_DEG = 10.0
 SWINGS = [0.2, 0.4, 0.6, 0.8, 1.0, 1.2]
+DETUNE = 0.02
 HELD_STOP = 1.5e-9
 HELD_SETTLE = 0.4e-9
 INPUT_DBC = -100.0
@@ -67,7 +68,7 @@ def search(options):
               f"drift {result['drift_deg']:.1f} deg, gate {result['gate_mv']:.0f} mV{tank}, "
               f"{seconds:.0f} s", file=sys.stderr, flush=True)
         if answer:
-            lock.gate_check(result)
+            gate_check(result, options.scale)
         return answer
 
     found = edges.edge(locked, options.inside, options.outside)
@@ -78,7 +79,7 @@ def search(options):
 def start(options, edge, folder, band, vtune, emf, inside, outside):
     command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--edge", edge, "--corner", options.corner,
                "--folder", str(folder / edge), "--band", str(band), "--vtune", str(vtune),
-               "--emf", str(emf), "--inside", str(inside), "--outside", str(outside)]
+               "--emf", str(emf), "--inside", str(inside), "--outside", str(outside), "--scale", str(options.scale)]
     return subprocess.Popen(command, stdout=subprocess.PIPE, text=True, start_new_session=True)
 
 
@@ -88,6 +89,14 @@ def deck(folder, corner, fin, name, parameters):
     (folder / "setting.spice").write_text("".join(f".param {key}={value}\n" for key, value in parameters.items()))
     shutil.copy(BENCHES / name, folder / name)
     spice.run(name, folder)
+
+
+def gate_check(result, scale):
+    """Hold the gate at the recorded 400 mV, or at its scaled share for a datasheet sweep."""
+    if scale == 1:
+        lock.gate_check(result)
+    elif abs(result["gate_mv"] - scale * lock.GATE_MV) > lock.GATE_TOLERANCE * scale * lock.GATE_MV:
+        raise BenchError(f"gate amplitude {result['gate_mv']:.1f} mV is more than 5% off {scale * lock.GATE_MV:.0f} mV")
 
 
 def vdd_of(corner):
@@ -125,7 +134,7 @@ def held_run(folder, corner, fin, band, vtune, emf, amplitude, phase):
     stamps = np.real(plot["time"])
     if not reaches(stamps, stop):
         raise BenchError(f"the held-tank run in {folder} ended at {stamps[-1] * 1e9:.3f} ns")
-    current = (np.real(plot["i(vtankn)"]) - np.real(plot["i(vtankp)"])) / 2
+    current = -np.real(plot["i(vtankp)"])
     cycles = np.floor((stop - HELD_SETTLE) * fin / 2)
     return model.fundamental(stamps, current, fin / 2, stop - cycles * 2 / fin, stop)
 
@@ -134,25 +143,32 @@ def held_table(folder, corner, fin, band, vtune, emf, swing):
     """Held-tank currents over swing and input phase, and with the input at rest."""
     amplitudes = [round(share * swing, 4) for share in SWINGS]
     phases = [360.0 * k / model.PHASES for k in range(model.PHASES)]
-    jobs = [(amplitude, phase, emf) for amplitude in amplitudes for phase in phases]
-    jobs += [(amplitude, 0.0, 0.0) for amplitude in amplitudes]
+    jobs = [(amplitude, phase, emf, 1.0) for amplitude in amplitudes for phase in phases]
+    jobs += [(amplitude, 0.0, 0.0, 1.0) for amplitude in amplitudes]
+
+    # detune the resting tank to read its susceptance slope
+    jobs += [(swing, 0.0, 0.0, 1.0 + sign * DETUNE) for sign in (-1, 1)]
     print(f"held tank: {len(jobs)} runs at {', '.join(f'{a * 1e3:.0f}' for a in amplitudes)} mV, "
-          f"{model.PHASES} phases and at rest", flush=True)
+          f"{model.PHASES} phases, at rest and detuned", flush=True)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(held_run, folder / f"held_{amplitude * 1e3:.0f}mV_{phase:.1f}deg_{'on' if e else 'rest'}",
-                               corner, fin, band, vtune, e, amplitude, phase) for amplitude, phase, e in jobs]
+        futures = [pool.submit(held_run, folder / f"held_{amplitude * 1e3:.0f}mV_{phase:.1f}deg_"
+                                                  f"{'on' if e else 'rest'}_{scale:.2f}",
+                               corner, fin * scale, band, vtune, e, amplitude, phase)
+                   for amplitude, phase, e, scale in jobs]
         results = [future.result() for future in futures]
     count = len(amplitudes) * len(phases)
     currents = np.array(results[:count]).reshape(len(amplitudes), len(phases), 2)
-    rest = np.array(results[count:])
+    rest = np.array(results[count:count + len(amplitudes)])
+    below, above = results[-2], results[-1]
     return {"amplitudes": np.array(amplitudes), "phases": np.array(phases), "inphase": currents[:, :, 0],
-            "quadrature": currents[:, :, 1], "rest_inphase": rest[:, 0], "rest_quadrature": rest[:, 1]}
+            "quadrature": currents[:, :, 1], "rest_inphase": rest[:, 0], "rest_quadrature": rest[:, 1],
+            "detuned": ([fin / 2 * (1 - DETUNE), fin / 2 * (1 + DETUNE)], [below[1], above[1]])}
 
 
 def predict(table, swing, found, free_ghz):
     """Model figures from the block runs."""
     amplitudes = table["amplitudes"]
-    capacitance = model.capacitance(free_ghz * 1e9, found.inductance_h)
+    capacitance = model.slope_capacitance(*table["detuned"], swing)
     row = int(np.argmin(np.abs(amplitudes - swing)))
     g2 = model.g2(table["phases"], table["quadrature"][row], amplitudes[row])
     rest_swing = model.balance(amplitudes, table["rest_inphase"])
@@ -184,6 +200,7 @@ def main():
     parser.add_argument("--edge", choices=["low", "high"], help=argparse.SUPPRESS)
     for name in ("band", "vtune", "emf", "inside", "outside"):
         parser.add_argument(f"--{name}", type=float, help=argparse.SUPPRESS)
+    parser.add_argument("--scale", type=float, default=1.0, help="source EMF as a share of the recorded one")
     options = parser.parse_args()
     if not options.corner:
         raise BenchError("give --corner, or run under signoff")
@@ -195,7 +212,7 @@ def main():
     # pick the setting
     started = os.times().children_user
     chosen = setting.nearest(options.corner, TARGET_GHZ)
-    band, vtune, emf = chosen["band"], chosen["vtune"], chosen["emf"]
+    band, vtune, emf = chosen["band"], chosen["vtune"], chosen["emf"] * options.scale
     print(f"lockrange at {options.corner}: band {band}, VTUNE {vtune:.3f} V, recorded free-running "
           f"{chosen['free_ghz']:.4f} GHz, EMF {emf:.4f} V (recorded for {chosen['emf_fin_ghz']:.3f} GHz)", flush=True)
 
@@ -208,6 +225,8 @@ def main():
     centre = 2 * free_ghz * 1e9
     print(f"free-running {free_ghz:.4f} GHz at {point['swing_v'] * 1e3:.0f} mV; tank with the pair off resonates "
           f"at {found.resonance_hz / 1e9:.3f} GHz with Q {found.q:.2f} and {found.inductance_h * 1e12:.0f} pH", flush=True)
+    print(f"free_ghz = {free_ghz:.4f}")
+    print(f"free_swing_mv = {point['swing_v'] * 1e3:.1f}", flush=True)
 
     # measure the locked swing at the centre
     plot, _ = lock.simulate(folder / "centre", options.corner, centre, band, vtune, emf)
@@ -215,7 +234,7 @@ def main():
     if centred["drift_deg"] > DRIFT_DEG:
         raise BenchError(f"no lock at twice the free-running frequency, {centre / 1e9:.4f} GHz "
                          f"(drift {centred['drift_deg']:.1f} deg)")
-    lock.gate_check(centred)
+    gate_check(centred, options.scale)
     swing = centred["tank_mv"] / 1e3
     print(f"locked at {centre / 1e9:.4f} GHz with {swing * 1e3:.0f} mV on the tank, gate {centred['gate_mv']:.0f} mV",
           flush=True)
@@ -228,10 +247,9 @@ def main():
           f"injection ratio {predicted['ratio']:.2f}, edges {predicted['low'] / 1e9:+.3f} and "
           f"{predicted['high'] / 1e9:+.3f} GHz", flush=True)
 
-    # search both edges in parallel, bracketed about the model's half range
-    half = (predicted["high"] - predicted["low"]) / 2
-    brackets = {"low": (centre - half + SPREAD, centre - half - SPREAD),
-                "high": (centre + half - SPREAD, centre + half + SPREAD)}
+    # search both edges in parallel, bracketed about the model's edges
+    brackets = {"low": (centre + predicted["low"] + SPREAD, centre + predicted["low"] - SPREAD),
+                "high": (centre + predicted["high"] - SPREAD, centre + predicted["high"] + SPREAD)}
     workers = {edge: start(options, edge, folder, band, vtune, emf, *brackets[edge]) for edge in ("low", "high")}
     results = {}
     try:
@@ -265,13 +283,12 @@ def main():
     print(f"q = {predicted['q']:.3f}")
     print(f"g2_ms = {predicted['g2'] * 1e3:.4f}")
     print(f"locked_swing_mv = {swing * 1e3:.1f}")
-    print(f"free_ghz = {free_ghz:.4f}")
-    print(f"free_swing_mv = {point['swing_v'] * 1e3:.1f}")
     print(f"pn_free_dbc = {predicted['free_dbc']:.2f}")
     print(f"pn_excess_db = {predicted['locked_dbc'] - (INPUT_DBC - 20 * np.log10(2)):.3f}")
     print(f"band = {band}")
     print(f"vtune_v = {vtune:.3f}")
     print(f"emf_v = {emf:.4f}")
+    print(f"gate_mv = {centred['gate_mv']:.1f}")
     print(f"runs = {low['runs'] + high['runs']}")
     print(f"held_runs = {table['inphase'].size + len(table['rest_inphase'])}")
     print(f"cpu_s = {os.times().children_user - started:.0f}")

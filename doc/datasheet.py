@@ -24,6 +24,10 @@ DOC = ROOT / "doc"
 VALUES = ROOT / "build" / "signoff" / "sneld" / "spec" / "values.csv"
 CORE_VALUES = ROOT / "build" / "signoff" / "core" / "spec" / "values.csv"
 WAKE_FOLDER = ROOT / "build" / "datasheet" / "wake"
+SWEEP_FOLDER = ROOT / "build" / "datasheet"
+SWEEP_SCALES = [0.5, 0.75]
+MODEL_FIGURES = ["range_ghz", "model_ghz", "model_error_pct", "g2_ms", "q", "locked_swing_mv", "free_ghz",
+                 "pn_free_dbc", "pn_excess_db", "gate_mv"]
 WAKE_FIN = 40.32e9
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 DPI = 85
@@ -297,6 +301,81 @@ def plot_wake(folder, printed, path):
     print(f"written {relative(path)}", flush=True)
 
 
+def printed_figures(text, names, where):
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{where} printed no {', '.join(missing)}")
+    return {name: float(printed[name]) for name in names}
+
+
+def signoff_lockrange(values):
+    """Model and transistor figures that the sign-off run's lock-range testbench printed at each corner."""
+    folder = pathlib.Path(values).parent / "lockrange"
+    figures = {}
+    for corner in CORNERS:
+        log = folder / corner / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"{relative(log)} is missing; run `signoff run signoff/sneld.toml` first")
+        figures[corner] = printed_figures(log.read_text(), MODEL_FIGURES, relative(log))
+    return figures
+
+
+def run_sweep():
+    """Run the lock-range testbench at tt with the source EMF scaled down, two scales side by side."""
+    runs = {}
+    for scale in SWEEP_SCALES:
+        folder = SWEEP_FOLDER / f"lockrange_tt_{scale}"
+        command = [sys.executable, str(ROOT / "benches" / "lockrange.py"), "--corner", "tt", "--scale", str(scale),
+                   "--folder", str(folder)]
+        print(f"running the lock-range testbench at tt with {scale} of the EMF in {relative(folder)}", flush=True)
+        runs[scale] = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    figures = {}
+    for scale, process in runs.items():
+        output, errors = process.communicate()
+        (SWEEP_FOLDER / f"lockrange_tt_{scale}.log").write_text(output + errors)
+        if process.returncode != 0:
+            raise DatasheetError(f"the lock-range testbench at {scale} of the EMF exited with {process.returncode}")
+        figures[scale] = printed_figures(output, MODEL_FIGURES, f"the lock-range testbench at {scale} of the EMF")
+    return figures
+
+
+def model_table(figures):
+    header = ["Corner", "Transistors (GHz)", "Model (GHz)", "Error (%)", "g2 (mS)", "Q", "Locked swing (mV)",
+              "Free-running (GHz)", "Free-running noise at 1 MHz (dBc/Hz)", "Excess over input less 6 dB (dB)"]
+    rows = [[f"``{corner}``", f"{entry['range_ghz']:.2f}", f"{entry['model_ghz']:.2f}",
+             f"{entry['model_error_pct']:.1f}", f"{entry['g2_ms']:.2f}", f"{entry['q']:.2f}",
+             f"{entry['locked_swing_mv']:.0f}", f"{entry['free_ghz']:.3f}", f"{entry['pn_free_dbc']:.1f}",
+             f"{entry['pn_excess_db']:.2f}"] for corner, entry in figures.items()]
+    return list_table(header, rows)
+
+
+def plot_lockrange(figures, sweep, path):
+    figure_, axes = pyplot.subplots(figsize=(6, 3.6))
+    points = sorted([(entry["gate_mv"], entry) for entry in sweep.values()] + [(figures["tt"]["gate_mv"], figures["tt"])],
+                    key=lambda point: point[0])
+    gates = [gate for gate, _ in points]
+    axes.plot(gates, [entry["model_ghz"] for _, entry in points], "s-", color="tab:blue", label="model, tt")
+    axes.plot(gates, [entry["range_ghz"] for _, entry in points], "o", color="tab:red", label="transistors, tt")
+    for corner in CORNERS[1:]:
+        entry = figures[corner]
+        axes.plot(entry["gate_mv"], entry["model_ghz"], "s", fillstyle="none", color="tab:blue")
+        axes.plot(entry["gate_mv"], entry["range_ghz"], "o", fillstyle="none", color="tab:red")
+        axes.annotate(corner, (entry["gate_mv"], entry["range_ghz"]), textcoords="offset points", xytext=(6, -3),
+                      fontsize=7)
+    axes.axhline(1.0, color="black", linestyle="--", linewidth=1, label="lock_range limit")
+    axes.set_xlabel("injection at the switch gate (mV peak)")
+    axes.set_ylabel("single-band input lock range (GHz)")
+    axes.set_ylim(0, None)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("Lock range against injection (lock-range testbench, extracted core)", fontsize=9)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=DPI)
+    pyplot.close(figure_)
+    print(f"written {relative(path)}", flush=True)
+
+
 def check_inputs(values):
     """Name every input of the sign-off run that has changed since it ran."""
     report = pathlib.Path(values).parents[1] / "report.json"
@@ -342,6 +421,9 @@ def main():
     text += "\nLargest terminal-to-bulk voltage, locked (lock testbench, sneld sign-off, " \
             "extracted core, other cells schematic):\n\n" + bulk_table(options.values)
     write(DOC / "datasheet_results.rst", text)
+    model_figures = signoff_lockrange(options.values)
+    write(DOC / "datasheet_model.rst", GENERATED.format(sources=f"the lock-range logs of {relative(options.values)}'s run")
+          + "\n" + model_table(model_figures))
 
     # Draw the plots
     plot_settings(settings, DOC / "datasheet_settings.png")
@@ -349,6 +431,7 @@ def main():
     folder = pathlib.Path(options.wake_folder)
     printed = run_wake(folder)
     plot_wake(folder, printed, DOC / "datasheet_wake.png")
+    plot_lockrange(model_figures, run_sweep(), DOC / "datasheet_lockrange.png")
     return 0
 
 

@@ -111,16 +111,17 @@ finger a device, with the rest of the macro as its fixture.
 Each row of the table is judged at all four corners unless a corner reads "not
 run". The worst figure is the one nearest its limit over every corner,
 input frequency and mismatch sample, and the corner columns give the worst
-figure at each corner. No figure in this section comes from a model.
+figure at each corner. Only ``model_agreement`` and ``phase_noise`` involve
+the model, and the lock-range model section below explains them.
 
 .. include:: datasheet_results.rst
 
 ``ss_hot`` is the limiting corner for lock range, output swing, wake-up and the
 core's free-running swing, since the slow devices at 125 C and 1.08 V give
 the pair the least gain.
-``model_agreement`` stays open until the lock-range model is built, and
-``lock_wide`` and ``phase_noise`` are stretch rows that the run did not
-measure.
+``lock_wide`` is a stretch row. At 37.5, 38.0 and 44.5 GHz the ``tt`` settings
+file has no setting, so those runs give no figure. ``phase_noise`` is a
+stretch row too, and it is a model estimate.
 
 The output swing at the mixer gates is plotted below for every corner from
 the same run. It is lowest at the bottom of the range at ``ss_hot``, where the
@@ -195,8 +196,50 @@ and 758 s of wall time on 8 cores.
 Lock-range model
 ----------------
 
-The figures of this section come from the lock-range testbench and are
-plotted in ``doc/datasheet_lockrange.png``.
+``sneld/model.py`` predicts the single-band lock range and the output phase
+noise. The lock-range testbench takes its parameters from block runs at the
+same corner and setting as its own edge search: a free-running transient
+(frequency and swing), the tank's ``.ac`` and ``.noise`` with the pair and
+buffer off (loss, Q and noise current), a locked transient at twice the
+free-running frequency (the locked swing) and 104 short runs with the tank
+held at the free-running frequency. Two sources in series hold the tank's
+differential swing and leave its common mode free. They are run at six swings
+from 0.2 to 1.2 times the locked one, with the input at 16 phases and at
+rest, and at 2% either side of the free-running frequency, which gives the
+tank's large-signal capacitance from its susceptance slope.
+
+At each input phase the model takes the swing at which the held tank's
+in-phase current balances, so that the pair just supplies what the tank and
+switch draw, and the output frequency at which the tank's detuning carries
+the quadrature current there. The lowest and highest of those frequencies are
+the lock edges, and the lock-range testbench brackets its search at each
+predicted edge plus and minus 0.2 GHz. Adler's equation with the injected 2f
+conductance g2 (largest less smallest quadrature current at the locked swing,
+over the swing) is printed beside it as ``adler_ghz``. It overstates the
+range, because the input pulls the swing as well as the phase, and at the
+edges the swing has fallen to about 0.7 of its locked value. The Failures
+page (Lock-range model) and the model agreement attempts give the details.
+
+The phase noise is an estimate, since transient devices in ngspice are silent.
+The free-running oscillator's noise at 1 MHz comes from the tank's noise
+current in Leeson's form, L = i^2 / (4 C^2 V^2 dw^2), without flicker and
+without the pair's own channel noise. The locked output follows half the
+input's phase through a first-order low pass whose corner is the one-sided
+output lock range, and outside it the oscillator's own noise returns. For an
+input of -100 dBc/Hz at 1 MHz the output is -106.02 dBc/Hz, within 0.01 dB of
+the input less 6 dB at every corner, because 1 MHz lies far inside the lock
+range.
+
+.. include:: datasheet_model.rst
+
+The plot gives the lock range against the injection at the switch gate at
+``tt``. The filled points at about 200, 300 and 400 mV come from the lock-range
+testbench with the source EMF scaled to 0.5, 0.75 and 1 of the recorded one
+(``make datasheet`` runs the first two), and the open points from the
+sign-off run at the other corners.
+
+.. image:: datasheet_lockrange.png
+   :alt: Lock range against injection, model and transistors
 
 Planted faults
 --------------
@@ -218,6 +261,15 @@ it.
        power-down. BBIAS floats up on leakage and the buffer pair conducts.
      - sneld sign-off
      - ``power_down`` at ``ff_hot``
+   * - ``band_capacitor``
+     - The band bank's unit MIM is entered as 7.45 by 4.75 um instead of 4.75
+       um square, in the schematic and the layout script alike, so LVS still
+       matches. Each unit grows from about 34 to 53 fF. Free-running runs of
+       the patched copy at the recorded ``tt`` settings put the output 1.63,
+       1.32, 0.93 and 0.43 GHz lower on channels 1 to 4, and the lock
+       testbench sees channels 1 to 3 drift by 3302, 2383 and 1282 degrees.
+     - sneld sign-off, after ``make extract``
+     - ``lock_channels_typical``
    * - ``core_tank_via``
      - The TopVia2 that joins each TANKN-side bank MIM's top plate to the
        TANKN line is left out, so the three top plates are open.

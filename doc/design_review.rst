@@ -26,11 +26,11 @@ budget).
    "R5", "A crossing run with another corner's settings starts 0.4 GHz away from its target, and a working circuit reads as unlocked.", "medium", "``make tune`` writes a file for every corner and crossing, and a corner without a file is a plain error.", "each crossing at its own setting, a test of the missing-file error", "Done. ``tests/test_setting.py`` checks that a corner with no file fails with a plain message. Only tt has a file so far."
    "R6", "At 2 CPU minutes a run and six bisection steps an edge, CI needs about 420 CPU minutes, 52 minutes on 8 cores.", "medium", "Each lock edge is bracketed at the model's prediction plus and minus 0.2 GHz (three steps), a 15 ns run must stay within 1.5 CPU minutes at ff_hot, faults aim at the shortest row and fewer channel and mismatch runs are held. This totals about 150 run-equivalents.", "the CPU time of one run and the CI wall time, both in the README", "A 15 ns lock run at 43.5 GHz took 71.6 CPU seconds at tt and 62.8 s at ff_hot (schematic), against the 90 s ceiling. The README records them and ``.ci/run`` prints its wall time."
    "R7", "A switch strong enough for the lock range loads the tank until, at ss_hot, 21.75 GHz and a 90 uA reference, the swing falls to 0.23 V a side and the mixer gates see about 297 mV.", "medium", "The switch is budgeted by g2 of at least 1.25 mS at ss_cold, its mean conductance joins the tank-loss budget, the swing must stay at least 0.28 V a side at ss_hot, and the buffer and tail get 4.5 mA and 4 mA.", "output_swing at ss_hot, lock_range at ss_cold", "At tt the locked tank swing is 0.99 to 1.24 V differential peak and the mixer gates see 736 to 750 mV (schematic). output_swing at ss_hot and lock_range at ss_cold have not run, because those corners have no settings yet."
-   "R8", "With no input the switch conducts at every tank trough, and a plain 2f figure counts that in-phase self-conduction as injection, so the model promises 1.33 GHz where 0.8 GHz locks. Found by the second review (g2 counts the switch's self-conduction).", "high", "g2 counts only the quadrature current that the input's phase controls. The self-conduction goes into the mean conductance and the tank-loss budget.", "a g2 test on a synthetic switch current, the g2 block run at ss_cold and ff_hot with and without input, model_agreement", "Open. The g2 measurement and the model are not built."
-   "R9", "Taking the largest quadrature current over input phase also counts the current through the switch's own drain and overlap capacitance, the same at every phase, and a 6 um switch that reads 1.25 mS pulls with 0.71 mS.", "high", "g2 is the largest less the smallest quadrature current over at least 16 input phases, divided by the differential amplitude.", "the synthetic-current test with in-phase and capacitive parts added, model_agreement", "Open. The g2 measurement and the model are not built."
-   "R10", "Measuring g2 at the free-running swing ignores that the switch's mean conductance lowers the locked swing to 0.64 to 0.7 of it at ss_cold, and g2 then reads about 1.5 times high.", "high", "The tank is held at the swing of a locked transient at the same setting.", "model_agreement at ss_cold, the g2 block run printing the swing it used", "Open. The g2 measurement and the model are not built."
+   "R8", "With no input the switch conducts at every tank trough, and a plain 2f figure counts that in-phase self-conduction as injection, so the model promises 1.33 GHz where 0.8 GHz locks. Found by the second review (g2 counts the switch's self-conduction).", "high", "g2 counts only the quadrature current that the input's phase controls. The self-conduction goes into the mean conductance and the tank-loss budget.", "a g2 test on a synthetic switch current, the g2 block run at ss_cold and ff_hot with and without input, model_agreement", "Done. ``sneld.model.g2`` returns 1.25 mS within 1% from a synthetic current with 0.8 mS of self-conduction and 20 fF added (``tests/test_model.py``). The lock-range testbench holds the tank with the input at 16 phases and at rest at every corner, and reads g2 of 2.73 mS at ss_cold and 2.96 mS at ff_hot. Adler's equation with that g2 still gave 3.2 times the range at ss_cold, because the input moves the swing as well as the phase, so the model balances the swing at each phase. model_agreement is met at every corner, worst 11.84% at tt (sneld sign-off)."
+   "R9", "Taking the largest quadrature current over input phase also counts the current through the switch's own drain and overlap capacitance, the same at every phase, and a 6 um switch that reads 1.25 mS pulls with 0.71 mS.", "high", "g2 is the largest less the smallest quadrature current over at least 16 input phases, divided by the differential amplitude.", "the synthetic-current test with in-phase and capacitive parts added, model_agreement", "Done. g2 is the largest less the smallest quadrature current over 16 evenly spaced phases, and the model refuses fewer or uneven phases. The synthetic test adds 20 fF of the switch's own capacitance, which drops out."
+   "R10", "Measuring g2 at the free-running swing ignores that the switch's mean conductance lowers the locked swing to 0.64 to 0.7 of it at ss_cold, and g2 then reads about 1.5 times high.", "high", "The tank is held at the swing of a locked transient at the same setting.", "model_agreement at ss_cold, the g2 block run printing the swing it used", "Done. The tank is held at the swing of a locked transient at twice the measured free-running frequency, printed as locked_swing_mv: 1297 mV at ss_cold against 1194 mV free-running. At the setting nearest 20.5 GHz the input raises the swing rather than lowering it as the plan expected, and at the lock edges the swing falls to about 0.7 of the locked one, which the balanced model follows. model_agreement at ss_cold is 11.70%."
    "R11", "An off bank node biased at the full band bit, with the switch's gate-drain held within 1.6 V, leaves only 0.28 V at 1.32 V for the coupled swing, and a MIM that small cannot give the bank's span.", "medium", "The off level is one body-affected NMOS drop below the band bit (about 1.17 V at 1.32 V).", "oxide_stress on every ``lock`` run, the cold high-supply crossing", "Built as a follower in the tuning cell (see R1)."
-   "R12", "The bulk-voltage exception left out source-bulk, though the switch's source sits on the tank at 1.87 V to bulk, and named inversion as the only reason where some of these gates are depleted.", "low", "The exception is stated by node (every terminal on TANKP, TANKN or GATE), covers source-bulk, and gives inversion or depletion as the reason.", "the bulk voltages printed by ``lock``, the datasheet's exception", "``lock`` reports the largest terminal-to-bulk voltage (bulk_v) beside stress_v. The datasheet's statement of the exception is not yet written."
+   "R12", "The bulk-voltage exception left out source-bulk, though the switch's source sits on the tank at 1.87 V to bulk, and named inversion as the only reason where some of these gates are depleted.", "low", "The exception is stated by node (every terminal on TANKP, TANKN or GATE), covers source-bulk, and gives inversion or depletion as the reason.", "the bulk voltages printed by ``lock``, the datasheet's exception", "``lock`` reports the largest terminal-to-bulk voltage (bulk_v) beside stress_v. The datasheet (Device stress) states the exception by node, with inversion or depletion as the reason."
 
 Review of the first whole circuit
 ---------------------------------

@@ -207,3 +207,40 @@ and runs about four times faster.
 and band 2 starts at 20.269 GHz, so 40.5 GHz of input fell between them and
 ``make tune`` recorded nothing. A target within 50 MHz of a band's usable end
 now takes that end, which is a tenth of the half lock range.
+
+Lock-range model
+----------------
+
+**Plain Adler overstates the lock range.** With g2 read as the plan defines it
+(largest less smallest quadrature current over 16 input phases, tank held at
+the locked swing), Adler's equation gave two to three times the range that
+the lock testbench found, and at ``tt`` and ``ss_cold`` its injection ratio
+passed 1. The switch's current over the input's phase traces an ellipse whose
+in-phase axis is about twice its quadrature axis, so at most phases the input
+loads the tank more than the pair can supply, and the swing falls before the
+edge. The model now keeps the swing free: at each phase it takes the swing at
+which the held tank's in-phase current balances and the detuning that carries
+its quadrature current there (``sneld.model.balanced_range``). g2 is still
+printed by the lock-range testbench.
+
+**Held input phase charged the coupling MIM.** A SIN source with a phase starts
+at its first value, so the operating point charged the input's 864 fF MIM to
+it, and GATE sat up to 0.45 V off VDD through the 1.5 ns held-tank run (time
+constant 1.7 ns). The input in ``benches/held.sp`` is now a behavioural source
+that is zero at the operating point and steps onto its phase at t = 0, so GATE
+starts at its mean (1.078 V against 1.075 V in the locked transient at
+``ss_cold``).
+
+**Held common mode.** With each tank node held by a grounded source the
+common mode stayed at VDD, and no input phase balanced at the 1.2 V swing that
+the locked transient keeps at ``tt``, so the model gave 43% less range than the
+transistors. The tank is now held by two sources in series, which fix its
+differential swing and leave the common mode to the coil and the pair.
+
+**Tank capacitance from the coil.** Taking C from the ``.ac`` run's inductance
+and the free-running frequency left the model 14 to 18% above the transistors
+at ``tt`` and ``ss_cold``. The capacitance now comes from the slope of the
+resting held tank's quadrature current at 2% either side of the free-running
+frequency, which includes the pair's and varactor's large-signal share and
+reads 1 to 3% higher. Each attempt is kept in
+``doc/attempts/model_agreement.rst``.

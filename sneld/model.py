@@ -95,9 +95,18 @@ def tank(frequency, impedance, noise_v_hz):
                 1 / (omega ** 2 * capacitance), omega * capacitance / conductance, current ** 2)
 
 
-def capacitance(free_hz, inductance_h):
-    """Large-signal tank capacitance that resonates the tank's inductance at the free-running frequency."""
-    return 1 / ((2 * np.pi * _positive("free-running frequency", free_hz)) ** 2 * _positive("inductance", inductance_h))
+def slope_capacitance(frequencies, quadrature, amplitude):
+    """Tank capacitance from the held tank's quadrature current at two frequencies about the free-running one.
+
+    Near resonance the tank's susceptance rises as 2 C dw, whatever the share of the
+    coil, the varactor's swing and the pair's large-signal capacitance in it.
+    """
+    frequencies = _finite("frequencies", frequencies)
+    quadrature = _finite("quadrature current", quadrature)
+    if len(frequencies) != 2 or len(quadrature) != 2 or frequencies[1] <= frequencies[0]:
+        raise ModelError("the slope needs two rising frequencies with one current each")
+    slope = (quadrature[1] - quadrature[0]) / (2 * np.pi * (frequencies[1] - frequencies[0]))
+    return _positive("tank capacitance from the slope", slope / (2 * _positive("amplitude", amplitude)))
 
 
 def adler_range(free_hz, capacitance_f, q, g2_s):

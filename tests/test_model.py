@@ -140,6 +140,21 @@ def test_tank_refuses_a_sweep_without_resonance():
         model.tank(frequency, impedance, np.ones_like(frequency) * 1e-9)
 
 
+def test_slope_capacitance_of_a_parallel_lc():
+    c, inductance, amplitude = 140e-15, 440e-12, 1.2
+    centre = 1 / (2 * np.pi * np.sqrt(inductance * c))
+    frequencies = [0.98 * centre, 1.02 * centre]
+    quadrature = [(2 * np.pi * f * c - 1 / (2 * np.pi * f * inductance)) * amplitude for f in frequencies]
+    assert model.slope_capacitance(frequencies, quadrature, amplitude) == pytest.approx(c, rel=1e-3)
+
+
+def test_slope_capacitance_refuses_a_falling_slope():
+    with pytest.raises(model.ModelError):
+        model.slope_capacitance([20e9, 21e9], [1e-3, 0.5e-3], 1.0)
+    with pytest.raises(model.ModelError):
+        model.slope_capacitance([21e9, 20e9], [0.5e-3, 1e-3], 1.0)
+
+
 def test_leeson_free_noise():
     # i^2 = 4 kT / 500 ohm = 3.313e-23 A^2/Hz, C = 150 fF, V = 1 V, 1 MHz:
     # 3.313e-23 / (4 * 2.25e-26 * 3.948e13) = 9.32e-12, which is -110.3 dBc/Hz.

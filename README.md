@@ -70,10 +70,11 @@ Every figure below comes from this revision's `signoff run signoff/sneld.toml` a
 | oxide_stress (own row) | at most 1.6 V | 1.506 V | ss_cold, 43.5 GHz | met |
 | supply_ripple (own row) | at most 50 mV | 21.6 mV | tt, 43.5 GHz | met |
 | vtune_ripple (own row) | at most 30 mV | 10.3 mV | tt, 43.5 GHz | met |
-| model_agreement | at most 15% | the model is not built yet | | open |
+| model_agreement | at most 15% | 11.84% | tt (2.36 against 2.11 GHz) | met |
+| phase_noise (stretch, model estimate) | within 1 dB of the input less 6 dB | 0.00 dB | every corner | met |
 | lock_wide (stretch) | at most 10 deg | 37.5, 38.0 and 44.5 GHz have no setting at tt | tt only | open |
 
-The single-band lock range is 2.12 GHz at `tt`, 1.72 GHz at `ss_cold`, 1.02 GHz at `ss_hot` and 2.22 GHz at `ff_hot`. The free-running core (`core` testbench, VTUNE at VDD/2) swings 1011 and 1140 mV at `tt`, 1088 and 1272 mV at `ss_cold`, 429 and 822 mV at `ss_hot` and 817 and 943 mV at `ff_hot` (band 0 and band 3). With IBIAS present and EN low the macro draws 0.869 uA at `ff_hot` (sleep testbench), because EN also cuts the buffer-bias mirror.
+The single-band lock range is 2.11 GHz at `tt`, 1.71 GHz at `ss_cold`, 1.02 GHz at `ss_hot` and 2.17 GHz at `ff_hot`, and the model gives 2.36, 1.91, 1.07 and 2.37 GHz (errors 11.84, 11.70, 4.88 and 9.22%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1011 and 1140 mV at `tt`, 1088 and 1272 mV at `ss_cold`, 429 and 822 mV at `ss_hot` and 817 and 943 mV at `ff_hot` (band 0 and band 3). With IBIAS present and EN low the macro draws 0.869 uA at `ff_hot` (sleep testbench), because EN also cuts the buffer-bias mirror.
 
 The band and VTUNE settings of each corner are recorded in `tune/CORNER.csv`. At `tt` the free-running output runs from 19.13 GHz (band 0, VTUNE 0.15 V) to 22.00 GHz (band 3, VTUNE 1.2 V), and the source EMF that puts 400 mV on the switch gate rises from 0.56 V at 38.5 GHz to 0.61 V at 43.5 GHz.
 
@@ -103,6 +104,12 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 
 Lock is judged by `sneld/lock.py` over the last 100 output cycles of a 15 ns transient. Each rising zero crossing of OUTP - OUTN is paired with every second rising crossing of the LO, and the spread of their phases must stay under 10 degrees. A run that ends early, a truncated raw file and a window with too few cycles are errors. The gate amplitude (`gate_mv`) is the Fourier component at the LO frequency over the same window, and a run more than 5% off 400 mV exits with an error. Every whole-circuit testbench feeds VDD through 0.5 ohm and 100 pH, and the lock testbench prints the 2f ripple on the macro's VDD and the ripple on VTUNE.
 
+## Lock-range model
+
+`sneld/model.py` predicts the single-band lock range and the output phase noise, and the lock-range testbench (`benches/lockrange.py`) takes its parameters from block runs at the same corner and setting as its own edge search. The free-running frequency and swing come from a transient with the input at rest, the tank's loss, Q and noise current from `.ac` and `.noise` with the pair and buffer off (`benches/tank.sp`), and the locked swing from a transient at twice the free-running frequency. Then 104 short runs of `benches/held.sp` hold the tank's differential swing at the free-running frequency with its common mode free, at six swings from 0.2 to 1.2 times the locked one, with the input at 16 phases and at rest, and at 2% either side of the free-running frequency for the tank's susceptance slope. At each phase the model takes the swing at which the held tank's in-phase current balances and the output frequency at which the tank's detuning carries the quadrature current there, and the lowest and highest give the lock edges. The edge search brackets each at the prediction plus and minus 0.2 GHz and bisects to 50 MHz.
+
+The testbench also prints g2 as the architecture defines it (largest less smallest quadrature current over the input's phase at the locked swing, over that swing) and Adler's range from it. Adler's equation overstates this divider's range two to three times, because the input pulls the swing as well as the phase, so the balanced model is the one held to `model_agreement`. `doc/attempts/model_agreement.rst` keeps every attempt. The phase noise is an estimate from Leeson's form on the tank's noise current, passed through a first-order lock loop whose corner is the one-sided output lock range, for an input of -100 dBc/Hz at 1 MHz.
+
 ## Documents
 
-`doc/design_review.rst` holds the design reviews with the test that covers each finding, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met while building the cells and the layout, each with its cause and fix. `doc/attempts/` keeps the recorded attempts at a row.
+`doc/datasheet.rst` is the datasheet for the integrator, with the settings of each corner, the results, the model and the planted faults. `doc/design_review.rst` holds the design reviews with the test that covers each finding, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met while building the cells and the layout, each with its cause and fix. `doc/attempts/` keeps the recorded attempts at a row.
