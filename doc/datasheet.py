@@ -215,6 +215,13 @@ def write(path, text):
     print(f"written {relative(path)}", flush=True)
 
 
+def save(figure_, path):
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=DPI)
+    pyplot.close(figure_)
+    print(f"written {relative(path)}", flush=True)
+
+
 def plot_settings(settings, path):
     figure_, axes = pyplot.subplots(2, 2, figsize=(7, 5), sharex=True, sharey=True)
     colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
@@ -233,10 +240,7 @@ def plot_settings(settings, path):
         panel.set_ylabel("VTUNE (V)")
     axes[0, 1].legend(fontsize=7, loc="upper left")
     figure_.suptitle("Recorded lock settings (make tune, extracted core)", fontsize=10)
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=DPI)
-    pyplot.close(figure_)
-    print(f"written {relative(path)}", flush=True)
+    save(figure_, path)
 
 
 def plot_swing(records, path):
@@ -254,10 +258,7 @@ def plot_swing(records, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     axes.set_title("Output swing (sneld sign-off, lock testbench, extracted core)", fontsize=9)
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=DPI)
-    pyplot.close(figure_)
-    print(f"written {relative(path)}", flush=True)
+    save(figure_, path)
 
 
 def run_wake(folder):
@@ -295,10 +296,7 @@ def plot_wake(folder, printed, path):
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=7, loc="lower right")
     top.set_title(f"Wake-up at tt, {WAKE_FIN / 1e9:.2f} GHz (wake testbench, extracted core)", fontsize=9)
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=DPI)
-    pyplot.close(figure_)
-    print(f"written {relative(path)}", flush=True)
+    save(figure_, path)
 
 
 def printed_figures(text, names, where):
@@ -370,10 +368,7 @@ def plot_lockrange(figures, sweep, path):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
     axes.set_title("Lock range against injection (lock-range testbench, extracted core)", fontsize=9)
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=DPI)
-    pyplot.close(figure_)
-    print(f"written {relative(path)}", flush=True)
+    save(figure_, path)
 
 
 def check_inputs(values):

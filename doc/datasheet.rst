@@ -233,10 +233,15 @@ range.
 .. include:: datasheet_model.rst
 
 The plot gives the lock range against the injection at the switch gate at
-``tt``. The filled points at about 200, 300 and 400 mV come from the lock-range
-testbench with the source EMF scaled to 0.5, 0.75 and 1 of the recorded one
-(``make datasheet`` runs the first two), and the open points from the
-sign-off run at the other corners.
+``tt``. The filled points come from the lock-range testbench with the source
+EMF at 0.5, 0.75 and 1 of the recorded one, which put 206, 307 and 408 mV on
+the gate at the centre of the range. ``make datasheet`` runs the first two, and
+their gate check is left out because no row judges them. The open points come
+from the sign-off run at the other corners. Below 400 mV the model overstates
+the range more: 0.92 against 0.72 GHz at 206 mV (28%) and 1.53 against
+1.23 GHz at 307 mV (24%). The model is therefore held to the specification's
+15% only at the 400 mV that the macro is specified for, and you should not
+use it to judge a weaker drive.
 
 .. image:: datasheet_lockrange.png
    :alt: Lock range against injection, model and transistors
@@ -268,6 +273,10 @@ it.
        the patched copy at the recorded ``tt`` settings put the output 1.63,
        1.32, 0.93 and 0.43 GHz lower on channels 1 to 4, and the lock
        testbench sees channels 1 to 3 drift by 3302, 2383 and 1282 degrees.
+       The lock-range testbench on the patched copy prints ``free_ghz`` of
+       19.113 GHz where the clean core gives 20.504 GHz (band 1, VTUNE
+       1.2 V), and then stops at its gate check, because the recorded EMF
+       puts 427.5 mV on the gate at the moved frequency.
      - sneld sign-off, after ``make extract``
      - ``lock_channels_typical``
    * - ``core_tank_via``
