@@ -186,12 +186,13 @@ sign-off does not run are reported in Crossings (Results). Two of them, at
 CPU time
 --------
 
-One 15 ns lock run on the extracted core takes 20 to 37 CPU seconds at
-``ff_hot`` and 25 to 44 s at ``tt`` on one thread, read from the lock
+One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at
+``ff_hot`` and 27 to 50 s at ``tt`` on one thread, read from the lock
 testbench's ``cpu_s`` during the sign-off run with eight runs side by side. The
-``core`` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. A CI
-run from a fresh clone, ``make tables`` and ``make test`` included, took 751
-and 758 s of wall time on 8 cores.
+lock-range testbench takes 600 to 710 CPU s a corner for its block runs and
+edge search together. The ``core`` testbench on Magic's own netlist takes 125
+to 251 s for 12 ns. A CI run from a fresh clone of b0a30d8, ``make tables`` and
+``make test`` included, took 1075 s of wall time on 8 cores.
 
 Lock-range model
 ----------------
