@@ -54,7 +54,7 @@ xmixbiasp mgp mid 0 rppd w=1u l=19u b=0
 xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 
 * probes
-.save i(vtankp) v(gate) v(tankp) v(tankn)
+.save i(vtankp)
 
 * control
 .options method=gear reltol=1e-3

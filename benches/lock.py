@@ -101,6 +101,11 @@ def report(result):
     print(f"largest device voltage on {result['stress_where']}, largest to bulk on {result['bulk_where']}")
 
 
+def vdd_at(corner):
+    """Supply of a corner, as signoff sets it or from the limits and crossings files."""
+    return float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+
+
 def gate_check(result):
     error = abs(result["gate_mv"] - GATE_MV) / GATE_MV
     if error > GATE_TOLERANCE:
@@ -149,7 +154,7 @@ def main():
         raise BenchError("give --corner and --fin, or run under signoff")
     fin = float(options.fin)
     folder = pathlib.Path(options.folder or ROOT / "build" / "lock" / f"{options.corner}_{fin / 1e9:.2f}")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(options.corner)["vdd"])
+    vdd = vdd_at(options.corner)
 
     chosen = setting.lookup(options.corner, fin)
     print(f"lock at {options.corner}, {fin / 1e9:.3f} GHz: band {chosen['band']}, "

@@ -40,7 +40,7 @@ class BenchError(RuntimeError):
 def search(options):
     """Find one edge in this process, one ngspice run at a time."""
     folder = pathlib.Path(options.folder)
-    vdd = vdd_of(options.corner)
+    vdd = lock.vdd_at(options.corner)
     cpu = 0.0
 
     def locked(fin):
@@ -101,10 +101,6 @@ def gate_check(result, scale):
         lock.gate_check(result)
 
 
-def vdd_of(corner):
-    return float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-
-
 def free_run(folder, corner, band, vtune, guess_ghz):
     """Free-running frequency and swing from a transient with the input at rest."""
     fin = 2 * guess_ghz * 1e9
@@ -118,8 +114,7 @@ def free_run(folder, corner, band, vtune, guess_ghz):
 
 def tank_run(folder, corner, band, vtune, free_ghz):
     """Tank impedance and noise with the pair and buffer off."""
-    deck(folder, corner, 2 * free_ghz * 1e9, "tank.sp",
-               {"band": band, "vtune": vtune, "flo": 2 * free_ghz * 1e9})
+    deck(folder, corner, 2 * free_ghz * 1e9, "tank.sp", {"band": band, "vtune": vtune, "flo": 2 * free_ghz * 1e9})
     impedance = np.loadtxt(pathlib.Path(folder) / "tank_ac.txt", ndmin=2)
     noise = np.loadtxt(pathlib.Path(folder) / "tank_noise.txt", ndmin=2)
     if impedance.shape[1] != 3 or noise.shape[1] != 2 or len(impedance) != len(noise):
@@ -131,7 +126,7 @@ def held_run(folder, corner, fin, band, vtune, emf, amplitude, phase):
     """Differential current that the blocks on a held tank draw at the output frequency."""
     stop = HELD_STOP
     deck(folder, corner, fin, "held.sp", {"band": band, "vtune": vtune, "emf": emf, "flo": fin,
-                                                "amplitude": amplitude, "phase": phase, "stop": stop})
+                                          "amplitude": amplitude, "phase": phase, "stop": stop})
     plot = raw.read(pathlib.Path(folder) / "held.raw")
     stamps = np.real(plot["time"])
     if not reaches(stamps, stop):
@@ -177,14 +172,14 @@ def predict(table, swing, found, free_ghz):
     if rest_swing is None:
         raise BenchError("the held tank with the input at rest never balances, so the oscillator has no swing")
     reference = float(np.interp(rest_swing, amplitudes, table["rest_quadrature"]))
-    low, high, swings = model.balanced_range(amplitudes, table["inphase"], table["quadrature"], capacitance, reference)
+    low, high, _ = model.balanced_range(amplitudes, table["inphase"], table["quadrature"], capacitance, reference)
     q = 2 * np.pi * free_ghz * 1e9 * capacitance / found.conductance_s
     ratio = g2 / (2 * found.conductance_s)
     half = (high - low) / 4
     free_dbc = model.free_noise(OFFSET, found.noise_a2_hz, capacitance, swing)
     locked_dbc = model.locked_noise(OFFSET, INPUT_DBC, free_dbc, half)
     return {"capacitance": capacitance, "g2": g2, "q": q, "ratio": ratio, "low": low, "high": high,
-            "rest_swing": rest_swing, "swings": swings, "free_dbc": free_dbc, "locked_dbc": locked_dbc,
+            "free_dbc": free_dbc, "locked_dbc": locked_dbc,
             "adler": model.adler_range(free_ghz * 1e9, capacitance, q, g2) if ratio < 1 else None}
 
 
@@ -232,7 +227,7 @@ def main():
 
     # measure the locked swing at the centre
     plot, _ = lock.simulate(folder / "centre", options.corner, centre, band, vtune, emf)
-    centred = lock.figures(plot, centre, vdd_of(options.corner))
+    centred = lock.figures(plot, centre, lock.vdd_at(options.corner))
     if centred["drift_deg"] > DRIFT_DEG:
         raise BenchError(f"no lock at twice the free-running frequency, {centre / 1e9:.4f} GHz "
                          f"(drift {centred['drift_deg']:.1f} deg)")
