@@ -10,7 +10,7 @@ Sneld lock bench
 
 * parameters
 .param tstep=1p
-.param noise_sigma=2.0u
+.param noise_sigma=4.3u  ; largest corner's tank Norton noise (ff_hot, 13.6 pA/rtHz, pair running) over sqrt(2*5 ps)
 
 * supply and reference
 * The rail from the receiver's grid is 0.5 ohm and 100 pH, so the macro's own decap
@@ -44,9 +44,9 @@ xmixbiasp mgp mid 0 rppd w=1u l=19u b=0
 xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 
 * tank thermal noise
-* A seeded Gaussian current of 4kT/R across the tank, with R the tank's 400 ohm
-* differential loss, starts the oscillator as its own noise would. Samples of 5 ps
-* cover 100 GHz, and sigma = sqrt(4kT/R/(2*5 ps)).
+* A seeded Gaussian current across the tank starts the oscillator as its own noise
+* would. Samples of 5 ps cover 100 GHz, and sigma = sqrt(S/(2*5 ps)) for a one-sided
+* Norton density S in A^2/Hz.
 inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * probes

@@ -158,6 +158,72 @@ Its legend gives the settling time of that run.
 .. image:: datasheet_wake.png
    :alt: EN and the differential output during wake-up at tt, 40.32 GHz
 
+Start-up noise source
+---------------------
+
+Transient devices in ngspice are silent, so the lock, core and wake
+testbenches start the oscillator with a seeded Gaussian current across TANKP
+and TANKN. The source holds each sample for 5 ps, which makes it white up to
+100 GHz, and a one-sided Norton density S (in A^2/Hz) needs a standard
+deviation of sqrt(S / (2 x 5 ps)). The testbenches use 4.3 uA at every corner.
+That is the largest of the corner figures below (``ff_hot``), rounded to two
+significant figures. The seeds are fixed.
+
+S is the Norton noise current across the tank at the recorded free-running
+frequency, from a ``.noise`` run of ``benches/blocks/noise.py --corner
+CORNER`` at this revision. The run uses the schematic cells and the extracted
+core. A 0 A current source across the tank is the noise input. EN is high, so
+the pair sits at its operating point, and the coil, bank, varactors,
+injection switch (gate at VDD through its bias resistor), buffer and mixer-gate
+load are all present. For a current input, ngspice's input-referred density
+is the Norton current of every device together, and it does not depend on the
+admittance across the tank, so the pair's negative conductance does not enter
+it. The testbench checks this with a noiseless 2 mS shunt, which moves the
+figure by less than 0.001%. Each corner uses band 2 at the recorded VTUNE
+nearest VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE (V)
+     - Free-running (GHz)
+     - Tail (mA)
+     - EN low (pA/rtHz)
+     - EN high (pA/rtHz)
+     - Source sigma (uA)
+   * - ``tt``
+     - 0.600
+     - 20.709
+     - 3.75
+     - 5.94
+     - 11.16
+     - 3.53
+   * - ``ss_hot``
+     - 0.540
+     - 20.682
+     - 3.09
+     - 7.86
+     - 12.49
+     - 3.95
+   * - ``ff_hot``
+     - 0.660
+     - 20.553
+     - 4.57
+     - 7.80
+     - 13.59
+     - 4.30
+
+The running pair, buffer and bias give 60 to 72% of the noise power. With EN
+low the same testbench reproduces the tank run of the lock-range testbench.
+At ``tt``, band 1 and VTUNE 1.2 V it gives 1.81 uA when converted the same
+way, at the tank's own resonance with the pair off.
+
+The results above come from a sign-off run made with the former 2.0 uA
+source. With 4.3 uA, single runs on the extracted core give the same wake-up
+at ``ss_hot`` and 38.88 GHz (7.31 ns, ``benches/wake.py``) and 0.29 degrees
+of drift against 0.28 at ``tt`` and 40.32 GHz (``benches/lock.py``).
+
 Device stress
 -------------
 
