@@ -10,7 +10,7 @@ Sneld lock bench
 
 * parameters
 .param tstep=1p
-.param noise_sigma=4.3u  ; largest corner's tank Norton noise (ff_hot, 13.6 pA/rtHz, pair running) over sqrt(2*5 ps)
+.param noise_sigma=3.5u  ; smallest corner's tank Norton noise (tt, 11.2 pA/rtHz, pair running) over sqrt(2*5 ps), the slowest start
 
 * supply and reference
 * The rail from the receiver's grid is 0.5 ohm and 100 pH, so the macro's own decap

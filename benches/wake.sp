@@ -10,7 +10,7 @@ Sneld wake-up bench
 
 * parameters
 .param tstep=1p
-.param noise_sigma=4.3u  ; largest corner's tank Norton noise (ff_hot, 13.6 pA/rtHz, pair running) over sqrt(2*5 ps)
+.param noise_sigma=3.5u  ; smallest corner's tank Norton noise (tt, 11.2 pA/rtHz, pair running) over sqrt(2*5 ps), the slowest start
 .param edge=2n
 .param rise=50p
 

@@ -165,9 +165,10 @@ Transient devices in ngspice are silent, so the lock, core and wake
 testbenches start the oscillator with a seeded Gaussian current across TANKP
 and TANKN. The source holds each sample for 5 ps, which makes it white up to
 100 GHz, and a one-sided Norton density S (in A^2/Hz) needs a standard
-deviation of sqrt(S / (2 x 5 ps)). The testbenches use 4.3 uA at every corner.
-That is the largest of the corner figures below (``ff_hot``), rounded to two
-significant figures. The seeds are fixed.
+deviation of sqrt(S / (2 x 5 ps)). The testbenches use 3.5 uA at every corner.
+That is the smallest of the corner figures below (``tt``), rounded to two
+significant figures, because less noise gives the slower start and so the
+harder ``wake_up`` case. The seeds are fixed.
 
 S is the Norton noise current across the tank at the recorded free-running
 frequency, from a ``.noise`` run of ``benches/blocks/noise.py --corner
@@ -219,10 +220,11 @@ low the same testbench reproduces the tank run of the lock-range testbench.
 At ``tt``, band 1 and VTUNE 1.2 V it gives 1.81 uA when converted the same
 way, at the tank's own resonance with the pair off.
 
-The results above come from a sign-off run made with the former 2.0 uA
-source. With 4.3 uA, single runs on the extracted core give the same wake-up
-at ``ss_hot`` and 38.88 GHz (7.31 ns, ``benches/wake.py``) and 0.29 degrees
-of drift against 0.28 at ``tt`` and 40.32 GHz (``benches/lock.py``).
+Single runs with 4.3 uA (the largest figure) on the extracted core gave the
+same wake-up at ``ss_hot`` and 38.88 GHz as the former 2.0 uA source (7.31 ns,
+``benches/wake.py``) and 0.29 degrees of drift against 0.28 at ``tt`` and
+40.32 GHz (``benches/lock.py``), so the choice between the corner figures moves
+neither row.
 
 Device stress
 -------------
