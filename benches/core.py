@@ -4,17 +4,14 @@ import argparse
 import os
 import pathlib
 import re
-import resource
-import shutil
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lock  # noqa: E402
-from sneld import lock as detector, measure, raw, spice  # noqa: E402
+from sneld import bench, lock, locked, measure, raw, spice  # noqa: E402
+from sneld.bench import BenchError, vector  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "core.sp"
 STOP = 12e-9
@@ -23,10 +20,6 @@ SETTLE = 0.02
 STARTED_MV = 20.0
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def defined(path, seen=None):
@@ -56,18 +49,13 @@ def bench_files(folder, corner, band, stop):
         (folder / "netlist.spice").write_text(text)
         levels = [level for level in spice.LEVELS if level not in have]
         (folder / "top.spice").write_text("".join(f".include {spice.IP / level}.sp\n" for level in levels))
-    (folder / "setting.spice").write_text(f".param band={band}\n.param stop={stop}\n")
+    bench.write_setting(folder, {"band": band, "stop": stop})
 
 
 def simulate(folder, corner, band, stop=STOP):
     """Run the core deck once in folder and return its plot and CPU seconds."""
-    folder = pathlib.Path(folder)
     bench_files(folder, corner, band, stop)
-    shutil.copy(DECK, folder / DECK.name)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(DECK.name, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return raw.read(folder / f"{DECK.stem}.raw"), cpu
+    return bench.run_deck(folder, DECK)
 
 
 def whole_cycles(crossings, start, stop):
@@ -80,7 +68,7 @@ def whole_cycles(crossings, start, stop):
 
 def settled(time, tank, stop):
     """Swing of the last ns and of the ns before it, each over whole cycles."""
-    crossings = detector.rising(time, tank)
+    crossings = lock.rising(time, tank)
     first, last, cycles = whole_cycles(crossings, stop - SPAN, stop)
     frequency = cycles / (last - first)
     late = measure.component(time, tank, frequency, first, last)
@@ -91,19 +79,19 @@ def settled(time, tank, stop):
 
 def stress(plot, start, stop):
     """Largest device voltage and 2f ripple on the macro's VDD over the last ns."""
-    pairs, _ = lock.stress_pairs(plot)
-    time = lock.vector(plot, "time")
+    pairs, _ = locked.stress_pairs(plot)
+    time = vector(plot, "time")
     where, volts = measure.largest(time, start, stop, pairs)
     inside = measure.window(time, start, stop)
-    supply = lock.vector(plot, "v(vdd)")[inside]
+    supply = vector(plot, "v(vdd)")[inside]
     return where, volts, float(np.max(np.abs(supply - np.mean(supply))))
 
 
 def figures(plot, stop=STOP):
-    time = lock.vector(plot, "time")
-    if not detector.reaches(time, stop):
+    time = vector(plot, "time")
+    if not lock.reaches(time, stop):
         raise BenchError(f"transient ends at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    tank = lock.vector(plot, "v(xdut.tankp)") - lock.vector(plot, "v(xdut.tankn)")
+    tank = vector(plot, "v(xdut.tankp)") - vector(plot, "v(xdut.tankn)")
     noise = 1e3 * float(np.max(np.abs(tank[time >= stop - SPAN])))
     if noise < STARTED_MV:
         raise BenchError(f"the tank did not start: {noise:.2f} mV peak in the last ns")
@@ -112,9 +100,9 @@ def figures(plot, stop=STOP):
     result["change_pct"] = 100 * (late - early) / late
     result["stress_where"], result["stress_v"], ripple = stress(plot, stop - SPAN, stop)
     result["ripple_mv"] = 1e3 * ripple
-    vtune = lock.vector(plot, "v(vtune)")[time >= stop - SPAN]
-    peak = max(np.max(lock.vector(plot, "v(xdut.tankp)")[time >= stop - SPAN]),
-               np.max(lock.vector(plot, "v(xdut.tankn)")[time >= stop - SPAN]))
+    vtune = vector(plot, "v(vtune)")[time >= stop - SPAN]
+    peak = max(np.max(vector(plot, "v(xdut.tankp)")[time >= stop - SPAN]),
+               np.max(vector(plot, "v(xdut.tankn)")[time >= stop - SPAN]))
     result["varactor_v"] = float(peak - np.min(vtune))
     return result
 

@@ -10,10 +10,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lock  # noqa: E402
-import wake  # noqa: E402
-from sneld import setting, spice  # noqa: E402
+from sneld import bench, locked, setting, spice, wake  # noqa: E402
 
 LOCK_GHZ = (38.5, 43.5)
 WAKE_GHZ = 38.88
@@ -27,8 +24,8 @@ def crossings():
 def run_lock(corner, ghz):
     folder = ROOT / "build" / "crossings" / corner / f"lock_{ghz:.2f}"
     chosen = setting.lookup(corner, ghz * 1e9)
-    plot, cpu = lock.simulate(folder, corner, ghz * 1e9, **chosen)
-    result = lock.figures(plot, ghz * 1e9, spice.corner(corner)["vdd"])
+    plot, cpu = bench.simulate(folder, corner, ghz * 1e9, **chosen)
+    result = locked.figures(plot, ghz * 1e9, spice.corner(corner)["vdd"])
     return dict(result, cpu_s=cpu, **chosen)
 
 

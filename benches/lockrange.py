@@ -15,12 +15,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lock  # noqa: E402
-from sneld import edges, free, measure, model, raw, setting, spice  # noqa: E402
+from sneld import bench, edges, locked, measure, model, raw, setting, spice  # noqa: E402
+from sneld.bench import BENCHES, STOP, BenchError  # noqa: E402
 from sneld.lock import LockError, reaches  # noqa: E402
 
-BENCHES = pathlib.Path(__file__).resolve().parent
 TARGET_GHZ = 20.5
 SPREAD = 0.2e9
 DRIFT_DEG = 10.0
@@ -33,30 +31,26 @@ OFFSET = 1e6
 WORKERS = 4
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def search(options):
     """Find one edge in this process, one ngspice run at a time."""
     folder = pathlib.Path(options.folder)
-    vdd = lock.vdd_at(options.corner)
+    vdd = bench.vdd_at(options.corner)
     cpu = 0.0
 
-    def locked(fin):
+    def holds(fin):
         nonlocal cpu
         run = folder / f"{options.edge}_{fin / 1e9:.4f}"
-        plot, seconds = lock.simulate(run, options.corner, fin, options.band, options.vtune,
-                                      options.emf)
+        plot, seconds = bench.simulate(run, options.corner, fin, options.band, options.vtune,
+                                       options.emf)
         cpu += seconds
 
         # judge lock
         try:
-            result = lock.figures(plot, fin, vdd)
+            result = locked.figures(plot, fin, vdd)
         except LockError:
-            rate = edges.outrun(lock.vector(plot, "time"),
-                                lock.vector(plot, "v(outp)") - lock.vector(plot, "v(outn)"),
-                                fin, lock.STOP, DRIFT_DEG)
+            rate = edges.outrun(bench.vector(plot, "time"),
+                                bench.vector(plot, "v(outp)") - bench.vector(plot, "v(outn)"),
+                                fin, STOP, DRIFT_DEG)
             if rate is None:
                 raise
             print(f"{options.edge} edge, {fin / 1e9:.4f} GHz: unlocked, output at {rate / 1e9:.4f} GHz "
@@ -71,7 +65,7 @@ def search(options):
             gate_check(result, options.scale)
         return answer
 
-    found = edges.edge(locked, options.inside, options.outside)
+    found = edges.edge(holds, options.inside, options.outside)
     print(json.dumps({"locked": found.locked, "unlocked": found.unlocked, "runs": found.runs, "cpu": cpu}))
     return 0
 
@@ -86,7 +80,7 @@ def start(options, edge, folder, band, vtune, emf, inside, outside):
 def deck(folder, corner, fin, name, parameters):
     folder = pathlib.Path(folder)
     spice.bench_files(folder, corner, fin)
-    (folder / "setting.spice").write_text("".join(f".param {key}={value}\n" for key, value in parameters.items()))
+    bench.write_setting(folder, parameters)
     shutil.copy(BENCHES / name, folder / name)
     spice.run(name, folder)
 
@@ -98,17 +92,14 @@ def gate_check(result, scale):
     amplitude moves by several percent across the range and is reported at the centre.
     """
     if scale == 1:
-        lock.gate_check(result)
+        locked.gate_check(result)
 
 
 def free_run(folder, corner, band, vtune, guess_ghz):
     """Free-running frequency and swing from a transient with the input at rest."""
-    fin = 2 * guess_ghz * 1e9
-    plot, _ = lock.simulate(folder, corner, fin, band, vtune, 0.0)
-    point = free.judge(lock.vector(plot, "time"), lock.vector(plot, "v(xdut.tankp)"),
-                       lock.vector(plot, "v(xdut.tankn)"), lock.STOP)
+    point = bench.free_running(folder, corner, 2 * guess_ghz * 1e9, band, vtune)
     if not point["settled"]:
-        raise BenchError(f"the free-running swing has not settled by {lock.STOP * 1e9:.0f} ns in {folder}")
+        raise BenchError(f"the free-running swing has not settled by {STOP * 1e9:.0f} ns in {folder}")
     return point
 
 
@@ -226,8 +217,8 @@ def main():
     print(f"free_swing_mv = {point['swing_v'] * 1e3:.1f}", flush=True)
 
     # measure the locked swing at the centre
-    plot, _ = lock.simulate(folder / "centre", options.corner, centre, band, vtune, emf)
-    centred = lock.figures(plot, centre, lock.vdd_at(options.corner))
+    plot, _ = bench.simulate(folder / "centre", options.corner, centre, band, vtune, emf)
+    centred = locked.figures(plot, centre, bench.vdd_at(options.corner))
     if centred["drift_deg"] > DRIFT_DEG:
         raise BenchError(f"no lock at twice the free-running frequency, {centre / 1e9:.4f} GHz "
                          f"(drift {centred['drift_deg']:.1f} deg)")
@@ -296,6 +287,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, edges.EdgeError, setting.SettingError, spice.SimulationError, LockError,
-            lock.BenchError, measure.MeasureError, raw.RawError, model.ModelError) as problem:
+            measure.MeasureError, raw.RawError, model.ModelError) as problem:
         print(f"lockrange: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -9,9 +9,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lock  # noqa: E402
-from sneld import free, measure, setting, spice  # noqa: E402
+from sneld import bench, free, locked, measure, setting, spice  # noqa: E402
 
 BANDS = range(4)
 STEPS = 8
@@ -38,9 +36,7 @@ def lock_frequencies(corner):
 def free_run(corner, band, vtune):
     """Free-running frequency, differential swing and tank peak of one band and VTUNE."""
     folder = ROOT / "build" / "tune" / corner / f"free_b{band}_{vtune:.3f}"
-    plot, _ = lock.simulate(folder, corner, 40e9, band, vtune, 0.0, stop=FREE_STOP)
-    point = free.judge(lock.vector(plot, "time"), lock.vector(plot, "v(xdut.tankp)"),
-                       lock.vector(plot, "v(xdut.tankn)"), FREE_STOP)
+    point = bench.free_running(folder, corner, 40e9, band, vtune, stop=FREE_STOP)
     return dict(point, band=band, vtune=vtune)
 
 
@@ -50,11 +46,11 @@ def calibrate(corner, fin, band, vtune):
     gate = None
     for attempt in range(2):
         folder = ROOT / "build" / "tune" / corner / f"emf_{fin / 1e9:.2f}_{attempt}"
-        plot, _ = lock.simulate(folder, corner, fin, band, vtune, emf, stop=CALIBRATE_STOP)
-        time = lock.vector(plot, "time")
-        gate = 1e3 * measure.component(time, lock.vector(plot, "v(xdut.gate)"), fin,
+        plot, _ = bench.simulate(folder, corner, fin, band, vtune, emf, stop=CALIBRATE_STOP)
+        time = bench.vector(plot, "time")
+        gate = 1e3 * measure.component(time, bench.vector(plot, "v(xdut.gate)"), fin,
                                        CALIBRATE_STOP - 40 / fin, CALIBRATE_STOP)
-        emf = round(emf * lock.GATE_MV / gate, 4)
+        emf = round(emf * locked.GATE_MV / gate, 4)
     return emf, gate
 
 

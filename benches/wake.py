@@ -7,26 +7,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lock  # noqa: E402
-from sneld import measure, raw, setting, spice, wake  # noqa: E402
-
-DECK = pathlib.Path(__file__).resolve().parent / "wake.sp"
-STOP = 25e-9
-EDGE = 2e-9
-
-
-def simulate(folder, corner, fin, band, vtune, emf, stop=STOP):
-    """Run the wake deck once in folder and return its plot and CPU seconds."""
-    return lock.simulate(folder, corner, fin, band, vtune, emf, stop, deck=DECK)
-
-
-def figures(plot, fin, stop=STOP):
-    time, source = lock.vector(plot, "time"), lock.vector(plot, "v(inp)")
-    output = lock.vector(plot, "v(outp)") - lock.vector(plot, "v(outn)")
-    result = {"settle_ns": 1e9 * wake.settle(time, source, output, EDGE, stop)}
-    result["output_mv"] = 1e3 * measure.component(time, output, fin / 2, stop - wake.FINAL, stop)
-    return result
+from sneld import bench, measure, raw, setting, spice, wake  # noqa: E402
 
 
 def main():
@@ -46,8 +27,8 @@ def main():
           f"VTUNE {chosen['vtune']:.3f} V, EMF {chosen['emf']:.3f} V", flush=True)
 
     # Simulate and measure
-    plot, cpu = simulate(folder, options.corner, fin, **chosen)
-    result = figures(plot, fin)
+    plot, cpu = wake.simulate(folder, options.corner, fin, **chosen)
+    result = wake.figures(plot, fin)
     print(f"settle_ns = {result['settle_ns']:.4g}")
     print(f"output_mv = {result['output_mv']:.4g}")
     print(f"cpu_s = {cpu:.4g}")
@@ -57,7 +38,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (setting.SettingError, spice.SimulationError, wake.WakeError, lock.BenchError,
+    except (setting.SettingError, spice.SimulationError, wake.WakeError, bench.BenchError,
             measure.MeasureError, raw.RawError) as problem:
         print(f"wake: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,11 @@
 """Wake-up time of the divider"""
 import numpy as np
 
-from sneld import lock, raw
+from sneld import bench, lock, measure, raw
 
+DECK = bench.BENCHES / "wake.sp"
+STOP = 25e-9
+EDGE = 2e-9
 FINAL = 5e-9
 PHASE_DEG = 10.0
 AMPLITUDE = 0.9
@@ -71,3 +74,17 @@ def settle(time, source, output, edge, stop, final=FINAL):
 def judge(path, edge, stop, source="v(inp)", plus="v(outp)", minus="v(outn)"):
     time, wave, high, low = raw.vectors(path, ["time", source, plus, minus], WakeError)
     return settle(time, wave, high - low, edge, stop)
+
+
+def simulate(folder, corner, fin, band, vtune, emf, stop=STOP):
+    """Run the wake deck once in folder and return its plot and CPU seconds."""
+    return bench.simulate(folder, corner, fin, band, vtune, emf, stop, deck=DECK)
+
+
+def figures(plot, fin, stop=STOP):
+    """Settling time after the enable edge and the final output swing of a wake run."""
+    time, source = bench.vector(plot, "time"), bench.vector(plot, "v(inp)")
+    output = bench.vector(plot, "v(outp)") - bench.vector(plot, "v(outn)")
+    result = {"settle_ns": 1e9 * settle(time, source, output, EDGE, stop)}
+    result["output_mv"] = 1e3 * measure.component(time, output, fin / 2, stop - FINAL, stop)
+    return result

@@ -1,0 +1,66 @@
+"""Figures of a locked run"""
+import numpy as np
+
+from sneld import lock, measure
+from sneld.bench import STOP, BenchError, vector
+
+GATE_MV = 400.0
+GATE_TOLERANCE = 0.05
+
+
+def stress_pairs(plot):
+    """Terminal pairs of every thin-oxide device of the core and buffer."""
+    v = {name: vector(plot, f"v({name})") for name in (
+        "xdut.tankp", "xdut.tankn", "xdut.tail", "xdut.gate", "vtune",
+        "xdut.xbuffer.gatep", "xdut.xbuffer.gaten", "outp", "outn")}
+    ground = np.zeros_like(v["vtune"])
+    tp, tn = v["xdut.tankp"], v["xdut.tankn"]
+    pairs = [
+        ("pair drain-source", tp, v["xdut.tail"]), ("pair drain-source", tn, v["xdut.tail"]),
+        ("pair gate-drain", tp, tn),
+        ("switch gate-source", v["xdut.gate"], tn), ("switch gate-drain", v["xdut.gate"], tp),
+        ("varactor gate-channel", tp, v["vtune"]), ("varactor gate-channel", tn, v["vtune"]),
+        ("buffer gate-drain", v["xdut.xbuffer.gatep"], v["outp"]),
+        ("buffer gate-drain", v["xdut.xbuffer.gaten"], v["outn"]),
+        ("buffer drain-source", v["outp"], ground), ("buffer drain-source", v["outn"], ground),
+        ("buffer gate-source", v["xdut.xbuffer.gatep"], ground),
+        ("buffer gate-source", v["xdut.xbuffer.gaten"], ground),
+    ]
+    bank = {name: vector(plot, f"v(xdut.xcore.xtuning_{name})")
+            for name in ("p0", "n0", "g0", "p1a", "n1a", "p1b", "n1b", "g1")}
+    for drain, source, gate in (("p0", "n0", "g0"), ("p1a", "n1a", "g1"), ("p1b", "n1b", "g1")):
+        pairs += [("bank gate-drain", bank[drain], bank[gate]),
+                  ("bank gate-source", bank[source], bank[gate]),
+                  ("bank drain-source", bank[drain], bank[source])]
+    bulk = [("tank to bulk", tp, ground), ("tank to bulk", tn, ground),
+            ("gate to bulk", v["xdut.gate"], ground)]
+    bulk += [("bank node to bulk", bank[name], ground) for name in ("p0", "n0", "p1a", "n1a", "p1b", "n1b")]
+    return pairs, bulk
+
+
+def figures(plot, fin, vdd, stop=STOP):
+    """Judge lock and measure the lock deck's figures over the last 100 output cycles."""
+    time = vector(plot, "time")
+    output = vector(plot, "v(outp)") - vector(plot, "v(outn)")
+    result = {"drift_deg": lock.drift(time, vector(plot, "v(inp)"), output, fin, stop)}
+    start = time[-1] - lock.CYCLES * 2 / fin
+    mixer = vector(plot, "v(mgp)") - vector(plot, "v(mgn)")
+    result["swing_mv"] = 1e3 * measure.component(time, mixer, fin / 2, start, time[-1])
+    result["gate_mv"] = 1e3 * measure.component(time, vector(plot, "v(xdut.gate)"), fin, start, time[-1])
+    result["power_mw"] = -1e3 * vdd * measure.mean(time, vector(plot, "i(vsupply)"), start, time[-1])
+    result["supply_ripple_mv"] = 1e3 * measure.component(time, vector(plot, "v(vdd)"), fin, start, time[-1])
+    result["vtune_ripple_mv"] = 1e3 * measure.spread(time, vector(plot, "v(vtune)"), start, time[-1])
+    tank = vector(plot, "v(xdut.tankp)") - vector(plot, "v(xdut.tankn)")
+    result["tank_mv"] = 1e3 * measure.component(time, tank, fin / 2, start, time[-1])
+    pairs, bulk = stress_pairs(plot)
+    result["stress_where"], result["stress_v"] = measure.largest(time, start, time[-1], pairs)
+    result["bulk_where"], result["bulk_v"] = measure.largest(time, start, time[-1], bulk)
+    return result
+
+
+def gate_check(result):
+    """Refuse a run whose gate amplitude is more than 5% off 400 mV."""
+    error = abs(result["gate_mv"] - GATE_MV) / GATE_MV
+    if error > GATE_TOLERANCE:
+        raise BenchError(f"gate amplitude {result['gate_mv']:.1f} mV is {100 * error:.1f}% off {GATE_MV:.0f} mV; "
+                         "the recorded EMF no longer fits this circuit")

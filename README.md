@@ -104,6 +104,8 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 
 Lock is judged by `sneld/lock.py` over the last 100 output cycles of a 15 ns transient. Each rising zero crossing of OUTP - OUTN is paired with every second rising crossing of the LO, and the spread of their phases must stay under 10 degrees. A run that ends early, a truncated raw file and a window with too few cycles are errors. The gate amplitude (`gate_mv`) is the Fourier component at the LO frequency over the same window, and a run more than 5% off 400 mV exits with an error. Every whole-circuit testbench feeds VDD through 0.5 ohm and 100 pH, and the lock testbench prints the 2f ripple on the macro's VDD and the ripple on VTUNE.
 
+The command testbenches import the run-folder driver from `sneld/bench.py` and the locked-run figures and gate check from `sneld/locked.py`, so no testbench imports another.
+
 ## Lock-range model
 
 `sneld/model.py` predicts the single-band lock range and the output phase noise, and the lock-range testbench (`benches/lockrange.py`) takes its parameters from block runs at the same corner and setting as its own edge search. The free-running frequency and swing come from a transient with the input at rest, the tank's loss, Q and noise current from `.ac` and `.noise` with the pair and buffer off (`benches/tank.sp`), and the locked swing from a transient at twice the free-running frequency. Then 104 short runs of `benches/held.sp` hold the tank's differential swing at the free-running frequency with its common mode free, at six swings from 0.2 to 1.2 times the locked one, with the input at 16 phases and at rest, and at 2% either side of the free-running frequency for the tank's susceptance slope. At each phase the model takes the swing at which the held tank's in-phase current balances and the output frequency at which the tank's detuning carries the quadrature current there, and the lowest and highest give the lock edges. The edge search brackets each at the prediction plus and minus 0.2 GHz and bisects to 50 MHz.
