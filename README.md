@@ -112,4 +112,4 @@ The testbench also prints g2 as the architecture defines it (largest less smalle
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet for the integrator, with the settings of each corner, the results, the model and the planted faults. `doc/design_review.rst` holds the design reviews with the test that covers each finding, `doc/crossings.rst` the crossing runs, and `doc/failures.rst` the design failures met while building the cells and the layout, each with its cause and fix. `doc/attempts/` keeps the recorded attempts at a row.
+`doc/datasheet.rst` is the datasheet for the integrator, with the settings of each corner, the results, the model and the planted faults. `doc/design_review.rst` holds the design reviews with the test that covers each finding, `doc/crossings.rst` the crossing runs, `doc/wiring.rst` the core's extraction with wiring resistance added and the cost of each ohm, and `doc/failures.rst` the design failures met while building the cells and the layout, each with its cause and fix. `doc/attempts/` keeps the recorded attempts at a row.
