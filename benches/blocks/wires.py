@@ -9,7 +9,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from sneld import spice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from sneld import bench, model, spice  # noqa: E402
 
 PATHS = ["switch", "pair_drain", "pair_gate", "pair_source", "bank", "varactor"]
 TANKS = {"TANKP": "tankp", "TANKN": "tankn"}
@@ -17,6 +19,7 @@ OTHER = {"TANKP": "TANKN", "TANKN": "TANKP"}
 BENCHES = {"core": ROOT / "benches" / "core.py", "lock": ROOT / "benches" / "lock.py",
            "lockrange": ROOT / "benches" / "lockrange.py"}
 BANK_UNITS = 3
+TANK_DECK = ROOT / "benches" / "tank.sp"
 
 
 class WiringError(RuntimeError):
@@ -221,6 +224,29 @@ def run_bench(options, core, extra):
     return subprocess.run(command, env=env).returncode
 
 
+def run_tank(options, core):
+    """Tank conductance with the pair and buffer off, on the wired copy, at one band and VTUNE."""
+    folder = pathlib.Path(options.folder) / "tank"
+    header = pathlib.Path(options.folder) / "header.spice"
+    header.write_text(spice.header(options.corner))
+    cells = pathlib.Path(options.folder) / "cells.spice"
+    cells.write_text(f".include {core.resolve()}\n"
+                     + "".join(f".include {spice.IP / cell}.sp\n" for cell in spice.CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(header.resolve()), SIGNOFF_NETLIST=str(cells.resolve()))
+    flo = 2 * options.free_ghz * 1e9
+    spice.bench_files(folder, options.corner, flo)
+    bench.write_setting(folder, {"band": options.band, "vtune": options.vtune, "flo": flo})
+    (folder / TANK_DECK.name).write_text(TANK_DECK.read_text())
+    spice.run(TANK_DECK.name, folder)
+    impedance = np.loadtxt(folder / "tank_ac.txt", ndmin=2)
+    noise = np.loadtxt(folder / "tank_noise.txt", ndmin=2)
+    tank = model.tank(impedance[:, 0], impedance[:, 1] + 1j * impedance[:, 2], noise[:, 1])
+    print(f"tank_ghz = {tank.resonance_hz / 1e9:.5g}")
+    print(f"tank_g_ms = {tank.conductance_s * 1e3:.5g}")
+    print(f"tank_c_ff = {tank.capacitance_f * 1e15:.5g}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core", default=str(spice.CORE), help="merged extraction to copy")
@@ -230,7 +256,10 @@ def main():
     parser.add_argument("--ohms", type=float, help="ohm per side on every chosen path, in place of the table")
     parser.add_argument("--bare", action="store_true", help="copy without resistors, the reference for a cost")
     parser.add_argument("--out", help="wired copy (default FOLDER/wired_core.spice with --run)")
-    parser.add_argument("--run", choices=sorted(BENCHES), help="run this bench on the wired copy")
+    parser.add_argument("--run", choices=sorted(BENCHES) + ["tank"], help="run this bench on the wired copy")
+    parser.add_argument("--band", type=int, default=0, help="band for --run tank")
+    parser.add_argument("--vtune", type=float, default=0.54, help="VTUNE for --run tank (V)")
+    parser.add_argument("--free-ghz", type=float, default=19.11, help="output frequency that centres --run tank")
     parser.add_argument("--corner", help="corner for --run")
     parser.add_argument("--folder", help="run folder for --run, one a run")
     options, extra = parser.parse_known_args()
@@ -260,6 +289,8 @@ def main():
     out.write_text(text)
     print(f"wires: wrote {out}, {len(added)} resistors", flush=True)
 
+    if options.run == "tank":
+        return run_tank(options, out)
     if options.run:
         return run_bench(options, out, extra)
     return 0
