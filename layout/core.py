@@ -30,17 +30,11 @@ SIZES = {
 AXIS = 60.0
 TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
+GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
 BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
-BANK_PLATE = 4.0
-VAR_LANDING = 4.0
-SWITCH_PLATE = 2.0
-SWITCH_REACH = 1.2
-PAIR_BUS = 1.0
-PAIR_PITCH = 2.2
-PAIR_BUS_GAP = 3.0
-PAIR_GATE_LIFT = 0.25
-RISER = 0.4
+SWITCH_BAR = 0.8
+SWITCH_LANDING = 3
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
@@ -220,19 +214,6 @@ class Core:
                 self.rect(cut, x, y, x + size, y + size)
         return count_x * count_y
 
-    def plate(self, x0, y0, x1, y1, lower, upper):
-        """Draw every level from lower to upper over a rectangle, joined by full cut arrays."""
-        levels = LEVELS[LEVELS.index(lower):LEVELS.index(upper) + 1]
-        for level in levels:
-            self.rect(level, x0, y0, x1, y1)
-        return {CUT_ABOVE[level]: self.array(CUT_ABOVE[level], x0, y0, x1, y1) for level in levels[:-1]}
-
-    def land(self, x0, y0, x1, y1):
-        """Join a TopMetal1 pad to its tank line under a TopMetal2 pad of the same size."""
-        self.rect("tm1", x0, y0, x1, y1)
-        self.rect("tm2", x0, y0, x1, y1)
-        return self.array("topvia2", x0, y0, x1, y1)
-
     def label(self, layer, text, x, y):
         self.top.add(gdstk.Label(text, (x, y), layer=LAYER[layer][0], texttype=25))
 
@@ -261,6 +242,44 @@ class Core:
             else:
                 self.via(level, x, y)
 
+    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None):
+        """Stack from lower to upper with an n by n cut array at each thin level, fewer TopVias.
+
+        With a path, book the area capacitance of each pad beyond the single-cut stack it replaces.
+        """
+        counts = {}
+        single = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.0, "tm1": 2.0, "tm2": 2.0}
+        drawn = {}
+        for level in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]:
+            cut = CUT_ABOVE[level]
+            above = LEVELS[LEVELS.index(level) + 1]
+            if cut == "topvia1":
+                m = max(1, n - 1)
+                span = m * 0.42 + (m - 1) * 0.42
+                self.square("m5", x, y, span + 0.2)
+                self.square("tm1", x, y, max(2.0, span + 0.84))
+                drawn["m5"], drawn["tm1"] = span + 0.2, max(2.0, span + 0.84)
+                counts[cut] = self.array(cut, x - span / 2 - 0.42, y - span / 2 - 0.42, x + span / 2 + 0.42,
+                                         y + span / 2 + 0.42)
+            elif cut == "topvia2":
+                k = 2 if n >= 3 else 1
+                side = max(2.0, k * 0.9 + (k - 1) * 1.06 + 1.0)
+                self.square("tm1", x, y, side)
+                self.square("tm2", x, y, side)
+                drawn["tm1"], drawn["tm2"] = side, side
+                counts[cut] = self.array(cut, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+            else:
+                side = n * 0.19 + (n - 1) * 0.22 + 0.1
+                self.square(level, x, y, max(0.4, side))
+                self.square(above, x, y, max(0.4, side))
+                drawn[level] = max(drawn.get(level, 0), max(0.4, side))
+                drawn[above] = max(drawn.get(above, 0), max(0.4, side))
+                counts[cut] = self.array(cut, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+        if path:
+            for level, size in drawn.items():
+                self.paths[path]["aF"][tank] += (size ** 2 - single[level] ** 2) * AREA_CAP[level]
+        return counts
+
     # Horizontal tracks on Metal3
     def track(self, row, net, y, width=0.4):
         self.tracks[(row, net)] = {"y": y, "width": width, "xs": []}
@@ -269,11 +288,21 @@ class Core:
         self.tracks[(row, net)]["xs"].append(x)
         return self.tracks[(row, net)]["y"]
 
-    def stub(self, row, net, x, y):
+    def stub(self, row, net, x, y, cuts=1):
+        """Metal2 stub from a Metal1 bar up to its track, with a row of cuts at each end."""
         track_y = self.reach(row, net, x)
-        self.via("m1", x, y)
-        self.rect("m2", x - 0.2, y, x + 0.2, track_y)
-        self.via("m2", x, track_y)
+        if cuts == 1:
+            self.via("m1", x, y)
+            self.rect("m2", x - 0.2, y, x + 0.2, track_y)
+            self.via("m2", x, track_y)
+            return 1
+        half = (cuts * 0.19 + (cuts - 1) * 0.22 + 0.1) / 2
+        self.rect("m1", x - half, y - 0.2, x + half, y + 0.2)
+        self.rect("m2", x - half, min(y, track_y) - 0.2, x + half, max(y, track_y) + 0.2)
+        self.rect("m3", x - half, track_y - 0.2, x + half, track_y + 0.2)
+        low = self.array("via1", x - half, y - 0.2, x + half, y + 0.2)
+        high = self.array("via2", x - half, track_y - 0.2, x + half, track_y + 0.2)
+        return min(low, high)
 
     def draw_tracks(self):
         for (row, net), track in self.tracks.items():
@@ -281,7 +310,8 @@ class Core:
             self.rect("m3", min(xs) - 0.2, track["y"] - half, max(xs) + 0.2, track["y"] + half)
 
     # MOS device with its source, drain and gate bars
-    def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0, gate=True):
+    def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0,
+            bar=0.4, cuts=None):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
@@ -294,97 +324,34 @@ class Core:
         # Strap even strips below and odd strips above
         for s in lower:
             self.rect("m1", s[0], bottom - 0.6, s[2], s[1] + 0.1)
-        self.rect("m1", lower[0][0] - extend[0], bottom - 0.8, lower[-1][2], bottom - 0.4)
+        self.rect("m1", lower[0][0] - extend[0], bottom - 0.4 - bar, lower[-1][2], bottom - 0.4)
         if upper:
             for s in upper:
                 self.rect("m1", s[0], s[3] - 0.1, s[2], top + 0.6)
-            self.rect("m1", upper[0][0], top + 0.4, upper[-1][2] + extend[1], top + 0.8)
+            self.rect("m1", upper[0][0], top + 0.4, upper[-1][2] + extend[1], top + 0.4 + bar)
 
         # Strap the gates with poly and contacts
-        if gate:
-            for f in fingers:
-                self.rect("poly", f[0], f[3] - 0.01, f[2], gate_y - 0.15)
-            self.rect("poly", fingers[0][0] - 0.15, gate_y - 0.2, fingers[-1][2] + 0.15, gate_y + 0.2)
-            for f in fingers:
-                self.square("cont", (f[0] + f[2]) / 2, gate_y, 0.16)
-            self.rect("m1", fingers[0][0] - 0.15, gate_y - 0.15, fingers[-1][2] + 0.15, gate_y + 0.15)
+        for f in fingers:
+            self.rect("poly", f[0], f[3] - 0.01, f[2], gate_y - 0.15)
+        self.rect("poly", fingers[0][0] - 0.15, gate_y - 0.2, fingers[-1][2] + 0.15, gate_y + 0.2)
+        for f in fingers:
+            self.square("cont", (f[0] + f[2]) / 2, gate_y, 0.16)
+        self.rect("m1", fingers[0][0] - 0.15, gate_y - 0.15, fingers[-1][2] + 0.15, gate_y + 0.15)
 
         ends = {
-            "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.6),
-            "top": ((upper[-1][2] + extend[1] - 0.2) if upper else None, top + 0.6),
+            "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.4 - bar / 2),
+            "top": ((upper[-1][2] + extend[1] - 0.2) if upper else None, top + 0.4 + bar / 2),
             "gate": ((fingers[0][0] + fingers[-1][2]) / 2, gate_y),
         }
-        for bar, net in zip(("bottom", "top", "gate"), nets):
-            if stubs is not None and bar not in stubs:
+        counted = {}
+        for side, net in zip(("bottom", "top", "gate"), nets):
+            if stubs is not None and side not in stubs:
                 continue
-            offsets = stubs[bar] if stubs is not None else [None]
+            offsets = stubs[side] if stubs is not None else [None]
             for offset in offsets:
-                sx = ends[bar][0] if offset is None else x + offset
-                self.stub(row, net, sx, ends[bar][1])
-        return {"bottom": bottom, "top": top, "ends": ends}
-
-    # MOS device whose odd strips climb on Metal2 and even strips drop on Metal1 to a plate below
-    def ladder(self, name, x, y, path, sides, rise, book=True, reach=None):
-        g = self.geometry[name]
-        self.place(name, x, y)
-        bottom, top = y + g["bottom"], y + g["top"]
-        centres = [x + (s[0] + s[2]) / 2 for s in g["strips"]]
-        ups, downs = centres[1::2], centres[0::2]
-
-        # Keep the lower strips narrow and on Metal1 alone, so that they couple little to the upper ones
-        per_strip = 0
-        low = bottom if reach is None else top - reach
-        for cx in ups:
-            self.rect("m1", cx - 0.105, low, cx + 0.105, top)
-            self.rect("m2", cx - 0.10, low, cx + 0.10, top + rise[0])
-            per_strip = self.array("via1", cx - 0.10, low, cx + 0.10, top, inset=0.005)
-        for cx in downs:
-            self.rect("m1", cx - 0.08, bottom - rise[1], cx + 0.08, top)
-
-        # Book each side's contacts, cuts and squares
-        fingers = len(centres) - 1
-        ends = {"bottom": bottom, "top": top, "centres": centres, "fingers": fingers,
-                "left": centres[0] - 0.13, "right": centres[-1] + 0.13}
-        if not book:
-            return ends
-        up_weight = strip_weight([2] * len(ups))
-        down_weight = strip_weight([1] + [2] * (len(downs) - 2) + [1])
-        self.cuts(path, sides[0], "cont", g["contacts"][1], up_weight)
-        self.cuts(path, sides[0], "via1", per_strip, up_weight)
-        self.squares(path, sides[0], "m1", up_weight * (low - bottom) / 0.16 / 2)
-        self.squares(path, sides[0], "m2", up_weight * ((top - low) / 0.20 / 3 + rise[0] / 0.20))
-        self.paths[path]["aF"][sides[0]] += len(ups) * 0.20 * rise[0] * AREA_CAP["m2"]
-        self.cuts(path, sides[1], "cont", g["contacts"][0], down_weight)
-        self.squares(path, sides[1], "m1", down_weight * ((top - bottom) / 0.16 / 3 + rise[1] / 0.16))
-        self.paths[path]["aF"][sides[1]] += len(downs) * 0.16 * rise[1] * AREA_CAP["m1"]
-        return ends
-
-    # Widen each finger's poly between the channel's end and the gate bar
-    def flares(self, name, x, y, flare, below=False, lift=0.0):
-        g = self.geometry[name]
-        edge = y + (g["bottom"] if below else g["top"])
-        sign = -1 if below else 1
-        for f in g["fingers"]:
-            middle = x + (f[0] + f[2]) / 2
-            self.rect("poly", middle - flare / 2, edge + sign * 0.07, middle + flare / 2, edge + sign * (0.17 + lift))
-
-    # Poly gate bar with contact rows beyond the channel's top, or its bottom
-    def gate_bar(self, name, x, y, rows=1, flare=0.0, span=None, below=False, lift=0.0):
-        g = self.geometry[name]
-        edge = y + (g["bottom"] if below else g["top"])
-        sign = -1 if below else 1
-        fingers = [(f[0] + x, f[2] + x) for f in g["fingers"]]
-        x0, x1 = span if span else (fingers[0][0], fingers[-1][1])
-        near, far = edge + sign * (0.16 + lift), edge + sign * (0.46 + lift + 0.34 * (rows - 1))
-        self.rect("poly", x0, near, x1, far)
-        if flare:
-            self.flares(name, x, y, flare, below, lift)
-        count = self.array("cont", x0, min(near, far), x1, max(near, far))
-        metal = (x0 + 0.02, min(near, far) + 0.02, x1 - 0.02, max(near, far) - 0.02)
-        self.rect("m1", *metal)
-        width = fingers[0][1] - fingers[0][0]
-        squares = (0.07 / width + (0.09 + lift) / flare if flare else (0.16 + lift) / width) + 0.5
-        return {"contacts": count, "fingers": len(fingers), "squares": squares, "m1": metal}
+                sx = ends[side][0] if offset is None else x + offset
+                counted[side] = self.stub(row, net, sx, ends[side][1], (cuts or {}).get(side, 1))
+        return {"bottom": bottom, "top": top, "ends": ends, "cuts": counted, "gate_y": gate_y}
 
     # Substrate bar with taps
     def vss_bar(self, y, x0=VSS_STRAP_X - 0.5, x1=117.0, taps=(6.5, 20, 32, 42, 52, 68, 78, 88, 100, 110)):
@@ -447,82 +414,85 @@ def build(devices, geometry):
     core.stack(AXIS, vtune_y, "m3", "tm1")
     vtune_points = [vtune_y]
 
-    # Bank lanes: resistor, MIM, switch between its plates, MIM, resistor
+    # Bank lanes: resistor, MIM, switch, MIM, resistor
     print("core: bank")
     cap_w, cap_l = SIZES["bank_cap"]["w"], SIZES["bank_cap"]["l"]
-    cap_x1 = TANK_X["TANKP"] - 1.7
+    cap_x1 = TANK_X["TANKP"] - 1.5
     plate_x0 = cap_x1 - cap_w - 0.6
     res_x = plate_x0 - 1.8
     sw = g["bank_switch"]
     sw_x = AXIS - (sw["right"] - sw["left"]) / 2
-    strap_x = {"g0": sw_x - 1.0, "g1": sw_x - 1.7}
-    rise = (0.9, 0.5)
-    height = BANK_PLATE
-    lane_y = vtune_y + 2.5
+    lane_y = vtune_y + 3.0
     gate_points = {"g0": [], "g1": []}
     bias_points = {"bias0": [], "bias1": []}
     lanes = [("g0", "bias0", "0"), ("g1", "bias1", "1a"), ("g1", "bias1", "1b")]
-    bottom_y = None
     for lane, (band_net, bias_net, unit) in enumerate(lanes):
-        switch_y = lane_y + height + rise[1]
-        book = lane == 0
-        ends = core.ladder("bank_switch", sw_x, switch_y, "bank", ("TANKN", "TANKP"), rise, book)
-        bar = core.gate_bar("bank_switch", sw_x, switch_y)
-        x0, y0, x1, y1 = bar["m1"]
-        core.rect("m1", strap_x[band_net] - 0.2, y0, x0 + 0.1, y1)
-        core.stack(strap_x[band_net], (y0 + y1) / 2, "m1", "m4")
-        gate_points[band_net].append((y0 + y1) / 2)
+        row = f"lane{lane}"
+        core.vss_bar(lane_y - 2.0)
+        net_y = lane_y + sw["top"] + 2.0
+        core.track(row, "p", net_y, 1.0)
+        core.track(row, "n", net_y, 1.0)
+        core.track(row, band_net, net_y + 1.2)
+        ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
+                        cuts={"bottom": 3, "top": 3})
+        gate_points[band_net].append(net_y + 1.2)
+        strap_x = GATE_STRAP_X[band_net]
+        core.reach(row, band_net, strap_x)
+        core.via("m3", strap_x, net_y + 1.2)
 
-        # Plates below (p, TANKP side) and above (n, TANKN side), each out to its MIM on Metal5
-        plates = {"p": (ends["bottom"] - rise[1] - height, ends["bottom"] - rise[1]),
-                  "n": (ends["top"] + rise[0], ends["top"] + rise[0] + height)}
         for side, sign, tank in (("p", -1, "TANKP"), ("n", 1, "TANKN")):
-            py0, py1 = plates[side]
-            counts = core.plate(ends["left"], py0, ends["right"], py1, "m1" if side == "p" else "m2", "m5")
-            core.label("m3", f"xtuning/{side}{unit}", AXIS, (py0 + py1) / 2)
-            middle = (py0 + py1) / 2
+            # Bank MIM, top plate up to the tank line
             cap_left = cap_x1 - cap_w if sign < 0 else 2 * AXIS - cap_x1
-            core.place("bank_cap", cap_left, middle - cap_l / 2)
-            edge = cap_left - 0.6 if sign < 0 else cap_left + cap_w + 0.6
-            core.rect("m5", edge, py0, ends["right"] if sign < 0 else ends["left"], py1)
-            if book:
-                for cut, number in counts.items():
-                    core.cuts("bank", tank, cut, number)
-                run = abs((cap_left + cap_w / 2) - AXIS)
-                core.squares("bank", tank, "m5", run / height)
-                core.area("bank", tank, "m2", ends["left"], py0, ends["right"], py1)
-
-            # Top plate straight onto the tank line's TopMetal1
+            core.place("bank_cap", cap_left, net_y - cap_l / 2)
+            # Tab over the whole top plate out to the line, under TopMetal2, for a row of TopVia2
             inner = 0.485
-            line_edge = TANK_X[tank] - sign * 1.0
-            tab_from = cap_left + cap_w - inner if sign < 0 else cap_left + inner
-            core.rect("tm1", min(tab_from, line_edge), middle - cap_l / 2 + inner, max(tab_from, line_edge),
-                      middle + cap_l / 2 - inner)
-            if bottom_y is None or middle - cap_l / 2 < bottom_y:
-                bottom_y = middle - cap_l / 2
+            tab = (cap_left + inner, net_y - cap_l / 2 + inner, TANK_X[tank] - sign * 1.0, net_y + cap_l / 2 - inner)
+            tab = (min(tab[0], tab[2]), tab[1], max(tab[0], tab[2]), tab[3])
+            core.rect("tm1", *tab)
+            core.rect("tm2", *tab)
+            tab_cuts = core.array("topvia2", *tab)
 
-            # Bias resistor laid along x, its inner end on the bottom plate
+            # Bottom plate down to the lane track
+            plate_edge = plate_x0 if sign < 0 else 2 * AXIS - plate_x0
+            via_x = plate_edge + sign * 1.0
+            core.rect("m5", plate_edge + sign * 1.6, net_y - 0.8, plate_edge - sign * 0.5, net_y + 0.8)
+            plate_cuts = core.stack_array(via_x, net_y, "m3", "m5")
+            core.reach(row, side, via_x)
+            core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
+
+            # Bias resistor laid along x, its inner end on the track
             rx = res_x if sign < 0 else 2 * AXIS - res_x
-            core.place("bias_res", rx, middle + sign * 0.25, -sign * math.pi / 2)
-            near = rx - sign * 0.28
+            core.place("bias_res", rx, net_y + sign * 0.25, -sign * math.pi / 2)
+            inner = rx - sign * 0.28
             far = rx + sign * (SIZES["bias_res"]["l"] + 0.28)
-            core.stack(near, middle, "m1", "m5")
-            core.rect("m5", near, middle - 0.5, edge - sign * 0.5, middle + 0.5)
-            core.stack(far, middle, "m1", "m3")
+            core.stack(inner, net_y, "m1", "m3")
+            core.reach(row, side, inner)
+            core.stack(far, net_y, "m1", "m3")
             strap = far - sign * BIAS_STRAP_OFFSET[bias_net]
-            core.rect("m3", far, middle - 0.2, strap, middle + 0.2)
-            core.via("m3", strap, middle)
-            bias_points[bias_net].append((strap, middle))
-        lane_top = plates["n"][1]
-        if lane < len(lanes) - 1:
-            core.vss_bar(lane_top + 1.2)
-        lane_y = lane_top + 2.4
+            core.rect("m3", far, net_y - 0.2, strap, net_y + 0.2)
+            core.via("m3", strap, net_y)
+            bias_points[bias_net].append((strap, net_y))
 
-    # TopMetal1 under each tank line along the lanes, so that every tab shares one TopVia2 column
-    for net, x in TANK_X.items():
-        shared = core.land(x - 1.0, bottom_y, x + 1.0, lane_top)
-    core.cuts("bank", "TANKP", "topvia2", shared, len(lanes))
-    core.cuts("bank", "TANKN", "topvia2", shared, len(lanes))
+            # Book one unit's path, from the top plate's tab to the switch's contacts
+            if lane == 0:
+                strips = [s for s in g["bank_switch"]["strips"]]
+                loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
+                contacts = g["bank_switch"]["contacts"][0 if side == "p" else 1]
+                core.cuts("bank", tank, "topvia2", tab_cuts)
+                core.area("bank", tank, "tm2", *tab)
+                core.squares("bank", tank, "tm1", abs(tab[2] - tab[0]) / 2 / (tab[3] - tab[1]))
+                for cut, number in plate_cuts.items():
+                    core.cuts("bank", tank, cut, number)
+                run = abs(via_x - (ends["ends"]["bottom" if side == "p" else "top"][0]))
+                core.squares("bank", tank, "m3", run / 1.0)
+                core.cuts("bank", tank, "via2", ends["cuts"]["bottom" if side == "p" else "top"])
+                core.squares("bank", tank, "m2", 1.2 / 1.1)
+                core.cuts("bank", tank, "via1", ends["cuts"]["bottom" if side == "p" else "top"])
+                width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
+                core.squares("bank", tank, "m1", (0.9 + width / 3) / 0.4)
+                core.squares("bank", tank, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
+                core.cuts("bank", tank, "cont", contacts, strip_weight(loads))
+        lane_y += max(net_y + 2.0 - lane_y, cap_l + 2.7)
 
     # Bias straps down to the band tracks
     for net, points in bias_points.items():
@@ -533,212 +503,144 @@ def build(devices, geometry):
 
     # Band gate straps up to the lanes
     for net, ys in gate_points.items():
-        track_y = core.reach("band", net, strap_x[net])
-        core.via("m3", strap_x[net], track_y)
-        core.rect("m4", strap_x[net] - 0.2, track_y, strap_x[net] + 0.2, max(ys))
+        strap_x = GATE_STRAP_X[net]
+        track_y = core.reach("band", net, strap_x)
+        core.via("m3", strap_x, track_y)
+        core.rect("m4", strap_x - 0.2, track_y, strap_x + 0.2, max(ys))
 
-    # Varactors, mirrored about the axis, gates on one bar a side
+    # Varactors, mirrored about the axis
     print("core: varactors")
-    var_y = lane_y + 1.0
+    var_y = lane_y + 0.5
+    core.vss_bar(var_y - 2.0)
     var = g["varactor"]
     count = SIZES["varactor"]["count"]
     var_top = var_y + var["top"]
+    core.track("var", "TANKP", var_top + 2.6, 0.6)
+    core.track("var", "TANKN", var_top + 2.6, 0.6)
     width = var["right"] - var["left"]
     pitch = 1.3
     for sign, net in ((-1, "TANKP"), (1, "TANKN")):
-        xs = sorted(AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count))
-        for vx in xs:
-            ends = core.mos("varactor", vx, var_y, ("VTUNE", None, net), "var", extend=(pitch + 0.1, 0),
-                            stubs={}, dummy=True, gate=False)
-        bar = core.gate_bar("varactor", xs[0], var_y, rows=2, flare=0.5,
-                            span=(xs[0] + var["left"], xs[-1] + var["right"]))
-        for vx in xs[1:]:
-            core.flares("varactor", vx, var_y, 0.5)
-        x0, x1 = bar["m1"][0], bar["m1"][2]
+        xs = [AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count)]
+        for vx in sorted(xs):
+            ends = core.mos("varactor", vx, var_y, ("VTUNE", None, net), "var",
+                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True)
+        track_y = var_top + 2.6
+        core.squares("varactor", net, "poly", ((ends["gate_y"] - 0.15 - var_top) / 0.15 + 0.5) / count)
+        core.cuts("varactor", net, "pcont", count)
+        core.cuts("varactor", net, "via1", count)
+        core.squares("varactor", net, "m2", (track_y - ends["gate_y"]) / 0.4 / count)
+        core.cuts("varactor", net, "via2", count)
+        arms = [abs(TANK_X[net] - min(xs)) / 0.6 / 3, abs(max(xs) + width - TANK_X[net]) / 0.6 / 3]
+        core.squares("varactor", net, "m3", arms[0] * arms[1] / (arms[0] + arms[1]))
 
-        # Gate bar doubled on Metal2, landed on the tank line by one stack beside it
-        y0, y1 = bar["m1"][1], bar["m1"][1] + 0.8
-        core.rect("m1", x0, y0, x1, y1)
-        core.rect("m2", x0, y0, x1, y1)
-        counts = {"via1": core.array("via1", x0, y0, x1, y1)}
-        line = TANK_X[net]
-        stack = (line - VAR_LANDING / 2, y0, line + VAR_LANDING / 2, y0 + VAR_LANDING)
-        counts.update(core.plate(*stack, "m2", "tm1"))
-        counts["topvia2"] = core.land(*stack)
-        core.squares("varactor", net, "poly", bar["squares"] / count)
-        core.cuts("varactor", net, "pcont", bar["contacts"])
-        for cut, number in counts.items():
-            core.cuts("varactor", net, cut, number)
-        sheet = [a * b / (a + b) for a, b in zip(OHMS["m1"], OHMS["m2"])]
-        arms = [(line - x0) / (y1 - y0) / 3, (x1 - line) / (y1 - y0) / 3]
-        core.series("varactor", net, "gate bar on Metal1 and Metal2",
-                    [value * arms[0] * arms[1] / (arms[0] + arms[1]) for value in sheet])
-        core.area("varactor", net, "m1", x0, y0, x1, y1)
-
-    # Join the two sides' VTUNE bars across the axis and drop to the decap beside the bank
+    # Join the two sides' VTUNE bars across the axis and drop to the decap
     bar_y = ends["bottom"] - 0.6
     core.rect("m1", AXIS - 3.0, bar_y - 0.2, AXIS + 3.0, bar_y + 0.2)
-    vtune_x = AXIS + (sw["right"] - sw["left"]) / 2 + 1.0
-    core.stack(vtune_x, bar_y, "m1", "m4")
-    core.rect("m4", AXIS - 0.2, vtune_y - 0.2, vtune_x + 0.2, vtune_y + 0.2)
-    core.rect("m4", vtune_x - 0.2, vtune_y - 0.2, vtune_x + 0.2, bar_y)
+    core.stack(AXIS, bar_y, "m1", "m4")
+    core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, bar_y)
     core.label("m1", "VTUNE", AXIS - 1.0, bar_y)
-    var_plate_top = var_top + 0.18 + VAR_LANDING
-    core.vss_bar(var_y - 2.0)
+    for net in ("TANKP", "TANKN"):
+        landing = core.stack_array(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2", path="varactor", tank=net)
+        for cut, number in landing.items():
+            core.cuts("varactor", net, cut, number)
 
-    # Injection switch on the axis, TANKP plate above and TANKN plate below
+    # Injection switch on the axis
     print("core: injection switch")
+    switch_y = var_top + 8.0
+    core.vss_bar(switch_y - 2.0)
     s = g["switch"]
     s_x = AXIS - (s["right"] - s["left"]) / 2
-    height = SWITCH_PLATE
-    rise = (0.9, 0.5)
-    switch_y = var_plate_top + 2.2 + height + rise[1]
-    core.vss_bar(var_plate_top + 1.1)
-    ends = core.ladder("switch", s_x, switch_y, "switch", ("TANKP", "TANKN"), rise, reach=SWITCH_REACH)
-    bar = core.gate_bar("switch", s_x, switch_y)
-    core.label("m1", "GATE", AXIS, (bar["m1"][1] + bar["m1"][3]) / 2)
-    plates = {"TANKP": (ends["top"] + rise[0], ends["top"] + rise[0] + height),
-              "TANKN": (ends["bottom"] - rise[1] - height, ends["bottom"] - rise[1])}
-    for net, (py0, py1) in plates.items():
-        counts = core.plate(ends["left"], py0, ends["right"], py1, "m2" if net == "TANKP" else "m1", "m5")
-        reach = (TANK_X[net] - 1.0, ends["right"]) if net == "TANKP" else (ends["left"], TANK_X[net] + 1.0)
-        counts["topvia2"] = core.land(reach[0], py0, reach[1], py1)
-        counts["topvia1"] = core.array("topvia1", ends["left"], py0, ends["right"], py1)
-        for cut, number in counts.items():
+    s_top = switch_y + s["top"]
+    ends = core.mos("switch", s_x, switch_y, ("TANKN", "TANKP", "GATE"), "switch", extend=(0, 0), stubs={},
+                    lift=0.8, bar=SWITCH_BAR)
+    core.label("m1", "GATE", ends["ends"]["gate"][0], ends["ends"]["gate"][1])
+
+    # Run each bar out under its own tank line
+    low, high = ends["bottom"] - 0.4 - SWITCH_BAR, ends["top"] + 0.4 + SWITCH_BAR
+    core.rect("m1", s_x + s["left"] + 0.5, low, TANK_X["TANKN"] + 1.0, ends["bottom"] - 0.4)
+    core.rect("m1", TANK_X["TANKP"] - 1.0, ends["top"] + 0.4, s_x + s["right"] - 0.5, high)
+
+    # Drop each tank line onto its own bar and book the path
+    strips = s["strips"]
+    width = s["right"] - s["left"]
+    for bar_y, net, key in ((ends["bottom"] - 0.4 - SWITCH_BAR / 2, "TANKN", 0), (ends["top"] + 0.4 + SWITCH_BAR / 2,
+                                                                                "TANKP", 1)):
+        landing = core.stack_array(TANK_X[net], bar_y, "m1", "tm2", SWITCH_LANDING, "switch", net)
+        if net == "TANKN":
+            # Merge the TANKN pads of the switch and the varactor track, to avoid a TopMetal notch
+            track = core.tracks[("var", net)]["y"]
+            for level in ("tm1", "tm2"):
+                core.rect(level, TANK_X[net] - 1.95, track, TANK_X[net] + 1.95, bar_y)
+        loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if key == 0 else [2] * len(strips[1::2])
+        core.cuts("switch", net, "cont", s["contacts"][key], strip_weight(loads))
+        core.squares("switch", net, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
+        run = abs(TANK_X[net] - AXIS) - width / 2
+        core.squares("switch", net, "m1", (run + width / 3) / SWITCH_BAR)
+        for cut, number in landing.items():
             core.cuts("switch", net, cut, number)
-        core.squares("switch", net, "tm1", abs(AXIS - TANK_X[net]) / height / 2)
-        core.area("switch", net, "m2", ends["left"], py0, ends["right"], py1)
-    switch_top = plates["TANKP"][1]
 
     # Cross-coupled pair, common centroid with end dummies
-    # Each neighbouring A and B unit cross their gates onto each other's drains locally, so that only the
-    # drains climb to the buses. Risers of opposite tank nodes stay a unit pitch apart and the buses stay
-    # narrow, because every femtofarad between TANKP and TANKN costs about 90 MHz of band.
     print("core: pair")
-    pair_y = switch_top + 3.0
-    core.vss_bar(pair_y - 2.4)
+    pair_y = s_top + 6.5
+    core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    p_bottom = pair_y + unit["bottom"]
+    core.track("pair", "TANKP", p_top + 3.2, 0.6)
+    core.track("pair", "TANKN", p_top + 6.2, 0.6)
     groups = SIZES["pair"]["units"] // 2
     order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
-    unit_pitch = PAIR_PITCH
+    unit_pitch = 2.2
     unit_w = unit["right"] - unit["left"]
     x0 = AXIS - (unit_pitch * (len(order) - 1) + unit_w) / 2
-    gap = PAIR_BUS_GAP
-    buses = {"TANKP": (p_top + 3.6, p_top + 3.6 + PAIR_BUS),
-             "TANKN": (p_top + 3.6 + gap + PAIR_BUS, p_top + 3.6 + gap + 2 * PAIR_BUS)}
-    drains = {"A": "TANKP", "B": "TANKN"}
-    tail = (p_bottom - 1.6, p_bottom - 0.6)
-    risers = {}
-    landing = {}
+    nets = {"A": ("TAIL", "TANKP", "TANKN"), "B": ("TAIL", "TANKN", "TANKP"), "D": ("TAIL", None, "TAIL")}
     for i, kind in enumerate(order):
         ux = x0 + unit_pitch * i
+        stubs = {} if kind == "D" else {"gate": [None], "top": [1.70]}
+        ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.35), stubs=stubs,
+                        dummy=(kind == "D"), lift=0.8, cuts={"top": 2})
+        if kind != "D":
+            stub_cuts, gate_y = ends["cuts"], ends["gate_y"]
+
+        # Tie each dummy's gate down to its source bar
         if kind == "D":
-            ends = core.mos("pair_unit", ux, pair_y, ("TAIL", None, "TAIL"), "pair", extend=(0, 0), stubs={},
-                            dummy=True, lift=0.8)
             side = -1 if i == 0 else 1
             edge = ux + (unit["left"] if side < 0 else unit["right"])
             post = edge + side * 1.2
-            gate_y = ends["ends"]["gate"][1]
+            gate_y, bar_y = ends["ends"]["gate"][1], ends["bottom"] - 0.6
             middle = ends["ends"]["gate"][0]
             core.rect("m1", middle, gate_y - 0.15, post + side * 0.3, gate_y + 0.15)
-            core.rect("m1", post, tail[0], post + side * 0.3, gate_y + 0.15)
-            continue
-        core.place("pair_unit", ux, pair_y)
-        centres = [ux + (s[0] + s[2]) / 2 for s in unit["strips"]]
-
-        # Sources down to the tail bar on Metal1
-        for cx in centres[0::2]:
-            core.rect("m1", cx - 0.08, tail[1] - 0.1, cx + 0.08, p_top)
-
-        # Drain on Metal2 up to its bus
-        drain = centres[1]
-        net = drains[kind]
-        core.rect("m1", drain - 0.105, p_bottom, drain + 0.105, p_top)
-        core.rect("m2", drain - 0.10, p_bottom, drain + 0.10, p_top)
-        drain_cuts = core.array("via1", drain - 0.10, p_bottom, drain + 0.10, p_top, inset=0.005)
-        bus = buses[net]
-        risers[i] = (drain - RISER / 2, p_top, drain + RISER / 2, bus[1])
-        core.rect("m2", *risers[i])
-        core.rect("m2", drain - 0.45, bus[0], drain + 0.45, bus[1])
-        landing[net] = core.array("via2", drain - 0.45, bus[0], drain + 0.45, bus[1])
-        gate = core.gate_bar("pair_unit", ux, pair_y, flare=0.3, span=(ux + unit["left"], ux + unit["right"]), lift=PAIR_GATE_LIFT)
-
-    # Cross the gates of each A and B couple onto the other's drain, through the gaps beside them
-    couples = [(i, i + 1) for i in range(1, len(order) - 1, 2)]
-    bar_low, bar_high = p_top + 0.18 + PAIR_GATE_LIFT, p_top + 0.44 + PAIR_GATE_LIFT
-
-    def gap_pad(ux):
-        """Via1 pad in the gap right of a unit, joined to the unit's gate bar."""
-        left, right = ux + 1.47, ux + unit_pitch - 0.2
-        middle, half = (left + right) / 2, min(0.35, (right - left) / 2)
-        pad = (middle - half, bar_low, middle + half, p_top + 1.6)
-        core.rect("m1", ux + unit_w - 0.02, bar_low, pad[2], bar_high)
-        core.rect("m1", *pad)
-        return pad, core.array("via1", *pad)
-
-    for left, right in couples:
-        lx, rx = x0 + unit_pitch * left, x0 + unit_pitch * right
-        left_drain, right_drain = (risers[left][0] + risers[left][2]) / 2, (risers[right][0] + risers[right][2]) / 2
-
-        # Left gate onto the right drain on Metal2
-        pad, near_cuts = gap_pad(lx)
-        core.rect("m2", *pad)
-        core.rect("m2", pad[0], p_top + 0.9, risers[right][2], pad[3])
-        near_squares = (risers[right][0] - pad[2]) / (pad[3] - p_top - 0.9)
-
-        # Right gate up to Metal3 and back over the couple onto the left drain
-        pad, far_cuts = gap_pad(rx)
-        strap = (left_drain - 0.45, p_top + 2.0, pad[2], p_top + 2.8)
-        core.rect("m2", pad[0], pad[1], pad[2], strap[3])
-        core.rect("m3", *strap)
-        core.rect("m2", left_drain - 0.45, strap[1], left_drain + 0.45, strap[3])
-        far_up = core.array("via2", pad[0], strap[1], pad[2], strap[3])
-        far_down = core.array("via2", left_drain - 0.45, strap[1], left_drain + 0.45, strap[3])
-        far_squares = (pad[0] - left_drain - 0.45) / (strap[3] - strap[1])
-
-    # Tail bar on Metal1
-    row_x0, row_x1 = x0 - 1.6, x0 + unit_pitch * (len(order) - 1) + unit_w + 1.6
-    core.rect("m1", row_x0, tail[0], row_x1, tail[1])
-    core.label("m1", "TAIL", AXIS, (tail[0] + tail[1]) / 2)
-
-    # Buses on Metal3 to Metal5 across the row, landed on the lines through TopMetal pads
+            core.rect("m1", post, bar_y - 0.2, post + side * 0.3, gate_y + 0.15)
+            core.rect("m1", middle, bar_y - 0.2, post, bar_y + 0.2)
+    core.label("m1", "TAIL", AXIS, pair_y + unit["bottom"] - 0.6)
     fingers = SIZES["pair"]["ng"]
     units = SIZES["pair"]["units"]
-    near = [value / near_cuts + near_squares * OHMS["m2"][c] for c, value in enumerate(OHMS["via1"])]
-    far = [value / far_cuts + value / far_up + value / far_down + far_squares * OHMS["m3"][c]
-           for c, value in enumerate(OHMS["via1"])]
-    crossing = [1 / (units / 2 / near[c] + units / 2 / far[c]) for c in (0, 1)]
-    for net, (by0, by1) in buses.items():
-        core.rect("m3", row_x0, by0, row_x1, by1)
-        x = TANK_X[net]
-        low = by0 - 0.5 if net == "TANKP" else by0
-        pad = (x - 2.0, low, x + 2.0, low + 4.0)
-        counts = core.plate(*pad, "m3", "tm1")
-        counts["topvia2"] = core.land(*pad)
-        rise = (by0 + by1) / 2 - p_top
+    span = (x0, x0 + unit_pitch * (len(order) - 1) + unit_w)
+    for net in ("TANKP", "TANKN"):
+        track_y = core.reach("pair", net, TANK_X[net])
+        landing = core.stack_array(TANK_X[net], track_y, "m3", "tm2", path="pair_drain", tank=net)
+        arms = [(TANK_X[net] - span[0]) / 0.6 / 3, (span[1] - TANK_X[net]) / 0.6 / 3]
         for path in ("pair_drain", "pair_gate"):
-            for cut, number in counts.items():
+            for cut, number in landing.items():
                 core.cuts(path, net, cut, number)
-            core.cuts(path, net, "via2", landing[net], 1 / units)
-            arms = [(x - row_x0) / (by1 - by0) / 3, (row_x1 - x) / (by1 - by0) / 3]
             core.squares(path, net, "m3", arms[0] * arms[1] / (arms[0] + arms[1]))
-            core.squares(path, net, "m2", rise / RISER / units)
-        core.area("pair_drain", net, "m3", row_x0, by0, row_x1, by1)
         core.cuts("pair_drain", net, "cont", unit["contacts"][1], 1 / units)
-        core.cuts("pair_drain", net, "via1", drain_cuts, 1 / units)
-        core.squares("pair_drain", net, "m2", (p_top - p_bottom) / 0.20 / 3 / units)
-        core.squares("pair_gate", net, "poly", gate["squares"] / fingers)
-        core.cuts("pair_gate", net, "pcont", gate["contacts"], 1 / units)
-        core.series("pair_gate", net, "gate crossings", crossing)
+        core.squares("pair_drain", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16 + 1.0 / 0.4) / units)
+        core.cuts("pair_drain", net, "via1", stub_cuts["top"], 1 / units)
+        core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.7 / units)
+        core.cuts("pair_drain", net, "via2", stub_cuts["top"], 1 / units)
+        core.squares("pair_gate", net, "poly", ((gate_y - 0.15 - p_top) / 0.13 + 0.5) / fingers)
+        core.cuts("pair_gate", net, "pcont", fingers)
+        core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
+        core.squares("pair_gate", net, "m2", (track_y - gate_y) / 0.4 / units)
+        core.cuts("pair_gate", net, "via2", stub_cuts["gate"], 1 / units)
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
-        core.squares("pair_source", net, "m1", ((p_top - p_bottom) / 0.16 / 3 + 0.6 / 0.16) / fingers)
-        core.squares("pair_source", net, "m1", (row_x1 - row_x0) / 2 / (tail[1] - tail[0]) / 3)
+        core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
+        core.squares("pair_source", net, "m1", (span[1] - span[0]) / 2 / 0.4 / 3)
 
     # Tank lines and coil pads on TopMetal2
     print("core: tank lines")
-    pad_y = buses["TANKN"][0] + 4.0
+    pad_y = core.tracks[("pair", "TANKN")]["y"] + 6.0
+    bottom_y = core.tracks[("lane0", "p")]["y"] - 1.0
     for net, x in TANK_X.items():
         core.rect("tm2", x - 1.0, bottom_y, x + 1.0, pad_y)
         core.rect("tm2", x - 4.0, pad_y, x + 4.0, pad_y + 8.0)
