@@ -32,7 +32,7 @@ layout-plot: layout
 datasheet: extract layout-plot
 	$(PYTHON) doc/datasheet.py
 
-unit:
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 test: unit extract

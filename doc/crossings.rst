@@ -61,34 +61,34 @@ power-down the sleep testbench (largest of band 0 and band 3).
      - Wake-up
      - Power-down (IBIAS off / on)
    * - ``ss_cold_hv``
-     - 0.16 deg, 770 mV
-     - 0.25 deg, 758 mV
-     - 1.407 / **1.601 V** (pair drain-source)
+     - 0.18 deg, 770 mV
+     - 0.28 deg, 757 mV
+     - 1.404 / **1.601 V** (pair drain-source)
      - 5.40 ns
      - 0.001 / 0.001 uA
    * - ``ff_cold_hv``
+     - 0.12 deg, 824 mV
      - **no setting**
-     - 0.22 deg, 808 mV
-     - none / **1.635 V** (pair drain-source)
+     - 1.599 V (varactor gate-channel) / none
      - 3.29 ns
      - 0.018 / 0.018 uA
    * - ``ff_hot_lv``
-     - 0.15 deg, 476 mV
-     - 0.13 deg, 535 mV
-     - 1.244 / 1.247 V
+     - 0.19 deg, 473 mV
+     - 0.14 deg, 536 mV
+     - 1.137 / 1.247 V
      - 4.19 ns
      - 0.730 / 0.740 uA
    * - ``ff_wcs``
-     - 0.37 deg, 610 mV
+     - 0.36 deg, 608 mV
      - **no setting**
-     - 1.443 V / none
-     - 4.40 ns
+     - 1.440 V / none
+     - 4.45 ns
      - 0.857 / 0.869 uA
    * - ``ss_bcs``
      - **no setting**
-     - 0.56 deg, 447 mV
-     - none / 1.200 V
-     - 6.12 ns
+     - 0.51 deg, 447 mV
+     - none / 1.199 V
+     - 6.07 ns
      - 0.027 / 0.027 uA
 
 The swing figures are the buffer output at the mixer gates. Every run that had
@@ -98,19 +98,20 @@ in power-down.
 Misses
 ------
 
-Five figures miss, and each stays listed in ``signoff/pending``:
+Four figures miss, and each stays listed in ``signoff/pending``:
 
-* At both cold high-supply crossings the pair's drain-source voltage passes
-  1.6 V at 43.5 GHz (1.601 V slow, 1.635 V fast). At -40 C the coil loses a
-  quarter of its resistance, so the tank swings 1.54 to 1.57 V differential
-  while TAIL dips on every crossing. The bank's off switch, which the review
-  of the first circuit found at 1.616 V here, is no longer the worst device.
-* At ``ff_cold_hv`` the varactor's stress floor refuses VTUNE below about
-  0.37 V, so band 0 starts at 19.315 GHz and 38.5 GHz cannot be set.
-* At ``ff_wcs`` band 3 reaches only 21.648 GHz, so 43.5 GHz cannot be set.
-* At ``ss_bcs`` band 0 starts at 19.478 GHz, so 38.5 GHz cannot be set.
+* At ``ss_cold_hv`` the pair's drain-source voltage passes 1.6 V at 43.5 GHz
+  (1.601 V). At -40 C the coil loses a quarter of its resistance, so the tank
+  swings about 1.54 V differential while TAIL dips on every crossing.
+* At ``ff_cold_hv`` band 3 reaches only 21.681 GHz, so 43.5 GHz cannot be set.
+  Band 0 starts at 19.255 GHz, inside the 50 MHz that a band end may give, so
+  38.5 GHz now locks there, with the varactor at 1.599 V.
+* At ``ff_wcs`` band 3 reaches only 21.542 GHz, so 43.2 and 43.5 GHz cannot be
+  set.
+* At ``ss_bcs`` band 0 starts at 19.404 GHz, so 38.5 GHz cannot be set.
 
-The last three are the passives moving against the transistors. The tuning
-span at the four sign-off corners covers 38.5 to 43.5 GHz with about 0.1 GHz
-of output to spare at each end, which is less than the 2 to 3% that a 10% MIM
-shift moves the tank.
+The last three are the passives moving against the transistors. With the cut
+arrays' 2.1 fF and the coil re-centred to 432 pH, the tuning span at the four
+sign-off corners covers 38.5 to 43.5 GHz with 0.08 to 0.55 GHz of output to
+spare at its ends (0.08 GHz at the top at ``ff_hot``), which is less than the 2 to
+3% that a 10% MIM shift moves the tank.

@@ -208,6 +208,34 @@ and band 2 starts at 20.269 GHz, so 40.5 GHz of input fell between them and
 ``make tune`` recorded nothing. A target within 50 MHz of a band's usable end
 now takes that end, which is a tenth of the half lock range.
 
+**Single cuts on every tank path.** The released core reached the tank lines
+through one cut a level: about 88 ohm a side on the switch at the kit's
+high-resistance values, 30 to 40 ohm on the bank units and the pair, and the
+capacitance-only extraction showed none of it. With those values in a copy of
+the extraction ``ss_hot`` stops oscillating (R23). ``layout/core.py`` now books
+every contact, cut and square of each tank path and prints the table, and each
+single cut on a tank path is a 3 by 3 array. The wired copy of the extraction
+(``benches/blocks/wires.py``) puts the table's values back in for a run.
+
+**Cut arrays bought with tank capacitance.** Plates that met the resistance
+budgets added 15 to 50 fF of differential tank capacitance (extraction), and
+band 0 at ``ss_hot`` fell from 428 mV to 309 mV or stopped, because the
+parallel resistance of the tank at a given frequency and coil Q falls with its
+capacitance. The kept layout adds 2.1 fF, and the budgets stay listed as
+missed until the core has more swing at ``ss_hot``. The three attempts are in
+``doc/attempts/tank_paths.rst``.
+
+**Magic's pin shapes hide coupling.** Magic run by hand on the layout as
+written gave 19 fF from TANKP to TANKN where sign-off gave 50 fF, because the
+PCells' Metal1 pin shapes (datatype 2) are read as extra conductors. Sign-off
+drops them, and every capacitance quoted here comes from its extraction or
+from a hand run with them dropped.
+
+**TopVia2 crowding at the TANKN line.** The switch's TANKN landing and the
+varactor track's landing, 3.6 um apart under the TANKN line, broke TV2.b and
+then TM2.b. The switch sits 1 um higher and the two TopMetal pads are joined
+into one.
+
 Lock-range model
 ----------------
 

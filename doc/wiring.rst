@@ -60,9 +60,9 @@ resistor.
 Making the copy
 ---------------
 
-The layout script is to write each path's resistance per side, typical and
-high, to a table. Until it does, give ``--ohms``. Run ``make extract`` first, then write the copy from either
-column:
+``make layout`` writes each path's resistance per side, typical and high, to
+``build/layout/sneld_core_paths.json`` and prints it. Run ``make extract``
+first, then write the copy from either column:
 
 .. code-block:: sh
 
@@ -78,7 +78,10 @@ wiring's capacitance.
 Running a testbench on it
 -------------------------
 
-``--run core``, ``--run lock`` or ``--run lockrange`` writes the copy into
+``--run tank`` runs the tank deck (``benches/tank.sp``, pair and buffer off) on
+the copy at ``--tank-band`` and ``--tank-vtune`` and prints the tank's
+conductance, capacitance and resonance. ``--run core``, ``--run lock`` or
+``--run lockrange`` writes the copy into
 the run folder, then the corner's model lines and a netlist that includes the
 copy and the schematics of the input, bias, buffer and decoupling cells. It
 points ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at them and starts the
@@ -261,3 +264,82 @@ between 1 ohm and the larger run, where the coefficients move by 1 to 12%
 trusted, and the second is uncertain by about one unit for the three largest
 coefficients. The bank's cost is largest at band 0, where every bank switch
 conducts, and band 3 was not run.
+
+Cost on the tank's conductance
+------------------------------
+
+The budgets of the tank paths are set on the tank's conductance with the pair
+and buffer off, at ``ss_hot``, band 0 and VTUNE 0.54 V, where the released
+extraction gives 3.2337 mS at 19.97 GHz (``--run tank`` with ``--bare``). Each
+row below is the same run with 1 ohm per side on one path of the released
+extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Conductance (mS)
+     - Cost per ohm
+   * - ``switch``
+     - 3.2403
+     - 0.20%
+   * - ``pair_drain``
+     - 3.2369
+     - 0.10%
+   * - ``pair_gate``
+     - 3.2390
+     - 0.16%
+   * - ``pair_source``
+     - 3.2342
+     - 0.015%
+   * - ``bank``
+     - 3.2668
+     - 1.02%
+   * - ``varactor``
+     - 3.2390
+     - 0.16%
+
+These costs leave out what a path does to the pair's gain, which the swing
+costs above include, so they are far smaller for the pair's gates and sources.
+
+The kept layout's table
+-----------------------
+
+With the kept layout (``make layout``, high values) and its extraction, the
+``core`` testbench at ``ss_hot`` and band 0 gives these free-running swings,
+each path wired alone and then all together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wired
+     - Ohm a side (high)
+     - Swing (mV)
+   * - none
+     - 0
+     - 409
+   * - ``switch``
+     - 12.2
+     - 368.2
+   * - ``pair_drain``
+     - 10.5
+     - 361.9
+   * - ``pair_source``
+     - 2.1
+     - 371.3
+   * - ``varactor``
+     - 15.6
+     - 367.3
+   * - ``bank``
+     - 23.3
+     - does not start
+   * - ``pair_gate``
+     - 24.2
+     - does not start
+   * - every path, high values
+     - as above
+     - does not start
+   * - every path, typical values
+     - the table's typical column
+     - does not start
+

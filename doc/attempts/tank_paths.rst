@@ -1,0 +1,63 @@
+Tank path attempts
+==================
+
+The drawn core's tank paths are budgeted by what each ohm costs at ``ss_hot``
+with the kit's high-resistance extraction values: the switch's paths at most 5%
+of g2 (2.87 ohm a side), and the other paths together at most 3% of the tank's
+conductance. The costs and the budgets in ohm are given in the wiring page and
+in ``tests/test_paths.py``. Sign-off extracts capacitance only, so every cut
+array shows up in the testbenches as tank capacitance and nothing else.
+
+Each attempt below gives the layout, its series resistance a side at the high
+values as ``layout/core.py`` prints it, and the tank capacitance of the
+extraction as C(P-N) + (C(P) + C(N)) / 4, the differential load that the coil
+sees. The reference is the release before this work: 22.6 fF, with 9.96 fF
+from TANKP to TANKN, and 428.2 mV of free-running swing at ``ss_hot`` in band 0
+(``core`` testbench). Every figure comes from the capacitance-only extraction
+of the drawn core with the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Layout
+     - Resistance a side, high values (ohm)
+     - Tank capacitance
+     - Result at ss_hot
+   * - 1
+     - Stacked plates Metal1 to TopMetal2 over or beside every device, Metal2 on
+       every strip, TopMetal1 under each tank line along its length
+     - switch 1.1, bank 1.8, varactor 1.2, pair gate 2.5, drain 1.9, source 1.7
+     - 74.5 fF (50.0 fF TANKP to TANKN)
+     - not run: band 3 at ``tt`` fell from 21.43 to 19.45 GHz once the pair's
+       buses were trimmed (48.0 fF), and band 0 at ``ss_hot`` no longer started
+   * - 2
+     - Plates 2 um tall on the switch and the bank only, one Metal3 bus a tank
+       node across the pair, gates crossed locally between neighbouring units,
+       landing stacks of 4 by 4 um
+     - switch 2.2, bank 2.0, varactor 2.7, pair gate 6.5, drain 4.0, source 1.1
+     - 37.5 fF (16.8 fF TANKP to TANKN)
+     - band 0 swings 309 mV, and 315 mV with the coil re-centred to 408 pH
+   * - 3 (kept)
+     - The released topology, with 3 by 3 cut arrays wherever it had single
+       cuts on a tank path, 0.8 um switch bars, 1 um bank tracks and a row of
+       TopVia2 on each MIM's tab; coil re-centred to 432 pH
+     - switch 12.2, bank 23.3, varactor 15.6, pair gate 24.2, drain 10.5, source 2.1
+     - 24.7 fF (10.7 fF TANKP to TANKN)
+     - band 0 swings 411.8 mV at the old settings and 435 pH
+
+Adding the second attempt's extra capacitance piece by piece to the released
+extraction (``core`` testbench at ``ss_hot``, band 0) shows where the swing
+goes: 4.8 fF more between TANKP and TANKN gives 394.3 mV, 7.1 and 8.0 fF more
+to ground give 401.2 mV, and 0.8 fF more from each tank node to each bank node
+gives 409.8 mV. The swing falls about 1.7% per femtofarad of differential tank
+capacitance there, while ``core_swing`` had 7% to spare and ``lock_range``
+2%. Re-centring the coil restores the frequency but not the swing, because
+the tank's parallel resistance at a given frequency and coil Q falls with the
+capacitance.
+
+So the budgets cannot be met without first giving the core more swing at
+``ss_hot``: the arrays that meet them add 15 to 50 fF, which the capacitance-only
+rows cannot carry, and the kept layout misses every budget but the sources'.
+Each missed budget is listed in ``signoff/pending`` with the kept figure, and
+``tests/test_paths.py`` fails if a path gets worse than that figure.
