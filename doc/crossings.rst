@@ -111,7 +111,7 @@ Four figures miss, and each stays listed in ``signoff/pending``:
 * At ``ss_bcs`` band 0 starts at 19.404 GHz, so 38.5 GHz cannot be set.
 
 The last three are the passives moving against the transistors. With the cut
-arrays' 2.1 fF and the coil re-centred to 432 pH, the tuning span at the four
+arrays' 2.2 fF and the coil re-centred to 432 pH, the tuning span at the four
 sign-off corners covers 38.5 to 43.5 GHz with 0.08 to 0.55 GHz of output to
 spare at its ends (0.08 GHz at the top at ``ff_hot``), which is less than the 2 to
 3% that a 10% MIM shift moves the tank.

@@ -72,5 +72,5 @@ swing control and the drawn macro, and are not built in this revision.
    :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 4, 30, 6, 26, 16, 18
 
-   "R23", "Every tank path reached the tank lines through single minimum cuts, about 39 ohm a side on the switch at typical values, and with those resistances ``ss_hot`` at 38.5 GHz did not oscillate. The capacitance-only extraction showed none of it.", "high", "Cut arrays on every tank path, each path's resistance computed by the layout script from its own cuts and squares and held by a test.", "``layout/core.py``'s table and ``tests/test_paths.py``; the ``core`` testbench at ``ss_hot`` on the wired copy of the extraction (``benches/blocks/wires.py``)", "Open. Each single cut on a tank path is now a 3 by 3 array, and the table gives 12.2 ohm a side on the switch at the high values (88 ohm before). With the table's high values, and with its typical ones, band 0 at ``ss_hot`` still does not start (``core`` testbench on the wired copy). The bank's and the pair's gate paths alone each stop it, and each other path alone takes the swing from 409 mV to 362 to 371 mV. Arrays that meet the budgets add 15 to 50 fF of tank capacitance, which the capacitance-only rows cannot carry (tank path attempts), so the budgets stay pending until the core has more swing at ``ss_hot``."
-   "R27", "A 1 ohm budget a side cannot be met, the arrays add tank capacitance where band 3's top at ``ff_hot`` has about 2 fF to spare, and the switch is the path where resistance matters.", "high", "Each path budgeted by its cost at ``ss_hot`` with the high values: the switch at most 5% of g2, the others together at most 3% of the tank's conductance. The added capacitance kept within the span, the coil re-centred once.", "``tests/test_paths.py`` (budgets with their derivation), the wiring page (costs per ohm), ``lock_band`` at the band ends", "Budgets derived: switch 2.87 ohm, bank 1.6, varactor 3.0, pair gate 3.0, drain 3.0, source 5.0 ohm a side. Only the sources meet theirs, and the missed ones are listed in ``signoff/pending`` with their figures. The kept arrays add 2.1 fF of differential tank capacitance (extraction), and the coil is re-centred from 435 to 432 pH."
+   "R23", "Every tank path reached the tank lines through single minimum cuts, about 39 ohm a side on the switch at typical values, and with those resistances ``ss_hot`` at 38.5 GHz did not oscillate. The capacitance-only extraction showed none of it.", "high", "Cut arrays on every tank path, each path's resistance computed by the layout script from its own cuts and squares and held by a test.", "``layout/core.py``'s table and ``tests/test_paths.py``; the ``core`` testbench at ``ss_hot`` on the wired copy of the extraction (``benches/blocks/wires.py``)", "Open. Each single cut on a tank path is now a 3 by 3 array, and the table gives 12.2 ohm a side on the switch at the high values (88 ohm before). With the table's high values, and with its typical ones, band 0 at ``ss_hot`` still does not start (``core`` testbench on the wired copy). The bank's and the pair's gate paths alone each stop it, and each other path alone takes the swing from 408.5 mV to 361 to 371 mV. Arrays that meet the budgets add 15 to 50 fF of tank capacitance, which the capacitance-only rows cannot carry (tank path attempts), so the budgets stay pending until the core has more swing at ``ss_hot``."
+   "R27", "A 1 ohm budget a side cannot be met, the arrays add tank capacitance where band 3's top at ``ff_hot`` has about 2 fF to spare, and the switch is the path where resistance matters.", "high", "Each path budgeted by its cost at ``ss_hot`` with the high values: the switch at most 5% of g2, the others together at most 3% of the tank's conductance. The added capacitance kept within the span, the coil re-centred once.", "``tests/test_paths.py`` (budgets with their derivation), the wiring page (costs per ohm), ``lock_band`` at the band ends", "Budgets derived: switch 2.87 ohm, bank 1.6, varactor 3.0, pair gate 3.0, drain 3.0, source 5.0 ohm a side. Only the sources meet theirs, and the missed ones are listed in ``signoff/pending`` with their figures. The kept arrays add 2.2 fF of differential tank capacitance (extraction), and the coil is re-centred from 435 to 432 pH."

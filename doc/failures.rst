@@ -221,7 +221,7 @@ single cut on a tank path is a 3 by 3 array. The wired copy of the extraction
 budgets added 15 to 50 fF of differential tank capacitance (extraction), and
 band 0 at ``ss_hot`` fell from 428 mV to 309 mV or stopped, because the
 parallel resistance of the tank at a given frequency and coil Q falls with its
-capacitance. The kept layout adds 2.1 fF, and the budgets stay listed as
+capacitance. The kept layout adds 2.2 fF, and the budgets stay listed as
 missed until the core has more swing at ``ss_hot``. The three attempts are in
 ``doc/attempts/tank_paths.rst``.
 

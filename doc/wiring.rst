@@ -317,21 +317,21 @@ each path wired alone and then all together:
      - Swing (mV)
    * - none
      - 0
-     - 409
+     - 408.5
    * - ``switch``
      - 12.2
-     - 368.2
+     - 367.4
    * - ``pair_drain``
      - 10.5
-     - 361.9
+     - 361.1
    * - ``pair_source``
      - 2.1
-     - 371.3
+     - 371.2
    * - ``varactor``
      - 15.6
-     - 367.3
+     - 367.2
    * - ``bank``
-     - 23.3
+     - 21.9
      - does not start
    * - ``pair_gate``
      - 24.2

@@ -446,7 +446,8 @@ def build(devices, geometry):
             core.place("bank_cap", cap_left, net_y - cap_l / 2)
             # Tab over the whole top plate out to the line, under TopMetal2, for a row of TopVia2
             inner = 0.485
-            tab = (cap_left + inner, net_y - cap_l / 2 + inner, TANK_X[tank] - sign * 1.0, net_y + cap_l / 2 - inner)
+            far = cap_left + inner if sign < 0 else cap_left + cap_w - inner
+            tab = (far, net_y - cap_l / 2 + inner, TANK_X[tank] - sign * 1.0, net_y + cap_l / 2 - inner)
             tab = (min(tab[0], tab[2]), tab[1], max(tab[0], tab[2]), tab[3])
             core.rect("tm1", *tab)
             core.rect("tm2", *tab)

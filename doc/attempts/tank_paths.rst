@@ -42,9 +42,9 @@ of the drawn core with the other cells as schematics.
      - The released topology, with 3 by 3 cut arrays wherever it had single
        cuts on a tank path, 0.8 um switch bars, 1 um bank tracks and a row of
        TopVia2 on each MIM's tab; coil re-centred to 432 pH
-     - switch 12.2, bank 23.3, varactor 15.6, pair gate 24.2, drain 10.5, source 2.1
-     - 24.7 fF (10.7 fF TANKP to TANKN)
-     - band 0 swings 411.8 mV at the old settings and 435 pH
+     - switch 12.2, bank 21.9, varactor 15.6, pair gate 24.2, drain 10.5, source 2.1
+     - 24.8 fF (10.7 fF TANKP to TANKN)
+     - band 0 swings 408.5 mV at 432 pH, and does not start with the table's high or typical values in the copy
 
 Adding the second attempt's extra capacitance piece by piece to the released
 extraction (``core`` testbench at ``ss_hot``, band 0) shows where the swing

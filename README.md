@@ -49,12 +49,12 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 
 The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
-Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8 um wide. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its arrays add, and writes the table to `build/layout/sneld_core_paths.json`. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). Only the sources meet theirs, because arrays that meet the others add 15 to 50 fF of tank capacitance, which the capacitance-only rows at `ss_hot` cannot carry, so the missed budgets are listed in `signoff/pending` with their figures (`doc/attempts/tank_paths.rst`). The kept arrays add 2.1 fF of differential tank capacitance, and the coil is re-centred from 435 to 432 pH.
+Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8 um wide. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its arrays add, and writes the table to `build/layout/sneld_core_paths.json`. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). Only the sources meet theirs, because arrays that meet the others add 15 to 50 fF of tank capacitance, which the capacitance-only rows at `ss_hot` cannot carry, so the missed budgets are listed in `signoff/pending` with their figures (`doc/attempts/tank_paths.rst`). The kept arrays add 2.2 fF of differential tank capacitance, and the coil is re-centred from 435 to 432 pH.
 
 | Path (a side) | Typical (ohm) | High (ohm) | Budget, high (ohm) |
 |---|---|---|---|
 | switch | 6.27 | 12.23 | 2.87 |
-| bank unit, MIM to switch | 11.87 | 23.33 | 1.6 |
+| bank unit, MIM to switch | 11.15 | 21.88 | 1.6 |
 | varactor group | 10.34 | 15.63 | 3.0 |
 | pair gates | 16.91 | 24.23 | 3.0 |
 | pair drains | 5.31 | 10.55 | 3.0 |
