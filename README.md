@@ -93,7 +93,7 @@ The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceed
 
 The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Four figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 43.5 GHz at `ss_cold_hv` (1.601 V), and the top or bottom of the band at `ff_cold_hv`, `ff_wcs` and `ss_bcs`, which has no setting when the MIMs move against the transistors.
 
-One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of b0a30d8 took 1075 s on 8 cores, with an empty HOME and the system Python first on PATH, up from about 755 s before the lock-range testbench made its model's block runs.
+One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 522bd7d took 1799 s on 8 cores with an empty HOME and `CI=true`, and both sign-off runs ended SIGNOFF PASS.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
