@@ -190,14 +190,11 @@ class Core:
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     # Cut arrays
-    def array(self, cut, x0, y0, x1, y1, inset=None):
-        """Fill a rectangle that both metals cover with as many cuts as the rules allow.
-
-        inset is the side enclosure for a single column along a narrow strip.
-        """
+    def array(self, cut, x0, y0, x1, y1):
+        """Fill a rectangle that both metals cover with as many cuts as the rules allow."""
         size, space, dense, below, above = CUTS[cut]
         margin = max(below, above)
-        width, height = x1 - x0 - 2 * (margin if inset is None else inset), y1 - y0 - 2 * margin
+        width, height = x1 - x0 - 2 * margin, y1 - y0 - 2 * margin
         if width < size - 1e-6 or height < size - 1e-6:
             return 0
         count_x = int((width - size) / (size + space) + 1e-6) + 1
