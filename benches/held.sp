@@ -41,7 +41,7 @@ rsource emf inp 50
 xcoil tankp tankn vdd 0 sneld_coil
 xcore tankp tankn tail gate vtune b1 b0 vdd 0 sneld_core
 xinput inp gate vdd 0 sneld_input
-xbias ibias en tail bbias vdd 0 sneld_bias
+xbias ibias en b1 b0 tail bbias vdd 0 sneld_bias
 xbuffer tankp tankn bbias outp outn vdd 0 sneld_buffer
 
 * mixer-gate load

@@ -4,7 +4,7 @@
 xcoil TANKP TANKN VDD VSS sneld_coil
 xcore TANKP TANKN TAIL GATE VTUNE B1 B0 VDD VSS sneld_core
 xinput INP GATE VDD VSS sneld_input
-xbias IBIAS EN TAIL BBIAS VDD VSS sneld_bias
+xbias IBIAS EN B1 B0 TAIL BBIAS VDD VSS sneld_bias
 xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
 xdecap VDD VSS sneld_decap
 .ends sneld

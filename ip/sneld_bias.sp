@@ -1,36 +1,61 @@
 * Sneld tail and buffer bias
 
-.subckt sneld_bias IBIAS EN TAIL BBIAS VDD VSS
+.subckt sneld_bias IBIAS EN B1 B0 TAIL BBIAS VDD VSS
 
-* enable inverter
-xinvp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1            ; drives five small gates, no speed need
-xinvn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; minimum useful width
+* enable buffer
+* The first inverter drives the small gates; the second drives the tail's drain switch.
+xinvp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1             ; drives the second inverter and three small gates
+xinvn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; half the PMOS width, near equal edges
+xdrvp ENI ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8           ; charges the switch's 0.5 pF gate in about 60 ps
+xdrvn ENI ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4            ; half the PMOS width
 
-* reference diode
-xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2    ; 67 uA/um at 100 uA, gm/ID 6.5 from the own L=0.13 sweep
+* reference diode and tail mirror
+* One 2 um by 0.5 um finger is the unit of both sides. At 0.5 um the length error (2 nm
+* sigma) costs 0.4% of current, and the diode's 2 um2 gives 2.8 mV of threshold sigma,
+* about 1.5% of current at gm/ID 5.3. The tail's 192 um2 adds almost nothing, so the ratio
+* has about 1.6% sigma against the 2% budget.
+* The diode holds the gate line at its bias while EN is low, as long as IBIAS flows, so
+* waking does not charge the tail's 1.5 pF of gate from 90 uA.
+xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2       ; 2 units, 22.5 uA/um at 90 uA
+xtail TD IBIAS VSS VSS sg13_lv_nmos w=144u l=0.5u ng=72       ; 72 units, 36x: 3.0 mA of the 3.9 mA at ss_hot's 0.27 V drain
+xtrim TD3 IBIAS VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24        ; 24 units, 12x, on in bands 0 to 2: 48x in all, 5.4 mA at ff_hot's 0.59 V
 
-* tail gate line
-xtgn IBIAS EN TGATE VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; weak near a 0.8 V line, the PMOS half carries it
-xtgp IBIAS ENB TGATE VDD sg13_lv_pmos w=6u l=0.13u ng=4        ; wide enough that the line settles on the diode, not on the switch
-xtpull TGATE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; discharges 150 fF well inside the sleep bench
-xtfilt TGATE VSS cap_cmim w=6u l=6u                            ; 55 fF, about 150 fF with the tail gate, slews in 1.2 ns on 90 uA
-xtail TAIL TGATE VSS VSS sg13_lv_nmos w=66u l=0.13u ng=88      ; 44x the diode, 0.91 of the ratio at a 0.5 V drain gives 4.0 mA
+* tail drain switches
+* Cut at the drain, the tail's source stays grounded and its gate line stays at its bias,
+* so the current is back within 50 ps of EN. A cut at the source lets the source float up
+* while asleep, and closing it pulls the gate line 0.2 V down through Cgs (3.5 ns to 82%).
+xtsw TAIL ENI TD VSS sg13_lv_nmos w=225u l=0.13u ng=75         ; 9 ohm for 3.0 mA at ss_hot's 0.8 V of drive, 30 mV of the headroom
+xtsw3 TAIL ENT TD3 VSS sg13_lv_nmos w=75u l=0.13u ng=25        ; a third of xtsw for a third of its current, the same drop
+
+* band-3 trim
+* Band 3 has the least capacitance and so the largest tank resistance and swing. At -40 C
+* and 1.32 V its 43.5 GHz point put 1.68 V across the pair with the full 48x tail, so the
+* trim section turns off in band 3 (B1 and B0 high) and leaves 36x.
+xnb3p1 NB3 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1            ; static CMOS NAND of the band bits, no speed need
+xnb3p0 NB3 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1            ; as xnb3p1
+xnb3n1 NB3 B1 NB3S VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; series pair at the PMOS width
+xnb3n0 NB3S B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; as xnb3n1
+xentp1 ENTB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1           ; NAND of EN and NB3, drives the trim driver
+xentp0 ENTB NB3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as xentp1
+xentn1 ENTB EN ENTS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; series pair twice the PMOS width
+xentn0 ENTS NB3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; as xentn1
+xtdrvp ENT ENTB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3          ; charges xtsw3's 0.15 pF gate in about 60 ps
+xtdrvn ENT ENTB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2          ; half the PMOS width
 
 * buffer bias branch
-* The buffer gates hang on BBIAS through their bias resistors, about 0.5 pF in all. Charging
-* that from the reference diode would hold the tail line well past 4 ns, so BBIAS has its own
-* diode fed by a PMOS mirror. EN opens the mirror's input branch and lifts its gate line, so
-* a sleeping macro draws nothing from VDD here while IBIAS stays on.
-xcopyen PGATE EN COPY VSS sg13_lv_nmos w=2u l=0.13u ng=2       ; 50 uA at under 50 mV drop, keeps xcopy saturated at ss_cold
-xcopy COPY IBIAS VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1     ; half the diode, 50 uA
+* The buffer gates hang on BBIAS through their bias resistors, about 0.5 pF in all, so BBIAS
+* has its own diode fed by a PMOS mirror. EN opens the mirror's input branch and lifts its
+* gate line, so a sleeping macro draws nothing from VDD here while IBIAS stays on.
+xcopyen PGATE EN COPY VSS sg13_lv_nmos w=4u l=0.13u ng=2       ; 90 uA at under 50 mV drop, keeps xcopy saturated at ss_cold
+xcopy COPY IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2         ; the diode's own 2 units, 90 uA, 2.1% sigma against it
 xpoff PGATE EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1        ; holds the mirror off in power-down
-xpref PGATE PGATE VDD VDD sg13_lv_pmos w=12u l=0.25u ng=2      ; 4 uA/um, leaves 0.29 V for the output at ss_cold
-xpout BBIAS PGATE VDD VDD sg13_lv_pmos w=30u l=0.25u ng=5      ; 2.5x, 125 uA into the buffer diode
-xbdiode BBIAS BBIAS VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=3  ; 56 uA/um, so the buffer takes 18 um per mA
-xbpull BBIAS ENB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; holds BBIAS near 30 mV against the 125 uA
+xpref PGATE PGATE VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4       ; 4 um by 0.5 um units, 5.6 uA/um, 0.8 mV of threshold sigma
+xpout BBIAS PGATE VDD VDD sg13_lv_pmos w=88u l=0.5u ng=22      ; 5.5x the same units, 500 uA into the buffer diode
+xbdiode BBIAS BBIAS VSS VSS sg13_lv_nmos w=9u l=0.13u ng=12    ; the amplifiers' 0.75 um finger and 56 uA/um, 1.2 um2 for 2.5% sigma
+xbpull BBIAS ENB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4        ; holds BBIAS near 40 mV against the 500 uA
 
 * wire load estimates
-ctwire TGATE VSS 2f
+ctwire IBIAS VSS 2f
 cbwire BBIAS VSS 3f
 
 .ends sneld_bias

@@ -24,10 +24,10 @@ irefsteady vdd ibiassteady {iref}
 vtailsteady tailsteady 0 dc 0.5 sin(0.5 {ripple} {f2})
 
 * DUT
-xbias ibias en tail bbias vddbias 0 sneld_bias
+xbias ibias en 0 0 tail bbias vddbias 0 sneld_bias
 
 * steady copy, enabled, tail driven with the pair's ripple
-xsteady ibiassteady vdd tailsteady bbiassteady vddsteady 0 sneld_bias
+xsteady ibiassteady vdd 0 0 tailsteady bbiassteady vddsteady 0 sneld_bias
 
 * buffer as the BBIAS load, tank quiet at VDD
 xbuffer vdd vdd bbias outp outn vddbuffer 0 sneld_buffer

@@ -22,7 +22,7 @@ vtankn tankn 0 dc {vdd} ac 1 180 sin({vdd} {-amp} {fout})
 vtail tail 0 0.5
 
 * DUT
-xbias ibias vdd tail bbias vdd 0 sneld_bias
+xbias ibias vdd 0 0 tail bbias vdd 0 sneld_bias
 xbuffer tankp tankn bbias outp outn vddbuffer 0 sneld_buffer
 
 * mixer gate model

@@ -30,7 +30,7 @@ xcoil coilp coiln vdd 0 sneld_coil
 vpairp tp pairp 0
 vpairn tn pairn 0
 xpair pairp pairn tail 0 pair
-xbias ibias en tail bbias vdd 0 sneld_bias
+xbias ibias en b1 b0 tail bbias vdd 0 sneld_bias
 
 * injection switch, gate resting at VDD through the input network
 vswp tp swp 0
