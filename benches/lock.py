@@ -55,17 +55,26 @@ def main():
     parser.add_argument("--plot", help="write a PNG of the waves here")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
+    parser.add_argument("--settings", default=os.environ.get("SIGNOFF_SETTINGS"),
+                        help="corner whose recorded band and VTUNE are used (default: the running corner)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args()
     if not options.corner or options.fin is None:
         raise bench.BenchError("give --corner and --fin, or run under signoff")
     fin = float(options.fin)
-    folder = pathlib.Path(options.folder or ROOT / "build" / "lock" / f"{options.corner}_{fin / 1e9:.2f}")
+    source = options.settings or options.corner
+    spice.corner(source)
+    name = f"{options.corner}_{fin / 1e9:.2f}" + ("" if source == options.corner else f"_from_{source}")
+    folder = pathlib.Path(options.folder or ROOT / "build" / "lock" / name)
     vdd = bench.vdd_at(options.corner)
 
+    # Take band and VTUNE from the settings corner, and the EMF from the running one
     chosen = setting.lookup(options.corner, fin)
+    if source != options.corner:
+        recorded = setting.lookup(source, fin)
+        chosen.update(band=recorded["band"], vtune=recorded["vtune"])
     print(f"lock at {options.corner}, {fin / 1e9:.3f} GHz: band {chosen['band']}, "
-          f"VTUNE {chosen['vtune']:.3f} V, EMF {chosen['emf']:.3f} V", flush=True)
+          f"VTUNE {chosen['vtune']:.3f} V (recorded at {source}), EMF {chosen['emf']:.3f} V", flush=True)
     plot, cpu = bench.simulate(folder, options.corner, fin, **chosen)
     result = locked.figures(plot, fin, vdd)
     result["cpu_s"] = cpu

@@ -189,17 +189,24 @@ def main():
     for name in ("band", "vtune", "emf", "inside", "outside"):
         parser.add_argument(f"--{name}", type=float, help=argparse.SUPPRESS)
     parser.add_argument("--scale", type=float, default=1.0, help="source EMF as a share of the recorded one")
+    parser.add_argument("--at", type=float, dest="at_fin",
+                        help="use the setting recorded for this input frequency in Hz, not the one nearest 20.5 GHz")
     options = parser.parse_args()
     if not options.corner:
         raise BenchError("give --corner, or run under signoff")
     if options.edge:
         options.band = int(options.band)
         return search(options)
-    folder = pathlib.Path(options.folder or ROOT / "build" / "lockrange" / options.corner)
+    name = options.corner if options.at_fin is None else f"{options.corner}_{options.at_fin / 1e9:.2f}"
+    folder = pathlib.Path(options.folder or ROOT / "build" / "lockrange" / name)
 
     # pick the setting
     started = os.times().children_user
-    chosen = setting.nearest(options.corner, TARGET_GHZ)
+    if options.at_fin is None:
+        chosen = setting.nearest(options.corner, TARGET_GHZ)
+    else:
+        chosen = setting.lookup(options.corner, options.at_fin)
+        chosen.update(free_ghz=options.at_fin / 2e9, emf_fin_ghz=options.at_fin / 1e9)
     band, vtune, emf = chosen["band"], chosen["vtune"], chosen["emf"] * options.scale
     print(f"lockrange at {options.corner}: band {band}, VTUNE {vtune:.3f} V, recorded free-running "
           f"{chosen['free_ghz']:.4f} GHz, EMF {emf:.4f} V (recorded for {chosen['emf_fin_ghz']:.3f} GHz)", flush=True)
