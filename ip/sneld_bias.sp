@@ -54,8 +54,4 @@ xpout BBIAS PGATE VDD VDD sg13_lv_pmos w=88u l=0.5u ng=22      ; 5.5x the same u
 xbdiode BBIAS BBIAS VSS VSS sg13_lv_nmos w=9u l=0.13u ng=12    ; the amplifiers' 0.75 um finger and 56 uA/um, 1.2 um2 for 2.5% sigma
 xbpull BBIAS ENB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4        ; holds BBIAS near 40 mV against the 500 uA
 
-* wire load estimates
-ctwire IBIAS VSS 2f
-cbwire BBIAS VSS 3f
-
 .ends sneld_bias
