@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sneld import raw, setting  # noqa: E402
+from sneld import drift, raw, setting  # noqa: E402
 
 DOC = ROOT / "doc"
 VALUES = ROOT / "build" / "signoff" / "sneld" / "spec" / "values.csv"
@@ -392,6 +392,20 @@ def check_inputs(values):
         print("the sign-off run's netlists match the working tree", flush=True)
 
 
+def drift_table():
+    """Each setting's free-running offset at the other temperature, by band."""
+    text = ""
+    for source, running in (("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")):
+        rows = drift.offsets(source, running)
+        body = [[f"{row['fin_ghz']:g}", row["band"], f"{row['vtune_v']:.3f}", f"{row['offset_ghz']:+.3f}"]
+                for row in rows]
+        text += f"Settings recorded at ``{source}``, free-running at ``{running}``:\n\n"
+        text += list_table(["Input (GHz)", "Band", "VTUNE (V)", "Offset of input (GHz)"], body) + "\n"
+        spans = [[band, f"{low:+.3f}", f"{high:+.3f}"] for band, (low, high) in drift.by_band(rows).items()]
+        text += list_table(["Band", "Least offset (GHz)", "Largest offset (GHz)"], spans) + "\n"
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default=str(VALUES), help="the sneld sign-off values file")
@@ -409,6 +423,8 @@ def main():
     settings = lock_rows()
     sources = "tune/*.csv"
     write(DOC / "datasheet_settings.rst", GENERATED.format(sources=sources) + "\n" + settings_tables(settings))
+    write(DOC / "datasheet_drift.rst", GENERATED.format(sources="tune/ss_cold.csv and tune/ss_hot.csv") + "\n"
+          + drift_table())
     sources = f"{relative(options.values)} and {relative(options.core_values)}"
     text = GENERATED.format(sources=sources) + "\n" + results_table(records)
     text += "\nPower-down current at ``ff_hot`` with EN low (sleep testbench, sneld sign-off, " \

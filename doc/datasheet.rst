@@ -94,6 +94,28 @@ judged by sign-off.
 
 .. include:: datasheet_settings.rst
 
+Temperature drift
+-----------------
+
+A setting recorded at one temperature still locks when the die warms or cools,
+as long as the free-running frequency stays within the band's lock range. The
+tables below give, for every setting recorded at ``ss_cold`` (-40 C), twice
+the free-running frequency at ``ss_hot`` (125 C) with the same band and VTUNE,
+less the input frequency, and the same for the settings of ``ss_hot`` run at
+``ss_cold``. The two corners are the same slow die at 1.08 V, so the offset is
+the temperature's alone. It is no single coefficient: it changes sign across
+the bands and moves with VTUNE, because part of it follows the swing, which is
+larger when cold.
+
+Compare each offset with the lock range of its band at ``ss_hot``, the
+narrowest. The lock-range testbench gives 0.80 GHz at the 38.5 GHz setting in
+band 0 (38.17 to 38.97 GHz), and the ``lock_range`` row gives band 2's. The
+``lock_drift`` row runs each of 38.5 GHz, 43.5 GHz and the four channels at
+``ss_hot`` with the settings of ``ss_cold`` and the other way round, each with
+its own corner's source EMF.
+
+.. include:: datasheet_drift.rst
+
 Results
 -------
 
@@ -133,9 +155,11 @@ tank runs in band 0 with the most capacitance.
 Power-down
 ----------
 
-With EN low, the bias cell disconnects the tail gate line from the reference
-diode and pulls it to VSS, opens the input branch of the buffer-bias mirror,
-lifts the mirror's PMOS gates to VDD and pulls the buffer bias to VSS. The band
+With EN low, the bias cell opens the tail's drain switches, opens the input
+branch of the buffer-bias mirror, lifts the mirror's PMOS gates to VDD and
+pulls the buffer bias to VSS. The tail's gate line stays on the reference
+diode, so while IBIAS flows it is held at its bias and the tail is back within
+50 ps of EN rising. The band
 bank has no DC path in either state. The ``power_down`` row is judged at
 ``ff_hot`` with IBIAS off, the largest leakage case. Because EN also cuts the
 buffer-bias mirror, the supply current rises only slightly if your reference

@@ -154,6 +154,28 @@ growing. A point now counts only when its swing over the last 1 ns agrees with
 the 1 ns before within 2%, after 12 ns, and a refused point is never
 interpolated through.
 
+Bias
+----
+
+**Tail gate pulled down on wake.** With the tail cut at its source, the source
+floats up to about 0.2 V below the gate line while asleep. Closing the switch
+pulled the gate line from 0.633 to 0.433 V through the tail's gate-source
+capacitance, and the tail reached 82% of its current 3.5 ns after EN (bias
+alone at ``ss_hot``, TAIL held at 0.30 V). The tail is now cut at its drain, so
+its source stays grounded and its gate line at bias, and the current is back
+within 50 ps.
+
+**Pair over-stressed in band 3 when cold at high supply.** The 48 times mirror
+put 1.677 V across the pair at ``ss_cold_hv`` and 43.5 GHz (``lock``
+testbench), because the mirror gives 4.6 mA there against 3.7 mA at
+``ss_hot``. A quarter of the tail now turns off in band 3, which brings it to
+1.497 V.
+
+**Supply thief on a threshold slope.** An NMOS beside the reference diode with
+its gate on a fraction of VDD, meant to take tail current away at high supply,
+left 1.27 mA at tt and under 1 uA at ``ff_cold_hv`` when its gate moved from
+0.40 to 0.44 of VDD (bias alone, DC). It was dropped, see the swing attempts.
+
 Core layout
 -----------
 

@@ -11,6 +11,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 IP = ROOT / "ip"
 CELLS = ["sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
 CORE = ROOT / "build" / "extracted" / "sneld_core_fingers.spice"
+BIAS = ROOT / "build" / "extracted" / "sneld_bias_fingers.spice"
+DRAWN = {"sneld_bias": BIAS}
 LEVELS = ["sneld_coil", "sneld"]
 
 
@@ -79,9 +81,10 @@ def bench_files(folder, corner=None, fin=None, temp=None):
         (folder / "netlist.spice").write_text(f".include {given_cells}\n")
     else:
         (folder / "corner.spice").write_text(header(corner, fin, temp))
-        if not CORE.is_file():
-            raise SimulationError(f"{CORE.relative_to(ROOT)} is missing; run make extract")
-        text = f".include {CORE}\n" + "".join(f".include {IP / cell}.sp\n" for cell in CELLS)
+        for drawn in (CORE, *DRAWN.values()):
+            if not drawn.is_file():
+                raise SimulationError(f"{drawn.relative_to(ROOT)} is missing; run make extract")
+        text = f".include {CORE}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
         (folder / "netlist.spice").write_text(text)
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
 

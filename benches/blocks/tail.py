@@ -10,8 +10,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from sneld import spice  # noqa: E402
 
-# Mean TAIL voltage (V) of the whole macro when locked, measured at each corner
-TAIL_V = {"ss_hot": 0.289, "ss_cold": 0.348, "tt": 0.459, "ff_hot": 0.563}
+# Mean TAIL voltage (V) over the last 2 ns of the lock testbench at the recorded settings:
+# 41.0 GHz in band 2 for the whole tail, 43.5 GHz in band 3 for the trimmed one.
+TAIL_V = {"ss_hot": (0.323, 0.377), "ss_cold": (0.344, 0.403), "tt": (0.458, 0.520), "ff_hot": (0.565, 0.632)}
 
 FIGURE = re.compile(r"^(tail_ma|band3_ma)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
@@ -23,8 +24,8 @@ DECK = """* Sneld tail current
 vsupply vdd 0 {{vdd}}
 iref0 vdd ibias0 {{iref}}
 iref3 vdd ibias3 {{iref}}
-vtail0 tail0 0 {tail}
-vtail3 tail3 0 {tail}
+vtail0 tail0 0 {full}
+vtail3 tail3 0 {band3}
 xbias0 ibias0 vdd 0 0 tail0 bbias0 vdd 0 sneld_bias
 xbias3 ibias3 vdd vdd vdd tail3 bbias3 vdd 0 sneld_bias
 
@@ -56,9 +57,10 @@ def main():
     else:
         (folder / "corner.spice").write_text(spice.header(options.corner))
         (folder / "netlist.spice").write_text(f".include {spice.IP / 'sneld_bias.sp'}\n")
-    tail = TAIL_V[options.corner]
-    (folder / "tail.sp").write_text(DECK.format(tail=tail))
-    print(f"tail at {options.corner}, TAIL at {tail} V, IBIAS at the corner's iref", flush=True)
+    full, band3 = TAIL_V[options.corner]
+    (folder / "tail.sp").write_text(DECK.format(full=full, band3=band3))
+    print(f"tail at {options.corner}, TAIL at {full} V (bands 0 to 2) and {band3} V (band 3), "
+          f"IBIAS at the corner's iref", flush=True)
 
     # Run and report both settings
     try:

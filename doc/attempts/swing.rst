@@ -1,0 +1,60 @@
+Swing attempts
+==============
+
+The release's fixed 4 mA tail gave band 0 at ``ss_hot`` 408.5 mV of free-running
+tank swing (``core`` testbench) and 1.601 V across the pair at -40 C, 1.32 V and
+43.5 GHz (``lock`` testbench at ``ss_cold_hv``). The tail is taken from IBIAS, so
+the reference moves it by 10% with the corner, and its 0.13 um mirror lost a
+further 17% at ``ss_hot``, where the pair leaves the tail only 0.30 V of drain.
+The tail is bounded at 5.5 mA at every corner.
+
+Each attempt gives its circuit, the run that judged it and its result. Unless
+said otherwise, the runs use the drawn core's capacitance-only extraction with
+the other cells as schematics, at the settings of the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Result
+   * - 1
+     - A mirror ratio shaped by supply and threshold: an NMOS (2 or 4 um by
+       0.5 um) beside the reference diode, its gate on a divider at 0.40 to 0.48
+       of VDD, steals IBIAS where the supply is high or the threshold low, so
+       that ``ff_hot`` and the cold high-supply crossing get less tail than
+       ``ss_hot``. Bias alone, DC, TAIL held at each corner's voltage, 57 times
+       IBIAS.
+     - Rejected. With 2 um at 0.40 of VDD the tail is 4.02 mA at ``ss_hot``,
+       3.53 mA at ``ff_hot`` and 4.26 mA at ``ss_cold`` and 1.32 V, as wanted,
+       but the thief works on the slope of its own threshold. 0.44 of VDD, or
+       4 um, leaves 1.27 mA at tt and under 1 uA at ``ff_cold_hv``, so a few mV
+       of threshold mismatch or divider error moves the tail by tens of
+       percent. It also gives less tail when hot, the opposite of what the
+       drift needs.
+   * - 2
+     - A fixed ratio of 48 in 0.5 um unit fingers (2% current sigma), the tail
+       cut at its drain so that its gate line stays at bias while asleep. The
+       ratio is the largest that keeps ``ff_hot`` within 5.5 mA.
+     - Band 0 at ``ss_hot`` swings 584.7 mV (``core``), the mixer gates get
+       410.5 mV at 38.5 GHz and ``wake_up`` falls to 3.5 ns at ``ss_hot``. The
+       pair at ``ss_cold_hv`` and 43.5 GHz rises to 1.677 V, because the mirror
+       gives 4.6 mA at 1.32 V against 3.7 mA at ``ss_hot``.
+   * - 3
+     - Attempt 2 with a band-3 trim: a quarter of the tail's unit fingers have a
+       drain switch of their own that B1 and B0 high turn off, so band 3, which
+       has the least capacitance and the largest tank resistance, runs at 36
+       times IBIAS.
+     - Kept. The pair at ``ss_cold_hv`` and 43.5 GHz falls to 1.497 V, and the
+       largest device voltage there moves to the bank switch. Band 3 at
+       ``ss_hot`` still swings 714.1 mV (``core``), and the mixer gates get
+       447.5 mV at 43.5 GHz. The band-0 offset between ``ss_cold`` and
+       ``ss_hot`` falls from -0.54 to -0.085 GHz of input (``make tune`` files
+       of both runs, ``python3 -m sneld.drift``).
+
+The hot and cold swings are still unequal. Band 0 swings 1202 mV at ``ss_cold``
+against 584.7 mV at ``ss_hot`` (``core``), a ratio of 2.06 where the release had
+2.65. A tail that rises with temperature needs a reference of its own (a
+PTAT branch or a peak detector loop), which the specification's bias, one
+external IBIAS and no self-biased block, leaves out. Attempt 3 leaves every
+drift offset within a quarter of the band's lock range, so it was not pursued.
