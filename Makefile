@@ -43,6 +43,7 @@ unit: layout
 test: unit extract
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 
 clean:
 	rm -rf build

@@ -45,11 +45,16 @@ defined in ``tune/crossings.toml``.
 Results
 -------
 
-Every figure below comes from one ``make crossings`` run of this revision,
-with the drawn core's extraction (capacitance only, fingers merged by
-``layout/fingers.py``) and the other cells as schematics. Lock is the lock
-testbench at 38.5 and 43.5 GHz, wake-up the wake testbench at 38.88 GHz, and
-power-down the sleep testbench (largest of band 0 and band 3).
+Every figure below comes from one ``make crossings`` run with the 48 times
+tail and its band-3 trim, on the settings that ``make tune`` recorded for it,
+with the drawn core's and the drawn bias's extractions (capacitance only,
+fingers merged by ``layout/fingers.py``) and the other cells as schematics. That
+run had the tail's first drain switches, 225 and 75 um. They were then
+narrowed to 108 and 36 um for the power-down row, and the crossings were not
+run again, so the power-down figures below are high by about the 0.57 uA that
+the narrowing saved at ``ff_hot``. Lock is the lock testbench at 38.5 and
+43.5 GHz, wake-up the wake testbench at 38.88 GHz, and power-down the sleep
+testbench (largest of band 0 and band 3).
 
 .. list-table::
    :header-rows: 1
@@ -61,57 +66,55 @@ power-down the sleep testbench (largest of band 0 and band 3).
      - Wake-up
      - Power-down (IBIAS off / on)
    * - ``ss_cold_hv``
-     - 0.18 deg, 770 mV
-     - 0.28 deg, 757 mV
-     - 1.404 / **1.601 V** (pair drain-source)
-     - 5.40 ns
+     - 0.25 deg, 783 mV
+     - 0.29 deg, 742 mV
+     - 1.538 (pair drain-source) / 1.494 V (bank gate-drain)
+     - 2.50 ns
      - 0.001 / 0.001 uA
    * - ``ff_cold_hv``
-     - 0.12 deg, 824 mV
-     - **no setting**
-     - 1.599 V (varactor gate-channel) / none
-     - 3.29 ns
-     - 0.018 / 0.018 uA
+     - 0.11 deg, 834 mV
+     - 0.24 deg, 795 mV
+     - **1.627 V** (pair drain-source) / 1.565 V
+     - 1.85 ns
+     - 0.023 / 0.023 uA
    * - ``ff_hot_lv``
-     - 0.19 deg, 473 mV
-     - 0.14 deg, 536 mV
-     - 1.137 / 1.247 V
-     - 4.19 ns
-     - 0.730 / 0.740 uA
+     - 0.17 deg, 528 mV
+     - 0.19 deg, 515 mV
+     - 1.202 / 1.223 V
+     - 2.32 ns
+     - 2.021 / 2.701 uA
    * - ``ff_wcs``
-     - 0.36 deg, 608 mV
+     - 0.35 deg, 646 mV
      - **no setting**
-     - 1.440 V / none
-     - 4.45 ns
-     - 0.857 / 0.869 uA
+     - 1.470 V / none
+     - 2.21 ns
+     - 2.282 / 3.164 uA
    * - ``ss_bcs``
      - **no setting**
-     - 0.51 deg, 447 mV
-     - none / 1.199 V
-     - 6.07 ns
-     - 0.027 / 0.027 uA
+     - 0.41 deg, 430 mV
+     - none / 1.165 V
+     - 3.34 ns
+     - 0.091 / 0.103 uA
 
 The swing figures are the buffer output at the mixer gates. Every run that had
-a setting locked, met the output swing and wake-up rows, and stayed under 2 uA
-in power-down.
+a setting locked and met the output swing and wake-up rows.
 
 Misses
 ------
 
-Four figures miss, and each stays listed in ``signoff/pending``:
+These figures miss, and each stays listed in ``signoff/pending``:
 
-* At ``ss_cold_hv`` the pair's drain-source voltage passes 1.6 V at 43.5 GHz
-  (1.601 V). At -40 C the coil loses a quarter of its resistance, so the tank
-  swings about 1.54 V differential while TAIL dips on every crossing.
-* At ``ff_cold_hv`` band 3 reaches only 21.681 GHz, so 43.5 GHz cannot be set.
-  Band 0 starts at 19.255 GHz, inside the 50 MHz that a band end may give, so
-  38.5 GHz now locks there, with the varactor at 1.599 V.
-* At ``ff_wcs`` band 3 reaches only 21.542 GHz, so 43.2 and 43.5 GHz cannot be
-  set.
-* At ``ss_bcs`` band 0 starts at 19.404 GHz, so 38.5 GHz cannot be set.
+* At ``ff_cold_hv`` the pair's drain-source voltage passes 1.6 V at 38.5 GHz
+  (1.627 V), in band 0 with the whole tail. At ``ss_cold_hv`` the band-3 trim
+  brought 43.5 GHz from 1.601 V (4 mA tail) to 1.494 V.
+* At ``ss_cold_hv`` 42.0 GHz has no setting. Band 2 reaches 20.863 GHz, and
+  band 3's points below VTUNE 0.495 V lie under the varactor's stress floor,
+  which the larger swing raises (``make tune``).
+* At ``ff_wcs`` band 3 reaches only 21.572 GHz, so 43.5 GHz cannot be set. 43.2
+  GHz now has a setting there.
+* At ``ss_bcs`` band 0 starts at 19.361 GHz, so 38.5 GHz cannot be set.
 
-The last three are the passives moving against the transistors. With the cut
-arrays' 2.2 fF and the coil re-centred to 432 pH, the tuning span at the four
-sign-off corners covers 38.5 to 43.5 GHz with 0.08 to 0.55 GHz of output to
-spare at its ends (0.08 GHz at the top at ``ff_hot``), which is less than the 2 to
-3% that a 10% MIM shift moves the tank.
+``ff_cold_hv`` now reaches 43.5 GHz. The sleep figures at ``ff_hot_lv`` and
+``ff_wcs`` pass 2 uA with the first drain switches. The crossings hold no row
+of the specification, and the narrower switches were measured only at
+``ff_hot`` (1.71 uA).

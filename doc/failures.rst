@@ -176,6 +176,19 @@ its gate on a fraction of VDD, meant to take tail current away at high supply,
 left 1.27 mA at tt and under 1 uA at ``ff_cold_hv`` when its gate moved from
 0.40 to 0.44 of VDD (bias alone, DC). It was dropped, see the swing attempts.
 
+**Power-down leakage through the drain switches.** With 225 and 75 um drain
+switches, the sleep testbench drew 2.28 uA at ``ff_hot`` against 2 uA. Each um
+of a 0.13 um NMOS with its gate at 0 V leaks about 7 nA at 125 C and 1 V
+(``ff``), and the tail below the switch stacks with it only weakly. A longer
+switch leaked more per um. The switches are now 108 and 36 um, which gives
+1.71 uA (``signoff sim signoff/sneld.toml sleep --corner ff_hot``, extracted
+core and bias) and leaves the tail 60 mV of drop at ``ss_hot``.
+
+**Band 3's stress floor at -40 C and 1.32 V.** With the larger swing, the
+lowest band-3 VTUNE points at ``ss_cold_hv`` fall below the varactor's stress
+floor, and 42.0 GHz lies between band 2's top (20.863 GHz) and band 3's lowest
+usable point (21.150 GHz) there (``make tune``). It stays pending.
+
 Core layout
 -----------
 

@@ -77,7 +77,13 @@ def bench_files(folder, corner=None, fin=None, temp=None):
     given_header = os.environ.get("SIGNOFF_HEADER")
     given_cells = os.environ.get("SIGNOFF_NETLIST")
     if given_header and given_cells:
-        (folder / "corner.spice").write_text(f".include {given_header}\n")
+        # Drop the settings corner's name, a string that ngspice can't read as a parameter
+        lines = pathlib.Path(given_header).read_text().splitlines(keepends=True)
+        kept = [line for line in lines if not line.lower().startswith(".param settings=")]
+        if len(kept) == len(lines):
+            (folder / "corner.spice").write_text(f".include {given_header}\n")
+        else:
+            (folder / "corner.spice").write_text("".join(kept))
         (folder / "netlist.spice").write_text(f".include {given_cells}\n")
     else:
         (folder / "corner.spice").write_text(header(corner, fin, temp))

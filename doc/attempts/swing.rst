@@ -52,9 +52,25 @@ the other cells as schematics, at the settings of the release.
        ``ss_hot`` falls from -0.54 to -0.085 GHz of input (``make tune`` files
        of both runs, ``python3 -m sneld.drift``).
 
-The hot and cold swings are still unequal. Band 0 swings 1202 mV at ``ss_cold``
-against 584.7 mV at ``ss_hot`` (``core``), a ratio of 2.06 where the release had
-2.65. A tail that rises with temperature needs a reference of its own (a
-PTAT branch or a peak detector loop), which the specification's bias, one
-external IBIAS and no self-biased block, leaves out. Attempt 3 leaves every
-drift offset within a quarter of the band's lock range, so it was not pursued.
+The drain switches of attempt 3 were then narrowed from 225 and 75 um to 108 and
+36 um, because their leakage took the power-down current at ``ff_hot`` to
+2.28 uA (see the design failures). That costs about 0.1 mA of tail at
+``ss_hot`` (3.83 to 3.73 mA, ``signoff run signoff/bias.toml``).
+
+The hot and cold swings are still unequal. Band 0 swings 1201 mV at ``ss_cold``
+against 584.7 mV at ``ss_hot`` (``core``), a ratio of 2.05 where the release had
+2.65. A tail that rises with temperature needs a reference of its own (a PTAT
+branch or a peak detector loop), which the bias, one external IBIAS and no
+self-biased block, leaves out. With attempt 3 every setting's offset at the
+other temperature is at most 0.24 GHz of input, against half ranges of 0.40 GHz
+in band 0 (lock-range testbench at the 38.5 GHz setting) and 0.60 GHz in band 2
+(``lock_range``) at ``ss_hot``, so it was not pursued.
+
+Lock range
+----------
+
+The ``lock_range`` goal of 1.3 GHz at every corner is missed at ``ss_hot``.
+The release's 4 mA tail gave 1.03 GHz there, and attempt 2's 48 times tail gave
+1.20 GHz (``signoff run signoff/sneld.toml``, 225 and 75 um drain switches).
+Only these two attempts are recorded. A larger tail at ``ss_hot`` is bounded by
+the 5.5 mA at ``ff_hot``, which a fixed ratio reaches first (attempt 1).

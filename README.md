@@ -13,7 +13,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
         |             |
         +--[PAIR x-x]-+
                |
-             TAIL ------[BIAS: mirror, EN switch, pull-down]---- IBIAS, EN
+             TAIL ------[BIAS: 48x mirror, EN drain switch, band-3 trim]---- IBIAS, EN, B1, B0
                                                    |
  INP --50 ohm (source)--[cmim]--+-- GATE           +-- buffer bias
                                 R to VDD
@@ -40,12 +40,13 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `ip/switch.sp` | injection NMOS, 44 um in 2 um fingers, from TANKP to TANKN |
 | `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank with 36 um switches, 26 varactor gates of 1.4 by 0.15 um, 2 pF on VTUNE |
 | `ip/sneld_input.sp` | 864 fF coupling MIM and 2 kohm gate bias to VDD |
-| `ip/sneld_bias.sp` | reference diode, tail and buffer mirrors, EN switches and pull-downs |
+| `ip/sneld_bias.sp` | reference diode and 48x tail mirror in 2 by 0.5 um unit fingers, drain switches cut by EN, band-3 trim, buffer-bias mirror |
 | `ip/sneld_buffer.sp` | AC-coupled common-source pair (21 um, 133 fF coupling) with rppd loads and neutralisation |
 | `ip/sneld_decap.sp` | 2.8 pF of cap_cmim from VDD to VSS |
 | `ip/sneld_coil.sp` | lumped coil model (the PDK has no inductor model) |
 | `ip/sneld_core.sp`, `ip/sneld.sp` | the core (pair, switch, tuning) and the macro top level |
 | `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring, and the table of its tank paths' resistance |
+| `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
 
 The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
@@ -61,6 +62,10 @@ Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8
 | pair sources | 1.68 | 2.08 | 5.0 |
 
 ![Drawn core](doc/core_layout.png)
+
+The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.83 to 5.28 mA over the four corners in bands 0 to 2 against 3.6 to 5.5 mA, and 2.95 to 4.02 mA in band 3 against 2.7 to 4.1 mA. The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.53% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
+
+![Drawn bias](doc/bias_layout.png)
 
 ## Results
 
