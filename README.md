@@ -48,7 +48,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring, and the table of its tank paths' resistance |
 | `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
 
-The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
+The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction and the drawn bias's, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
 Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8 um wide. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its arrays add, and writes the table to `build/layout/sneld_core_paths.json`. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). Only the sources meet theirs, because arrays that meet the others add 15 to 50 fF of tank capacitance, which the capacitance-only rows at `ss_hot` cannot carry, so the missed budgets are listed in `signoff/pending` with their figures (`doc/attempts/tank_paths.rst`). The kept arrays add 2.2 fF of differential tank capacitance, and the coil is re-centred from 435 to 432 pH.
 
@@ -109,10 +109,10 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 | Command | What it does |
 |---|---|
 | `make` | draws and extracts the core, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | draws the core, runs the Python tests (the path budgets read the layout's table), extracts the core, then `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` |
+| `make test` | draws the core and the bias, runs the Python tests (the path budgets read the layout's table), extracts both, then `signoff run signoff/sneld.toml`, `signoff run signoff/core.toml` and `signoff run signoff/bias.toml` |
 | `make datasheet` | draws and extracts the core, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
-`make layout` writes `build/layout/sneld_core.gds`, and `make extract` extracts it and merges its fingers into `build/extracted/sneld_core_fingers.spice`, which every testbench outside sign-off reads. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+`make layout` writes `build/layout/sneld_core.gds` and `build/layout/sneld_bias.gds`, and `make extract` extracts both and merges their fingers into `build/extracted/sneld_core_fingers.spice` and `build/extracted/sneld_bias_fingers.spice`, which every testbench outside sign-off reads. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
 `.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
