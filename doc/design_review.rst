@@ -75,7 +75,7 @@ built in this revision.
 
    "R23", "Every tank path reached the tank lines through single minimum cuts, about 39 ohm a side on the switch at typical values, and with those resistances ``ss_hot`` at 38.5 GHz did not oscillate. The capacitance-only extraction showed none of it.", "high", "Cut arrays on every tank path, each path's resistance computed by the layout script from its own cuts and squares and held by a test.", "``layout/core.py``'s table and ``tests/test_paths.py``; the ``core`` testbench at ``ss_hot`` on the wired copy of the extraction (``benches/blocks/wires.py``)", "Open. Each single cut on a tank path is now a 3 by 3 array, and the table gives 12.2 ohm a side on the switch at the high values (88 ohm before). With the table's high values, and with its typical ones, band 0 at ``ss_hot`` still does not start (``core`` testbench on the wired copy). The bank's and the pair's gate paths alone each stop it, and each other path alone takes the swing from 408.5 mV to 361 to 371 mV. Arrays that meet the budgets add 15 to 50 fF of tank capacitance, which the capacitance-only rows cannot carry (tank path attempts), so the budgets stay pending until the core has more swing at ``ss_hot``."
    "R24", "``ss_cold``'s 38.5 GHz setting run at ``ss_hot`` centred 0.62 GHz below the input against a half lock range of 0.51 GHz, and the output drifted 551 degrees.", "high", "Project row ``lock_drift``: at ``ss_hot`` each of 38.5 GHz, 43.5 GHz and the four channels with ``ss_cold``'s band and VTUNE, and the other way round, each with its own corner's EMF. The lock testbench takes the settings corner as a parameter.", "``lock_drift`` (sneld sign-off), ``python3 -m sneld.drift``", "Fixed by the 48 times tail. Every setting's offset at the other temperature is now within 0.24 GHz of input, band 0's at 38.5 GHz -0.085 GHz (``make tune`` files). A ``signoff sim`` run of ``lock_drift`` at ``ss_hot`` and 38.5 GHz with ``ss_cold``'s setting drifted 0.149 degrees. The whole row is judged in the CI run."
-   "R25", "The 1.5/0.13 um diode and 0.75/0.13 um copy gave 5.7% and 8.1% current sigma, and IBIAS 5.7% low at ``ss_hot`` dropped the mixer gates to 291 mV at 38.5 GHz. No row ran mismatch at ``ss_hot``.", "high", "Diode, tail and copy in 2 by 0.5 um unit fingers in one common-centroid row with dummies, the PMOS mirror at 0.5 um, the buffer diode 9 um at the buffer's length. Project rows hold ``output_swing`` at 38.5 GHz and ``core_swing`` in band 0 under 6 fixed-seed samples at ``ss_hot``.", "``output_swing_mismatch`` (sneld sign-off), ``core_swing_mismatch`` (core sign-off), ``benches/blocks/mismatch.py``", "Fixed. The bias alone gives 1.53% sigma on the tail and 3.06% on the buffer current (40 seeds, schematics). The mismatch rows gave 414.6 to 426.1 mV at the mixer gates and 570.6 to 603.5 mV on the tank (sign-off runs with the first drain switches)."
+   "R25", "The 1.5/0.13 um diode and 0.75/0.13 um copy gave 5.7% and 8.1% current sigma, and IBIAS 5.7% low at ``ss_hot`` dropped the mixer gates to 291 mV at 38.5 GHz. No row ran mismatch at ``ss_hot``.", "high", "Diode, tail and copy in 2 by 0.5 um unit fingers in one common-centroid row with dummies, the PMOS mirror at 0.5 um, the buffer diode 9 um at the buffer's length. Project rows hold ``output_swing`` at 38.5 GHz and ``core_swing`` in band 0 under 6 fixed-seed samples at ``ss_hot``.", "``output_swing_mismatch`` (sneld sign-off), ``core_swing_mismatch`` (core sign-off), ``benches/blocks/mismatch.py``", "Fixed. The bias alone gives 1.45% sigma on the tail and 3.06% on the buffer current (``benches/blocks/mismatch.py``, 40 seeds, schematics, 108 and 36 um drain switches). The mismatch rows gave 414.6 to 426.1 mV at the mixer gates and 570.6 to 603.5 mV on the tank (sign-off runs with the first drain switches)."
    "R26", "A matched tail mirror puts picofarads on the tail's gate line, and recharging it from IBIAS after EN would take 10 to 25 ns at ``ss_hot``.", "high", "The gate line stays on the reference diode while asleep, and EN cuts the tail at its drain. A cut at the source was tried first and kicked the gate line 0.2 V down (design failures).", "``wake_up`` at every corner, ``power_down``, ``signoff/bias.toml``", "Fixed. ``wake_up`` fell from 7.25 ns to 3.92 ns at worst (sign-off run with the first drain switches). The narrower switches meet ``power_down`` with 1.71 uA at ``ff_hot`` (``signoff sim``)."
    "R27", "A 1 ohm budget a side cannot be met, the arrays add tank capacitance where band 3's top at ``ff_hot`` has about 2 fF to spare, and the switch is the path where resistance matters.", "high", "Each path budgeted by its cost at ``ss_hot`` with the high values: the switch at most 5% of g2, the others together at most 3% of the tank's conductance. The added capacitance kept within the span, the coil re-centred once.", "``tests/test_paths.py`` (budgets with their derivation), the wiring page (costs per ohm), ``lock_band`` at the band ends", "Budgets derived: switch 2.87 ohm, bank 1.6, varactor 3.0, pair gate 3.0, drain 3.0, source 5.0 ohm a side. Only the sources meet theirs, and the missed ones are listed in ``signoff/pending`` with their figures. The kept arrays add 2.2 fF of differential tank capacitance (extraction), and the coil is re-centred from 435 to 432 pH."
    "R28", "Band 0's lock range at ``ss_hot`` would stay below twice its 0.62 GHz offset even with band 2 at 1.3 GHz, and the offset changes sign between bands.", "high", "``lock_drift`` budgeted per band against the band's own half range at ``ss_hot``, band 0's range measured at its 38.5 GHz setting, and the datasheet gives each setting's offset by band.", "``lock_drift``; ``python3 benches/lockrange.py --corner ss_hot --at 38.5e9``; the datasheet's drift tables", "Fixed. Band 0's range at the 38.5 GHz setting is 0.80 GHz (38.17 to 38.97 GHz, model 1.00 GHz), a half range of 0.40 GHz against offsets of -0.209 to -0.085 GHz. Band 2's range is 1.20 GHz (``lock_range``)."

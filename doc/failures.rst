@@ -271,6 +271,14 @@ varactor track's landing, 3.6 um apart under the TANKN line, broke TV2.b and
 then TM2.b. The switch sits 1 um higher and the two TopMetal pads are joined
 into one.
 
+**Two layout runs at once.** The CI run of 09ba63b failed the fault
+``sleep_pulldown`` because its build stopped in ``layout/bias.py``. The
+sign-off builds its fault copies side by side, and on import the kit's PCell
+library writes a preprocessed module to one fixed name in the system's temp
+folder, then removes it. The second run found the file already gone. The layout
+scripts now give the library a private temp folder of their own, and three
+runs at once each drew their cell.
+
 Lock-range model
 ----------------
 

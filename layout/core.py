@@ -1,14 +1,22 @@
 # Sneld core layout
 
+import atexit
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
 tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [tech, tech + "/pycell4klayout-api/source/python"]
+# Give the kit's PCell library a private temp folder: it writes and removes one fixed
+# file name there on import, so two layout runs at once (the sign-off's fault copies)
+# delete each other's file
+tempfile.tempdir = tempfile.mkdtemp(prefix="sneld-pcell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 

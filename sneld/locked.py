@@ -7,6 +7,10 @@ from sneld.bench import STOP, BenchError, vector
 GATE_MV = 400.0
 GATE_TOLERANCE = 0.05
 
+# Mean TAIL voltage (V) over the last 2 ns of the lock testbench at the recorded settings:
+# 41.0 GHz in band 2 for the whole tail, 43.5 GHz in band 3 for the trimmed one
+TAIL_V = {"ss_hot": (0.323, 0.377), "ss_cold": (0.344, 0.403), "tt": (0.458, 0.520), "ff_hot": (0.565, 0.632)}
+
 
 def stress_pairs(plot):
     """Terminal pairs of every thin-oxide device of the core and buffer."""

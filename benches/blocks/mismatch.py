@@ -7,9 +7,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from sneld import spice  # noqa: E402
+from sneld.locked import TAIL_V  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "mismatch.sp"
-TAIL_V = {"ss_hot": 0.323, "ss_cold": 0.344, "tt": 0.458, "ff_hot": 0.565}
 
 
 def main():
@@ -23,10 +23,10 @@ def main():
 
     # Write the kit lines with the mismatch library
     entry = spice.corner(options.corner)
-    # Drop the fixed seed, which each reset would apply again over setseed
     header = spice.header(options.corner).replace(f"mos_{entry['process']}\n", f"mos_{entry['process']}_mismatch\n", 1)
+    # Drop the fixed seed, which each reset would apply again over setseed
     header = header.replace(".option seed=1\n", "")
-    (folder / "corner.inc").write_text(header + f".param tail={TAIL_V[options.corner]}\n")
+    (folder / "corner.inc").write_text(header + f".param tail={TAIL_V[options.corner][0]}\n")
     (folder / "cells.inc").write_text("".join(f".include {spice.IP / cell}.sp\n" for cell in ("sneld_bias", "sneld_buffer")))
     print(f"mismatch at {options.corner}: 40 seeds, bias and buffer schematics", flush=True)
 

@@ -9,10 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from sneld import spice  # noqa: E402
-
-# Mean TAIL voltage (V) over the last 2 ns of the lock testbench at the recorded settings:
-# 41.0 GHz in band 2 for the whole tail, 43.5 GHz in band 3 for the trimmed one.
-TAIL_V = {"ss_hot": (0.323, 0.377), "ss_cold": (0.344, 0.403), "tt": (0.458, 0.520), "ff_hot": (0.565, 0.632)}
+from sneld.locked import TAIL_V  # noqa: E402
 
 FIGURE = re.compile(r"^(tail_ma|band3_ma)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 

@@ -63,7 +63,7 @@ Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8
 
 ![Drawn core](doc/core_layout.png)
 
-The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.83 to 5.28 mA over the four corners in bands 0 to 2 against 3.6 to 5.5 mA, and 2.95 to 4.02 mA in band 3 against 2.7 to 4.1 mA. The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.53% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
+The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.73 to 5.23 mA over the four corners in bands 0 to 2 against 3.5 to 5.5 mA, and 2.89 to 3.98 mA in band 3 against 2.7 to 4.1 mA (its run of 2026-12-23 on the extracted bias). The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.45% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
 
 ![Drawn bias](doc/bias_layout.png)
 
