@@ -72,5 +72,19 @@ Lock range
 The ``lock_range`` goal of 1.3 GHz at every corner is missed at ``ss_hot``.
 The release's 4 mA tail gave 1.03 GHz there, and attempt 2's 48 times tail gave
 1.20 GHz (``signoff run signoff/sneld.toml``, 225 and 75 um drain switches).
-Only these two attempts are recorded. A larger tail at ``ss_hot`` is bounded by
-the 5.5 mA at ``ff_hot``, which a fixed ratio reaches first (attempt 1).
+A larger tail at ``ss_hot`` is bounded by the 5.5 mA at ``ff_hot``, which a
+fixed ratio reaches first (attempt 1).
+
+A third attempt widened the injection switch from 44 to 60 um (30 fingers of
+2 um), in the schematic and in ``layout/core.py``, and ran the lock-range
+testbench at ``ss_hot`` on the redrawn core's extraction with the drawn bias.
+The wider gate takes 12.6% of the gate amplitude at the recorded EMF (349.6 mV),
+so the run used ``--scale 1.144`` to put 398 mV on the gate. The range rose to
+1.371 GHz (39.303 to 40.674 GHz), with g2 1.91 mS at the locked swing. The
+switch's inverted channel also adds tank capacitance, and band 2's free-running
+frequency at VTUNE 0.54 V fell from 20.48 to 19.96 GHz, 2.5%. Band 3's top at
+``ff_hot`` (21.86 GHz against the 21.75 GHz that 43.5 GHz needs) would fall by
+about as much, and the coil cannot be re-centred to win it back, because band 0
+starts at 19.02 GHz at ``ff_hot``, only 1.2% under the 19.25 GHz that 38.5 GHz
+needs. The attempt was not kept. The goal stays open with its best figure on the
+circuit as built, 1.1404 GHz, until the tuning span can carry a wider switch.
