@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-decap extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
