@@ -19,17 +19,21 @@ tune: extract
 crossings: extract
 	$(PYTHON) benches/crossings.py
 
-layout: layout-bias
+layout: layout-bias layout-input
 	$(PYTHON) layout/core.py
 
 layout-bias:
 	$(PYTHON) layout/bias.py
+
+layout-input:
+	$(PYTHON) layout/input.py
 
 extract: layout
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_bias.spice build/extracted/sneld_bias_fingers.spice
+	signoff extract signoff/input.toml
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
@@ -44,6 +48,7 @@ test: unit extract
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/input.toml
 
 clean:
 	rm -rf build

@@ -8,7 +8,4 @@ xcouple INP GATE cap_cmim w=24u l=24u                 ; 864 fF, about 10 times t
 * gate bias
 xbias GATE VDD VSS rppd w=0.5u l=3.75u b=0            ; 2 kohm, 0.43 ns with the coupling cap
 
-* wire load estimates
-cinput INP VSS 5f                                      ; pad-side feed
-
 .ends sneld_input
