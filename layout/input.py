@@ -19,7 +19,7 @@ PATHS = {"input": "INP", "gate": "GATE", "bias": "VDD"}
 OHMS["vmim"] = OHMS["topvia1"]
 
 # Feed and strap widths (um)
-INP_FEED = 6.0
+INP_FEED = 6.0  # a quarter of the plate, under 0.02 ohm
 GATE_STRAP = 4.0
 GATE_CUTS = 6
 
@@ -88,7 +88,8 @@ def build(devices, vmim):
     block.squares("gate", "GATE", "m5", (stack_x - plate - 0.6) / GATE_STRAP)
     block.area("gate", "GATE", "m5", plate + 0.6, middle - GATE_STRAP / 2, stack_x, middle + GATE_STRAP / 2)
 
-    # Stack down to the Metal1 pin with 6 by 6 cuts, so that the four levels stay near 2 ohm at high values
+    # Stack down to the Metal1 pin. The dense-array rule leaves 30 cuts a level, so the four levels
+    # stay under 3 ohm at high values, small beside the 50 ohm source
     counts = block.stack_array(stack_x, middle, "m1", "m5", n=GATE_CUTS)
     pad = GATE_CUTS * 0.19 + (GATE_CUTS - 1) * 0.22 + 0.1
     for level, cut in zip(("m1", "m2", "m3", "m4"), ("via1", "via2", "via3", "via4")):
@@ -97,6 +98,7 @@ def build(devices, vmim):
     block.label("m1", "GATE", stack_x, middle)
 
     # Bias resistor below the pad, its upper head on GATE
+    # Its single-contact heads carry only the bias, which the 2 kohm body swamps.
     res_x = stack_x - BIAS["w"] / 2
     res_y = middle - pad / 2 - 0.3 - (BIAS["l"] + 0.43)
     block.place("bias", res_x, res_y)
@@ -129,7 +131,7 @@ def report(block):
         print(f"input: {name:<6} {net:<5} {ohms[0]:7.3f} / {ohms[1]:7.3f}")
         for what, value in block.paths[name]["parts"][net]:
             print(f"input:              {what:<18} {value:7.3f}")
-    print("input: wiring capacitance to substrate (fF)")
+    print("input: wiring area capacitance to substrate, without fringe (fF)")
     for name, net in (("gate", "GATE"), ("input", "INP")):
         print(f"input: {net:<5} {block.paths[name]['aF'][net] / 1e3:7.2f}")
 
