@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias layout-decap extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -19,11 +19,17 @@ tune: extract
 crossings: extract
 	$(PYTHON) benches/crossings.py
 
-layout: layout-bias layout-decap
+layout: layout-bias layout-input layout-buffer layout-decap
 	$(PYTHON) layout/core.py
 
 layout-bias:
 	$(PYTHON) layout/bias.py
+
+layout-input:
+	$(PYTHON) layout/input.py
+
+layout-buffer:
+	$(PYTHON) layout/buffer.py
 
 layout-decap:
 	$(PYTHON) layout/decap.py
@@ -33,6 +39,9 @@ extract: layout
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_bias.spice build/extracted/sneld_bias_fingers.spice
+	signoff extract signoff/input.toml
+	signoff extract signoff/buffer.toml -D fingers=
+	$(PYTHON) layout/fingers.py build/extracted/sneld_buffer.spice build/extracted/sneld_buffer_fingers.spice
 	signoff extract signoff/decap.toml
 
 layout-plot: layout
@@ -48,6 +57,8 @@ test: unit extract
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/input.toml
+	signoff run signoff/buffer.toml
 	signoff run signoff/decap.toml
 
 clean:
