@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-buffer extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -19,17 +19,22 @@ tune: extract
 crossings: extract
 	$(PYTHON) benches/crossings.py
 
-layout: layout-bias
+layout: layout-bias layout-buffer
 	$(PYTHON) layout/core.py
 
 layout-bias:
 	$(PYTHON) layout/bias.py
+
+layout-buffer:
+	$(PYTHON) layout/buffer.py
 
 extract: layout
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_bias.spice build/extracted/sneld_bias_fingers.spice
+	signoff extract signoff/buffer.toml -D fingers=
+	$(PYTHON) layout/fingers.py build/extracted/sneld_buffer.spice build/extracted/sneld_buffer_fingers.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
@@ -44,6 +49,7 @@ test: unit extract
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml
+	signoff run signoff/buffer.toml
 
 clean:
 	rm -rf build
