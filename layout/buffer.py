@@ -105,8 +105,8 @@ def build(devices, geometry):
     tracks = {"GATE": gate_y + 1.3, "OUTP": gate_y + 3.2, "OUTN": gate_y + 4.6}
     buf.track("pair", "GATEP", tracks["GATE"], 1.0)
     buf.track("pair", "GATEN", tracks["GATE"], 1.0)
-    buf.track("pair", "OUTP", tracks["OUTP"], 1.0)
-    buf.track("pair", "OUTN", tracks["OUTN"], 1.0)
+    buf.track("pair", "OUTP", tracks["OUTP"], 0.6)
+    buf.track("pair", "OUTN", tracks["OUTN"], 0.6)
     span = amp["right"] - amp["left"]
     pitch = span / DRAIN_STUBS
     drain_offsets = [snap(pitch * (k + 0.5)) for k in range(DRAIN_STUBS)]
@@ -211,7 +211,7 @@ def build(devices, geometry):
         buf.rect("m2", end[0], tracks[out] - 0.5, end[2], end[3])
         load_low = buf.array("via1", *end)
         clear = (mx(xs["P"] + drain_offsets[0] + 0.555 + 0.3), mx(xs["P"] + drain_offsets[1] - 0.555 - 0.3))
-        load_track = buf.array("via2", min(clear), tracks[out] - 0.5, max(clear), tracks[out] + 0.5)
+        load_track = buf.array("via2", min(clear), tracks[out] - 0.3, max(clear), tracks[out] + 0.3)
         buf.reach("pair", out, end[0])
         buf.reach("pair", out, end[2])
         head = (lx - 0.1, load_y + load["l"] + 0.08, lx + load["w"] + 0.1, load_y + load["l"] + 0.48)
@@ -239,8 +239,8 @@ def build(devices, geometry):
                                    max(mx(drop_x - 0.55), mx(drop_x + 0.55)), neutral_y + 1.75, "m4", "m5")["via4"]
         far = tracks["OUT" + other]
         buf.hrect(side, "m4", drop_x - 0.55, far - 0.5, drop_x + 0.55, neutral_y + 1.75)
-        neutral_out = buf.array("via3", min(mx(drop_x - 0.55), mx(drop_x + 0.55)), far - 0.5,
-                                max(mx(drop_x - 0.55), mx(drop_x + 0.55)), far + 0.5)
+        neutral_out = buf.array("via3", min(mx(drop_x - 0.55), mx(drop_x + 0.55)), far - 0.3,
+                                max(mx(drop_x - 0.55), mx(drop_x + 0.55)), far + 0.3)
         buf.reach("pair", "OUT" + other, mx(drop_x - 0.55))
         buf.reach("pair", "OUT" + other, mx(drop_x + 0.55))
 
