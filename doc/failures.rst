@@ -73,6 +73,41 @@ reached the tank through the coupling MIM. Cross neutralisation capacitors of
 7 fF from each gate to the opposite drain (``xneutp``, ``xneutn`` in
 ``ip/sneld_buffer.sp``) cancel it.
 
+**Swing lost in the drawn buffer.** The first drawn buffer gave 292.0 mV at
+the mixer gates at ``ss_hot`` (``signoff run signoff/buffer.toml``), where its
+schematic gives 393.9 mV from the same drive. Its extraction holds about 6 fF
+from each gate to its own drain and 10.5 fF from each gate to VSS, mostly
+between the 28 fingers' contact strips and gate risers and on the coupling MIM's
+bottom plate. The larger gate capacitance also reaches the tank through the
+133 fF coupling MIM: a one-off ``.ac`` run at ``ss_hot`` and 20.5 GHz gives 39.5 fF and
+1.67 kohm on each tank node, against 27.3 fF and 2.98 kohm for the schematic.
+That is far more than the 2 fF that band 3's top at ``ff_hot`` can give. The
+amplifier and its coupling need a redesign before the buffer joins the whole
+extraction. The runs that were tried are in the buffer swing attempts.
+
+**Ideal elements refused by LVS.** Sign-off's LVS refuses a schematic that
+holds an ideal element, so the estimated wire loads went from
+``ip/sneld_buffer.sp`` (3 fF on each output, 2 fF on each gate) and
+``ip/sneld_input.sp`` (5 fF on INP) when those blocks were drawn. The macro
+still simulates both schematics until it runs on the whole extraction, now
+without the estimates. Lock testbench runs at the recorded settings then gave
+403.6 to 408.9 mV on the switch gate (``ss_hot``, ``ss_cold`` and ``ff_hot``
+at 38.5 and 43.5 GHz), and 431.4 mV at the mixer gates at ``ss_hot`` and
+38.5 GHz, where the CI run of 09ba63b gave 411.8 mV with the estimates.
+
+Input network
+-------------
+
+**Gain lost to the MIM's plates.** The drawn input network gives 5.4% less
+gate amplitude per volt of EMF than the schematic at every corner (0.946 of it,
+``signoff run signoff/input.toml``). The extraction puts about 9.2 fF from GATE
+and 4.0 fF from INP to VSS, mostly the plates' own capacitance to the
+substrate, where the schematic held 5 fF on INP alone. Behind 50 ohm at
+43.5 GHz each femtofarad costs about 0.65% of gain on either plate, so
+swapping the plates does not help, and 864 fF is already near the best
+coupling. The recorded EMFs must be set again once the macro runs on the whole
+extraction.
+
 Bias
 ----
 

@@ -47,6 +47,9 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `ip/sneld_core.sp`, `ip/sneld.sp` | the core (pair, switch, tuning) and the macro top level |
 | `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring, and the table of its tank paths' resistance |
 | `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
+| `layout/input.py` | the drawn input network, its coupling MIM and gate bias resistor |
+| `layout/buffer.py` | the drawn output buffer, its amplifiers mirrored about the axis with dummies and crossed neutralisation MIMs |
+| `layout/decap.py` | the drawn supply decoupling, three MIMs under TopMetal2 rails |
 
 The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction and the drawn bias's, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
@@ -66,6 +69,16 @@ Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8
 The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.73 to 5.23 mA over the four corners in bands 0 to 2 against 3.5 to 5.5 mA, and 2.89 to 3.98 mA in band 3 against 2.7 to 4.1 mA (its run of 2026-12-23 on the extracted bias). The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.45% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
 
 ![Drawn bias](doc/bias_layout.png)
+
+The input network, the output buffer and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run on this revision.
+
+| Block | Size (um) | Row | Figure | Status |
+|---|---|---|---|---|
+| `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner | pending |
+| `sneld_buffer` | 59.4 by 23.6 | mixer gates at 300 mV or more from the smallest locked tank swing, 20.5 GHz | 292.0 mV at `ss_hot`, 489.0 to 549.4 mV elsewhere | pending |
+| `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF | met |
+
+The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF, and the EMFs in `tune/` must be set again on the whole extraction. The buffer's two 28-finger amplifiers sit side by side, mirrored about the axis with an end dummy each, with the coupling MIMs at the outer edges (bottom plates on the gate side), the resistors between them and the neutralisation MIMs crossing over the output tracks near the axis. Its drawn gate nodes carry about 16 fF a side more than the schematic, which costs swing and loads the tank (see the design failures and the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the macro's layout must bring down.
 
 ## Results
 
@@ -104,15 +117,15 @@ One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` 
 
 ## Use
 
-You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer with the packages in `requirements.txt` (gdstk and klayout draw the core), and the `signoff` command. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off. While rows are still pending the last line reads SIGNOFF OPEN, and `signoff/pending` lists each with its reason.
+You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer with the packages in `requirements.txt` (gdstk and klayout draw the blocks), and the `signoff` command. `signoff` is the sign-off tool this project needs, and only a last line of SIGNOFF PASS is signed off. While rows are still pending the last line reads SIGNOFF OPEN, and `signoff/pending` lists each with its reason.
 
 | Command | What it does |
 |---|---|
 | `make` | draws and extracts the core, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | draws the core and the bias, runs the Python tests (the path budgets read the layout's table), extracts both, then `signoff run signoff/sneld.toml`, `signoff run signoff/core.toml` and `signoff run signoff/bias.toml` |
+| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml` and `decap.toml` |
 | `make datasheet` | draws and extracts the core, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
-`make layout` writes `build/layout/sneld_core.gds` and `build/layout/sneld_bias.gds`, and `make extract` extracts both and merges their fingers into `build/extracted/sneld_core_fingers.spice` and `build/extracted/sneld_bias_fingers.spice`, which every testbench outside sign-off reads. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+`make layout` writes one GDS a block under `build/layout/`, and `make extract` extracts each and merges the fingers of the core, the bias and the buffer into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the core's and the bias's extractions. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
 `.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
