@@ -87,13 +87,16 @@ extraction. The runs that were tried are in the buffer swing attempts.
 
 **Ideal elements refused by LVS.** Sign-off's LVS refuses a schematic that
 holds an ideal element, so the estimated wire loads went from
-``ip/sneld_buffer.sp`` (3 fF on each output, 2 fF on each gate) and
-``ip/sneld_input.sp`` (5 fF on INP) when those blocks were drawn. The macro
-still simulates both schematics until it runs on the whole extraction, now
-without the estimates. Lock testbench runs at the recorded settings then gave
-403.6 to 408.9 mV on the switch gate (``ss_hot``, ``ss_cold`` and ``ff_hot``
-at 38.5 and 43.5 GHz), and 431.4 mV at the mixer gates at ``ss_hot`` and
-38.5 GHz, where the CI run of 09ba63b gave 411.8 mV with the estimates.
+``ip/sneld_buffer.sp`` and ``ip/sneld_input.sp`` when those blocks were drawn.
+With the macro still simulating both schematics, the switch gate rose about 3%
+at the recorded EMFs, and the CI run of e2aee17 failed: the lock-range
+testbench's edge runs at ``tt`` and ``ss_cold`` reached 421.9 and 427.4 mV on
+the gate, more than 5% off 400 mV, and the planted band-capacitor fault stopped
+on the same check instead of failing its row. The estimates on ports (5 fF on
+INP, 3 fF on each output) now sit in ``ip/sneld.sp`` beside the instances,
+which gives the macro the same netlist as before there (396.8 mV on the gate at
+``tt`` and 43.2 GHz). The 2 fF on each buffer gate is an inner node and is left
+out until the macro runs on the whole extraction.
 
 Input network
 -------------
