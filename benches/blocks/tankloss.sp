@@ -37,6 +37,7 @@ vswp tp swp 0
 vswn tn swn 0
 xswitch swp swn gate 0 switch
 xinput inp gate vdd 0 sneld_input
+cinput inp 0 5f                           ; pad-side wiring of the input network, estimated
 rsource inp 0 50
 
 * bank with switches and bias resistors

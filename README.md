@@ -121,9 +121,9 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 
 | Command | What it does |
 |---|---|
-| `make` | draws and extracts the core, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
+| `make` | draws and extracts every block, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
 | `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml` and `decap.toml` |
-| `make datasheet` | draws and extracts the core, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
+| `make datasheet` | draws and extracts every block, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
 `make layout` writes one GDS a block under `build/layout/`, and `make extract` extracts each and merges the fingers of the core, the bias and the buffer into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the core's and the bias's extractions. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
