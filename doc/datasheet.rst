@@ -377,3 +377,8 @@ it.
        TANKN line is left out, so the three top plates are open.
      - core sign-off, after ``make layout``
      - LVS
+   * - ``input_bias_short``
+     - The input network's gate bias resistor is drawn 3.25 um long instead
+       of 3.75 um, one square short, in the layout script only.
+     - input sign-off, after ``make layout-input``
+     - LVS

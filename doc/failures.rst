@@ -74,16 +74,17 @@ reached the tank through the coupling MIM. Cross neutralisation capacitors of
 ``ip/sneld_buffer.sp``) cancel it.
 
 **Swing lost in the drawn buffer.** The first drawn buffer gave 292.0 mV at
-the mixer gates at ``ss_hot`` (``signoff run signoff/buffer.toml``), where its
-schematic gives 393.9 mV from the same drive. Its extraction holds about 6 fF
+the mixer gates at ``ss_hot`` in its own configuration's sign-off run, where
+its schematic gives 393.9 mV from the same drive. Its extraction holds about 6 fF
 from each gate to its own drain and 10.5 fF from each gate to VSS, mostly
 between the 28 fingers' contact strips and gate risers and on the coupling MIM's
 bottom plate. The larger gate capacitance also reaches the tank through the
 133 fF coupling MIM: a one-off ``.ac`` run at ``ss_hot`` and 20.5 GHz gives 39.5 fF and
 1.67 kohm on each tank node, against 27.3 fF and 2.98 kohm for the schematic.
 That is far more than the 2 fF that band 3's top at ``ff_hot`` can give. The
-amplifier and its coupling need a redesign before the buffer joins the whole
-extraction. The runs that were tried are in the buffer swing attempts.
+amplifier and its coupling need a redesign, so that first cut was taken out of
+the tree again (it is kept on the branch ``buffer-layout``). The runs that were
+tried are in the buffer swing attempts.
 
 **Ideal elements refused by LVS.** Sign-off's LVS refuses a schematic that
 holds an ideal element, so the estimated wire loads went from
@@ -92,11 +93,14 @@ With the macro still simulating both schematics, the switch gate rose about 3%
 at the recorded EMFs, and the CI run of e2aee17 failed: the lock-range
 testbench's edge runs at ``tt`` and ``ss_cold`` reached 421.9 and 427.4 mV on
 the gate, more than 5% off 400 mV, and the planted band-capacitor fault stopped
-on the same check instead of failing its row. The estimates on ports (5 fF on
-INP, 3 fF on each output) now sit in ``ip/sneld.sp`` beside the instances,
-which gives the macro the same netlist as before there (396.8 mV on the gate at
-``tt`` and 43.2 GHz). The 2 fF on each buffer gate is an inner node and is left
-out until the macro runs on the whole extraction.
+on the same check instead of failing its row. With the input's 5 fF back
+beside the macro's instance, the CI run of 96d8b5a still failed
+``model_agreement`` at ``ss_cold`` (15.11% against 15%), because the model's
+held-tank testbench instantiates the input network on its own and had lost the
+estimate. The input's pad-side estimate now stands beside every instance of the
+input network (``ip/sneld.sp`` and the held-tank, tank and tank-loss
+testbenches), and the buffer keeps its schematic with its estimates until it is
+drawn again, so the macro's testbenches see the same netlists as before.
 
 Input network
 -------------

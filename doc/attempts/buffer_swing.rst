@@ -5,9 +5,11 @@ The buffer's own row drives the drawn buffer's tank side with the smallest
 locked tank swing of the macro at each corner (677.7 mV at ``ss_hot``, lock
 testbench at 38.5 GHz) and holds the mixer gates at 300 mV or more. The first
 drawn buffer misses it at ``ss_hot`` with 292.0 mV. Every figure below comes
-from ``signoff run signoff/buffer.toml`` on the buffer's capacitance-only
+from that configuration's sign-off run on the buffer's capacitance-only
 extraction with the drawn bias's extraction feeding BBIAS, unless it says
-otherwise.
+otherwise. The first cut, its configuration and its testbench are kept on the
+branch ``buffer-layout`` (commit aa3be70) and are not in the tree until the
+redesign.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,6 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring, and the table of its tank paths' resistance |
 | `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
 | `layout/input.py` | the drawn input network, its coupling MIM and gate bias resistor |
-| `layout/buffer.py` | the drawn output buffer, its amplifiers mirrored about the axis with dummies and crossed neutralisation MIMs |
 | `layout/decap.py` | the drawn supply decoupling, three MIMs under TopMetal2 rails |
 
 The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction and the drawn bias's, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
@@ -70,15 +69,14 @@ The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, th
 
 ![Drawn bias](doc/bias_layout.png)
 
-The input network, the output buffer and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run on this revision.
+The input network and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run on this revision.
 
 | Block | Size (um) | Row | Figure | Status |
 |---|---|---|---|---|
 | `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner | pending |
-| `sneld_buffer` | 59.4 by 23.6 | mixer gates at 300 mV or more from the smallest locked tank swing, 20.5 GHz | 292.0 mV at `ss_hot`, 489.0 to 549.4 mV elsewhere | pending |
 | `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF | met |
 
-The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF, and the EMFs in `tune/` must be set again on the whole extraction. The buffer's two 28-finger amplifiers sit side by side, mirrored about the axis with an end dummy each, with the coupling MIMs at the outer edges (bottom plates on the gate side), the resistors between them and the neutralisation MIMs crossing over the output tracks near the axis. Its drawn gate nodes carry about 16 fF a side more than the schematic, which costs swing and loads the tank (see the design failures and the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the macro's layout must bring down.
+The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF, and the EMFs in `tune/` must be set again on the whole extraction. The output buffer is not drawn yet. Its first cut loaded each tank node with about 12 fF more than its schematic and missed the buffer's own swing row at `ss_hot`, so it waits for a redesign (see the design failures and the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the macro's layout must bring down.
 
 ## Results
 
@@ -122,10 +120,10 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 | Command | What it does |
 |---|---|
 | `make` | draws and extracts every block, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml` and `decap.toml` |
+| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml` and `decap.toml` |
 | `make datasheet` | draws and extracts every block, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
-`make layout` writes one GDS a block under `build/layout/`, and `make extract` extracts each and merges the fingers of the core, the bias and the buffer into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the core's and the bias's extractions. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+`make layout` writes one GDS a block under `build/layout/`, and `make extract` extracts each and merges the fingers of the core and the bias into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the core's and the bias's extractions. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
 `.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
