@@ -172,7 +172,10 @@ def bulk_table(values):
         for log in sorted((pathlib.Path(values).parent / "lock").glob(f"{corner}_fin_*/command.log")):
             match = re.search(r"^bulk_v = (\S+)", log.read_text(), re.M)
             if match:
-                where = log.parent.name[len(corner) + 1:].replace("_sample_", " sample ").replace("_", "=")
+                # Keep a settings corner's own underscore, as in ss_hot_fin_38500000000.0_settings_ss_cold
+                name, _, settings = log.parent.name[len(corner) + 1:].partition("_settings_")
+                where = name.replace("_sample_", " sample ").replace("_", "=")
+                where += f" settings={settings}" if settings else ""
                 found.append((float(match.group(1)), condition_text(where)))
         if not found:
             raise DatasheetError(f"no lock run at {corner} printed bulk_v under {relative(values)}")

@@ -87,4 +87,5 @@ frequency at VTUNE 0.54 V fell from 20.48 to 19.96 GHz, 2.5%. Band 3's top at
 about as much, and the coil cannot be re-centred to win it back, because band 0
 starts at 19.02 GHz at ``ff_hot``, only 1.2% under the 19.25 GHz that 38.5 GHz
 needs. The attempt was not kept. The goal stays open with its best figure on the
-circuit as built, 1.1404 GHz, until the tuning span can carry a wider switch.
+circuit as built, 1.19 GHz (CI run of 3a4e869), until the tuning span can carry
+a wider switch.

@@ -80,36 +80,40 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ## Results
 
-Every figure below comes from this revision's `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml`, with the drawn core's extraction and the other cells as schematics, and the settings in `tune/`. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
+Every figure below comes from the CI run of 3a4e869 (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a fresh clone), with the drawn core's and the drawn bias's extractions and the other cells as schematics, and the settings in `tune/`. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_band | at most 10 deg | 0.53 deg | ss_hot, 41.5 GHz | met |
-| lock_channels_typical | at most 10 deg | 0.27 deg | tt only | met |
-| lock_channels | at most 10 deg | 0.45 deg | ss_hot, 38.88 GHz | met |
-| lock_mismatch | at most 10 deg | 0.26 deg | tt, 43.5 GHz, 6 samples | met |
-| lock_range | at least 1.0 GHz | 1.03 GHz | ss_hot | met |
-| power | at most 16 mW | 9.61 mW | tt only | met |
-| output_swing | at least 300 mV | 320 mV | ss_hot, 38.5 GHz | met |
-| wake_up | at most 10 ns | 7.25 ns | ss_hot, 38.88 GHz | met |
-| power_down | at most 2 uA | 0.857 uA | ff_hot only | met |
-| core_swing | at least 400 mV | 409 mV | ss_hot, band 0 | met |
-| oxide_stress (own row) | at most 1.6 V | 1.506 V | ss_cold, 43.5 GHz | met |
-| supply_ripple (own row) | at most 50 mV | 20.9 mV | tt, 43.5 GHz | met |
-| vtune_ripple (own row) | at most 30 mV | 9.1 mV | ss_cold, 38.5 GHz | met |
-| model_agreement | at most 15% | 14.86% | ss_cold (1.93 against 1.68 GHz) | met |
-| phase_noise (stretch, model estimate) | within 1 dB of the input less 6 dB | 0.00 dB | every corner | met |
-| lock_wide (stretch) | at most 10 deg | 37.5, 38.0 and 44.5 GHz have no setting at tt | tt only | open |
+| lock_band | at most 10 deg | 0.56 deg | tt, 40.5 GHz | met |
+| lock_channels_typical | at most 10 deg | 0.33 deg | tt only, 43.2 GHz | met |
+| lock_channels | at most 10 deg | 0.42 deg | ss_hot, 38.88 GHz | met |
+| lock_mismatch | at most 10 deg | 0.33 deg | tt, 43.5 GHz, 6 samples | met |
+| lock_range | at least 1.0 GHz | 1.19 GHz | ss_hot | met |
+| power | at most 16 mW | 11.01 mW | tt only | met |
+| output_swing | at least 300 mV | 411.8 mV | ss_hot, 38.5 GHz | met |
+| wake_up | at most 10 ns | 3.97 ns | ss_hot, 43.2 GHz | met |
+| power_down | at most 2 uA | 1.715 uA | ff_hot only | met |
+| core_swing | at least 400 mV | 553.5 mV | ss_hot, band 0 | met |
+| oxide_stress (own row) | at most 1.6 V | 1.451 V | ff_hot, 43.5 GHz | met |
+| supply_ripple (own row) | at most 50 mV | 18.06 mV | ss_cold, 43.5 GHz | met |
+| vtune_ripple (own row) | at most 30 mV | 9.81 mV | tt, 38.5 GHz | met |
+| lock_drift (own row) | at most 10 deg | 0.42 deg | ss_hot, 38.88 GHz | met |
+| output_swing_mismatch (own row) | at least 300 mV | 402.7 mV | ss_hot, 38.5 GHz, 6 samples | met |
+| core_swing_mismatch (own row) | at least 400 mV | 540.2 mV | ss_hot, band 0, 6 samples | met |
+| model_agreement | at most 15% | 9.99% | ss_cold (2.20 against 2.00 GHz) | met |
+| lock_range goal | at least 1.3 GHz | 1.19 GHz | ss_hot | open, three attempts |
+| output_swing goal | at least 345 mV | 411.8 mV | ss_hot | met |
+| core_swing goal | at least 460 mV | 553.5 mV | ss_hot | met |
 
-The single-band lock range is 1.93 GHz at `tt`, 1.68 GHz at `ss_cold`, 1.03 GHz at `ss_hot` and 2.25 GHz at `ff_hot`, and the model gives 2.08, 1.93, 1.13 and 2.45 GHz (errors 7.75, 14.86, 9.75 and 8.89%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1004 and 1135 mV at `tt`, 1081 and 1267 mV at `ss_cold`, 409 and 809 mV at `ss_hot` and 808 and 936 mV at `ff_hot` (band 0 and band 3). With IBIAS present and EN low the macro draws 0.869 uA at `ff_hot` (sleep testbench), because EN also cuts the buffer-bias mirror. These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` does not start and 38.5 GHz gives no divided output there (`doc/wiring.rst`), which stays listed in `signoff/pending`.
+The single-band lock range is 2.20 GHz at `tt`, 2.00 GHz at `ss_cold`, 1.19 GHz at `ss_hot` and 2.31 GHz at `ff_hot`, and the model gives 2.35, 2.20, 1.24 and 2.31 GHz (errors 6.82, 9.99, 4.20 and 0.00%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1099 and 1049 mV at `tt`, 1187 and 1173 mV at `ss_cold`, 553.5 and 697.3 mV at `ss_hot` and 883.8 and 842.3 mV at `ff_hot` (band 0 and band 3). These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` does not start (`doc/wiring.rst`), which stays listed in `signoff/pending`.
 
 The band and VTUNE settings of each corner are recorded in `tune/CORNER.csv`. At `tt` the free-running output runs from 19.08 GHz (band 0, VTUNE 0.15 V) to 21.89 GHz (band 3, VTUNE 1.2 V), and the source EMF that puts 400 mV on the switch gate rises from 0.56 V at 38.5 GHz to 0.61 V at 43.5 GHz.
 
 The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock testbench prints it as `bulk_v` and bounds nothing with it.
 
-The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Four figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 43.5 GHz at `ss_cold_hv` (1.601 V), and the top or bottom of the band at `ff_cold_hv`, `ff_wcs` and `ss_bcs`, which has no setting when the MIMs move against the transistors.
+The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Four figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 38.5 GHz at `ff_cold_hv` (1.627 V), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs`, which have no setting there.
 
-One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 522bd7d took 1799 s on 8 cores with an empty HOME and `CI=true`, and both sign-off runs ended SIGNOFF PASS.
+One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 3a4e869 took 1398 s on 8 cores with an empty HOME and `CI=true`. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal) and the input network (its gain row), each open item listed in `signoff/pending`.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
