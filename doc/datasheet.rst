@@ -12,7 +12,7 @@ free-running frequency, so a narrow single-band lock range still covers 38.5
 to 43.5 GHz. A common-source buffer drives the mixer gates, and EN powers the
 whole macro down.
 
-The drawn core (pair, switch, band bank and varactors) is 118.5 by 104.5 um.
+The drawn core (pair, switch, band bank and varactors) is 118.5 by 105.5 um.
 The pair sits in common centroid between dummies, the switch is placed on the
 axis, and the bank and varactors are mirrored about it. TANKP and TANKN leave
 on the top metal for the coil's pads. The core is clean in the kit's KLayout
@@ -20,6 +20,34 @@ DRC and matches its schematic in LVS.
 
 .. image:: core_layout.png
    :alt: Drawn core, main layers
+
+Views
+-----
+
+The macro is delivered in these views. The blocks are drawn one by one, and the
+drawn macro with its coil pads as ports, and its LEF abstract, are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Made by
+   * - SPICE
+     - ``ip/*.sp`` (the macro in ``ip/sneld.sp``)
+     - written by hand
+   * - Extracted netlists
+     - ``build/extracted/`` for the core, the bias, the input network and the
+       decap (capacitance only, fingers merged for the core and the bias)
+     - ``make extract``
+   * - GDS
+     - ``build/layout/``, one file a drawn block
+     - ``make layout`` (``layout/core.py``, ``bias.py``, ``input.py``,
+       ``decap.py``)
+   * - LEF
+     - not built yet
+     - the macro assembly, still pending
 
 Ports
 -----
@@ -119,12 +147,13 @@ its own corner's source EMF.
 Results
 -------
 
-Every figure in this section comes from the last full sign-off run
-(``signoff run signoff/sneld.toml`` and ``signoff run signoff/core.toml``)
-unless its caption names another run. The macro testbenches (lock, lock range,
-wake and sleep) simulate the drawn core's capacitance-only extraction, with
-each device's fingers merged into one instance, and the other cells
-(input network, bias, buffer, decap and coil model) as schematics. Note that
+Every figure in this section comes from the sign-off runs of the CI run of
+3a4e869 (``signoff run signoff/sneld.toml`` and ``signoff run
+signoff/core.toml``) unless its caption names another run. The macro
+testbenches (lock, lock range, wake and sleep) simulate the drawn core's and
+the drawn bias's capacitance-only extractions, with each device's fingers
+merged into one instance, and the other cells (input network, buffer, decap
+and coil model) as schematics. Note that
 the sign-off tool's own table labels these figures "schematic" although the
 core is the extracted layout. This is a labelling quirk of the tool. The
 ``core_swing`` row simulates Magic's own extracted netlist of the core, every

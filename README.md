@@ -65,11 +65,11 @@ Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8
 
 ![Drawn core](doc/core_layout.png)
 
-The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.73 to 5.23 mA over the four corners in bands 0 to 2 against 3.5 to 5.5 mA, and 2.89 to 3.98 mA in band 3 against 2.7 to 4.1 mA (its run of 2026-12-23 on the extracted bias). The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.45% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
+The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.73 to 5.23 mA over the four corners in bands 0 to 2 against 3.5 to 5.5 mA, and 2.89 to 3.98 mA in band 3 against 2.7 to 4.1 mA (CI run of 3a4e869, extracted bias). The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.45% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
 
 ![Drawn bias](doc/bias_layout.png)
 
-The input network and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run on this revision.
+The input network and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run in the CI run of 3a4e869.
 
 | Block | Size (um) | Row | Figure | Status |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ## Results
 
-Every figure below comes from the CI run of 3a4e869 (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a fresh clone), with the drawn core's and the drawn bias's extractions and the other cells as schematics, and the settings in `tune/`. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
+Every figure below comes from the CI run of 3a4e869 (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a fresh clone), with the drawn core's and the drawn bias's extractions and the other cells as schematics, and the settings in `tune/` (recorded by `make tune` with the bias still a schematic with its first, wider drain switches). Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
