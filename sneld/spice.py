@@ -95,6 +95,24 @@ def bench_files(folder, corner=None, fin=None, temp=None):
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
 
 
+def block_files(folder, corner, cell):
+    """Write corner.spice and netlist.spice for a testbench of one block.
+
+    Under signoff they include $SIGNOFF_HEADER and $SIGNOFF_NETLIST; otherwise they
+    hold the corner's header and the block's schematic in ip/.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    given_header = os.environ.get("SIGNOFF_HEADER")
+    given_cells = os.environ.get("SIGNOFF_NETLIST")
+    if given_header and given_cells:
+        (folder / "corner.spice").write_text(f".include {given_header}\n")
+        (folder / "netlist.spice").write_text(f".include {given_cells}\n")
+    else:
+        (folder / "corner.spice").write_text(header(corner))
+        (folder / "netlist.spice").write_text(f".include {IP / (cell + '.sp')}\n")
+
+
 def spiceinit(folder):
     """Write the .spiceinit that loads the kit's compiled models."""
     osdi = kit() / "osdi"

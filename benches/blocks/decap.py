@@ -39,13 +39,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Take the cell and models from signoff, or the schematic outside it
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        (folder / "corner.spice").write_text(f".include {header}\n")
-        (folder / "netlist.spice").write_text(f".include {netlist}\n")
-    else:
-        (folder / "corner.spice").write_text(spice.header(options.corner))
-        (folder / "netlist.spice").write_text(f".include {spice.IP / 'sneld_decap.sp'}\n")
+    spice.block_files(folder, options.corner, "sneld_decap")
     (folder / "decap.sp").write_text(DECK.format(f2=F2))
     print(f"decap at {options.corner}, VDD to VSS admittance at {F2 / 1e9:g} GHz", flush=True)
 

@@ -8,7 +8,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from sneld import setting, spice  # noqa: E402
+from sneld import bench, setting, spice  # noqa: E402
 from sneld.locked import TAIL_V  # noqa: E402
 
 FIN = 43.5e9
@@ -65,19 +65,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Take the cells and models from signoff, or the schematic outside it
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        (folder / "corner.spice").write_text(f".include {header}\n")
-        (folder / "netlist.spice").write_text(f".include {netlist}\n")
-    else:
-        (folder / "corner.spice").write_text(spice.header(options.corner))
-        (folder / "netlist.spice").write_text(f".include {spice.IP / 'sneld_input.sp'}\n")
+    spice.block_files(folder, options.corner, "sneld_input")
     schematic = (spice.IP / "sneld_input.sp").read_text()
     (folder / "schematic.spice").write_text(re.sub(r"\bsneld_input\b", "sneld_input_schematic", schematic))
 
     # Hold the core at the recorded 43.5 GHz setting
     recorded = setting.lookup(options.corner, FIN)
-    vdd = spice.corner(options.corner)["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
+    vdd = bench.vdd_at(options.corner)
     band = recorded["band"]
     tail = TAIL_V[options.corner][1 if band == 3 else 0]
     deck = DECK.format(core=spice.CORE, tail=tail, vtune=recorded["vtune"], band1=vdd * (band >> 1),

@@ -47,13 +47,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Take the cells and models from signoff, or the schematic outside it
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        (folder / "corner.spice").write_text(f".include {header}\n")
-        (folder / "netlist.spice").write_text(f".include {netlist}\n")
-    else:
-        (folder / "corner.spice").write_text(spice.header(options.corner))
-        (folder / "netlist.spice").write_text(f".include {spice.IP / 'sneld_bias.sp'}\n")
+    spice.block_files(folder, options.corner, "sneld_bias")
     full, band3 = TAIL_V[options.corner]
     (folder / "tail.sp").write_text(DECK.format(full=full, band3=band3))
     print(f"tail at {options.corner}, TAIL at {full} V (bands 0 to 2) and {band3} V (band 3), "
