@@ -32,8 +32,6 @@ RAIL_INSET = 1.5
 # Rails run past the row's ends, so that the level above can land on them
 OVERHANG = 3.0
 
-# Vmim has no resistance in the kit's tables, so it is booked as TopVia1, which has the same 0.42 um cut
-CUT_OHMS = dict(OHMS, vmim=OHMS["topvia1"])
 VMIM = (129, 0)
 
 
@@ -62,11 +60,6 @@ class Decap(Core):
         self.paths = {f"plate{i + 1}": {"ohms": {"VDD": [0.0, 0.0], "VSS": [0.0, 0.0]},
                                         "parts": {"VDD": [], "VSS": []}} for i in range(PLATES)}
         self.rails = {}
-
-    def cuts(self, path, side, kind, count, weight=1.0):
-        if count < 1:
-            raise SystemExit(f"decap: {path} {side} has no {kind} cut")
-        self.series(path, side, f"{count} {kind}", [weight * value / count for value in CUT_OHMS[kind]])
 
 
 def build(devices, vmim):

@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import OHMS, Core, db, um  # noqa: E402
+from core import Core, db, um  # noqa: E402
 
 # Devices (um), from ip/sneld_input.sp
 COUPLE = {"w": 24, "l": 24}
@@ -14,9 +14,6 @@ BIAS = {"w": 0.5, "l": 3.75}
 
 OUT = "build/layout/sneld_input.gds"
 PATHS = {"input": "INP", "gate": "GATE", "bias": "VDD"}
-
-# The kit lists no Vmim resistance. Vmim is the same 0.42 um cut as TopVia1, so book it at TopVia1's values.
-OHMS["vmim"] = OHMS["topvia1"]
 
 # Feed and strap widths (um)
 INP_FEED = 6.0  # a quarter of the plate, under 0.02 ohm
