@@ -30,7 +30,6 @@ rsource inp 0 50
 xcoil tankp tankn vdd 0 sneld_coil
 xcore tankp tankn tail gate vtune b1 b0 vdd 0 sneld_core
 xinput inp gate vdd 0 sneld_input
-cinput inp 0 5f                           ; pad-side wiring of the input network, estimated
 xbias ibias en b1 b0 tail bbias vdd 0 sneld_bias
 xbuffer tankp tankn bbias outp outn vdd 0 sneld_buffer
 

@@ -7,10 +7,4 @@ xinput INP GATE VDD VSS sneld_input
 xbias IBIAS EN B1 B0 TAIL BBIAS VDD VSS sneld_bias
 xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
 xdecap VDD VSS sneld_decap
-
-* wire load estimate
-* The input network is drawn, but the macro still simulates its schematic, which LVS
-* keeps free of ideal parts. Its pad-side estimate stays here until the macro runs on
-* the whole extraction.
-cinput INP VSS 5f                          ; pad-side feed of the input network
 .ends sneld

@@ -12,7 +12,8 @@ IP = ROOT / "ip"
 CELLS = ["sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
 CORE = ROOT / "build" / "extracted" / "sneld_core_fingers.spice"
 BIAS = ROOT / "build" / "extracted" / "sneld_bias_fingers.spice"
-DRAWN = {"sneld_bias": BIAS}
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = {"sneld_bias": BIAS, "sneld_input": EXTRACTED / "sneld_input.spice", "sneld_decap": EXTRACTED / "sneld_decap.spice"}
 LEVELS = ["sneld_coil", "sneld"]
 
 
