@@ -6,6 +6,8 @@ xcore TANKP TANKN TAIL GATE VTUNE B1 B0 VDD VSS sneld_core
 xinput INP GATE VDD VSS sneld_input
 xbias IBIAS EN B1 B0 TAIL BBIAS VDD VSS sneld_bias
 xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
+coutp OUTP VSS 3f                           ; buffer output wiring estimate
+coutn OUTN VSS 3f                           ; as coutp
 xdecap VDD VSS sneld_decap
 
 * wire load estimate
