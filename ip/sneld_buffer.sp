@@ -12,14 +12,14 @@ xbiasp BBIAS GATEP VSS rppd w=0.5u l=7.5u b=0              ; 4 kohm, 1 ns gate t
 xbiasn BBIAS GATEN VSS rppd w=0.5u l=7.5u b=0              ; as xbiasp
 
 * common-source pair
-xampp OUTP GATEP VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; 18 um/mA from the BBIAS diode, 1.17 mA each side at rest
-xampn OUTN GATEN VSS VSS sg13_lv_nmos w=21u l=0.13u ng=28  ; as xampp
+xampp OUTP GATEP VSS VSS sg13_lv_nmos w=18.6u l=0.13u ng=12  ; 18 um/mA from the BBIAS diode, 1.17 mA each side at rest
+xampn OUTN GATEN VSS VSS sg13_lv_nmos w=18.6u l=0.13u ng=12  ; as xampp
 
 * neutralization
 * Cross caps near Cgd cancel the Miller conductance, which otherwise loads each tank node
 * with about 1.2 kohm.
-xneutp GATEP OUTN cap_cmim w=1.95u l=1.95u                 ; 5.7 fF, the 7 fF of the 27 um stage scaled to 21 um
-xneutn GATEN OUTP cap_cmim w=1.95u l=1.95u                 ; as xneutp
+xneutp GATEP OUTN cap_cmim w=2.2u l=2.2u                 ; 5.7 fF, the 7 fF of the 27 um stage scaled to 21 um
+xneutn GATEN OUTP cap_cmim w=2.2u l=2.2u                 ; as xneutp
 
 * drain loads
 xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                  ; 360 ohm, the 27 um stage's gain at 0.78 of its current

@@ -10,10 +10,10 @@ from core import OHMS, Core, db, measure, snap, strip_weight, um  # noqa: E402
 
 # Devices (um), from ip/sneld_buffer.sp
 DEVICES = {
-    "amp": ("nmos", {"w": 21, "l": 0.13, "ng": 28}),
-    "dummy": ("nmos", {"w": 0.75, "l": 0.13, "ng": 1}),
+    "amp": ("nmos", {"w": 18.6, "l": 0.13, "ng": 12}),
+    "dummy": ("nmos", {"w": 1.55, "l": 0.13, "ng": 1}),
     "coupling": ("cmim", {"w": 9.4, "l": 9.4}),
-    "neutral": ("cmim", {"w": 1.95, "l": 1.95}),
+    "neutral": ("cmim", {"w": 2.2, "l": 2.2}),
     "gate_res": ("rppd", {"w": 0.5, "l": 7.5, "b": 0}),
     "load": ("rppd", {"w": 4, "l": 5.15, "b": 0}),
 }
@@ -22,12 +22,12 @@ OUT = "build/layout/sneld_buffer.gds"
 AXIS = 28.0
 AMP_Y = 4.0
 BAR = 0.8
-DRAIN_STUBS = 4
-STUB_CUTS = 3
+DRAIN_STUBS = 3
+STUB_CUTS = 2
 SIDES = {"P": -1, "N": 1}
 # Narrow gate track and a single gate riser, because the drain stubs cross the track
 GATE_HALF = 0.25
-GATE_STUBS = 1
+GATE_STUBS = 2
 PATHS = ["tank", "gate", "drain", "source", "supply", "neutral"]
 
 
@@ -213,7 +213,8 @@ def build(devices, geometry):
         buf.rect("m1", *end)
         buf.rect("m2", end[0], tracks[out] - 0.5, end[2], end[3])
         load_low = buf.array("via1", *end)
-        clear = (mx(xs["P"] + drain_offsets[0] + 0.555 + 0.3), mx(xs["P"] + drain_offsets[1] - 0.555 - 0.3))
+        half = (STUB_CUTS * 0.19 + (STUB_CUTS - 1) * 0.22 + 0.1) / 2
+        clear = (mx(xs["P"] + drain_offsets[0] + half + 0.3), mx(xs["P"] + drain_offsets[1] - half - 0.3))
         load_track = buf.array("via2", min(clear), tracks[out] - 0.3, max(clear), tracks[out] + 0.3)
         buf.reach("pair", out, end[0])
         buf.reach("pair", out, end[2])
@@ -228,7 +229,8 @@ def build(devices, geometry):
         buf.place("neutral", nx, neutral_y)
         # Top plate: TopMetal1 out to a stack beside the plate, then Metal4 down to the gate track
         stack_x = neutral_x - 2.2
-        buf.hrect(side, "tm1", stack_x, neutral_y + 0.155, neutral_x + 1.605, neutral_y + 1.795)
+        buf.hrect(side, "tm1", stack_x, neutral_y + 0.155, neutral_x + neutral["w"] - 0.345,
+                  neutral_y + neutral["l"] - 0.155)
         neutral_stack = buf.stack_array(mx(stack_x), neutral_y + 0.975, "m4", "tm1", 3)
         buf.hrect(side, "m4", stack_x - 0.555, tracks["GATE"] - GATE_HALF, stack_x + 0.555, neutral_y + 0.975)
         neutral_gate = buf.array("via3", mx(stack_x) - 0.555, tracks["GATE"] - GATE_HALF, mx(stack_x) + 0.555,
