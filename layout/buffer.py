@@ -10,8 +10,8 @@ from core import OHMS, Core, db, measure, snap, strip_weight, um  # noqa: E402
 
 # Devices (um), from ip/sneld_buffer.sp
 DEVICES = {
-    "amp": ("nmos", {"w": 18.6, "l": 0.13, "ng": 12}),
-    "dummy": ("nmos", {"w": 1.55, "l": 0.13, "ng": 1}),
+    "amp": ("nmos", {"w": 18.6, "l": 0.13, "ng": 12}),  # 12 fingers shorten the gate and drain bars
+    "dummy": ("nmos", {"w": 1.55, "l": 0.13, "ng": 1}),  # edge finger of the same width
     "coupling": ("cmim", {"w": 9.4, "l": 9.4}),
     "neutral": ("cmim", {"w": 2.2, "l": 2.2}),
     "gate_res": ("rppd", {"w": 0.5, "l": 7.5, "b": 0}),
@@ -22,12 +22,15 @@ OUT = "build/layout/sneld_buffer.gds"
 AXIS = 28.0
 AMP_Y = 4.0
 BAR = 0.8
+SIDES = {"P": -1, "N": 1}
+
+# Stubs and gate track
+# Two-cut stubs leave 0.4 um of Metal2 between each gate riser and its drain neighbours.
+# The drain stubs cross the gate track, so it is kept narrow to hold the gate-drain coupling down.
 DRAIN_STUBS = 3
 STUB_CUTS = 2
-SIDES = {"P": -1, "N": 1}
-# Narrow gate track and a single gate riser, because the drain stubs cross the track
-GATE_HALF = 0.25
 GATE_STUBS = 2
+GATE_HALF = 0.25
 PATHS = ["tank", "gate", "drain", "source", "supply", "neutral"]
 
 
