@@ -7,6 +7,7 @@
 .include ../ip/sneld_buffer.sp
 .include ../ip/sneld_decap.sp
 .include ../ip/sneld_coil.sp
+.include ../ip/sneld_drawn.sp
 .include ../ip/sneld.sp
 
 * parameters
@@ -78,7 +79,7 @@ xmixbiasnb mgnb midb 0 rppd w=1u l=19u b=0
 
 * probes
 .save i(vsupply0) i(vsupply3) i(vsupplyb) v(vddb) v(vtuneb) v(vdd0) v(vtune0) v(vdd3) v(vtune3)
-.save v(xdut0.tail) v(ibias0) v(xdut0.bbias) v(xdut3.tail) v(ibias3) v(xdut3.bbias)
+.save v(xdut0.xdrawn.tail) v(ibias0) v(xdut0.xdrawn.bbias) v(xdut3.xdrawn.tail) v(ibias3) v(xdut3.xdrawn.bbias)
 
 * control
 * Average the current over the last 5 ns of a transient, never at the operating point,

@@ -48,7 +48,7 @@ def calibrate(corner, fin, band, vtune):
         folder = ROOT / "build" / "tune" / corner / f"emf_{fin / 1e9:.2f}_{attempt}"
         plot, _ = bench.simulate(folder, corner, fin, band, vtune, emf, stop=CALIBRATE_STOP)
         time = bench.vector(plot, "time")
-        gate = 1e3 * measure.component(time, bench.vector(plot, "v(xdut.gate)"), fin,
+        gate = 1e3 * measure.component(time, bench.vector(plot, "v(xdut.xdrawn.gate)"), fin,
                                        CALIBRATE_STOP - 40 / fin, CALIBRATE_STOP)
         emf = round(emf * locked.GATE_MV / gate, 4)
     return emf, gate

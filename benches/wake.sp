@@ -54,7 +54,7 @@ xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * probes
-.save v(vdd) v(inp) v(outp) v(outn) v(en) i(vsupply) v(xdut.tail) v(ibias) v(xdut.bbias)
+.save v(vdd) v(inp) v(outp) v(outn) v(en) i(vsupply) v(xdut.xdrawn.tail) v(ibias) v(xdut.xdrawn.bbias)
 .save v(xdut.tankp) v(xdut.tankn)
 
 * control

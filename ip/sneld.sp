@@ -2,15 +2,10 @@
 
 .subckt sneld VDD VSS INP IBIAS EN B1 B0 VTUNE OUTP OUTN
 xcoil TANKP TANKN VDD VSS sneld_coil
-xcore TANKP TANKN TAIL GATE VTUNE B1 B0 VDD VSS sneld_core
-xinput INP GATE VDD VSS sneld_input
-xbias IBIAS EN B1 B0 TAIL BBIAS VDD VSS sneld_bias
-xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
-xdecap VDD VSS sneld_decap
+xdrawn VDD VSS INP IBIAS EN B1 B0 VTUNE OUTP OUTN TANKP TANKN sneld_drawn
 
-* wire load estimate
-* The input network is drawn, but the macro still simulates its schematic, which LVS
-* keeps free of ideal parts. Its pad-side estimate stays here until the macro runs on
-* the whole extraction.
+* wire load estimates
+* The drawn blocks' schematics must stay free of ideal parts for LVS, so their port-side
+* estimates stay here until the macro runs on the whole extraction.
 cinput INP VSS 5f                          ; pad-side feed of the input network
 .ends sneld

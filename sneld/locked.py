@@ -15,29 +15,29 @@ TAIL_V = {"ss_hot": (0.323, 0.377), "ss_cold": (0.344, 0.403), "tt": (0.458, 0.5
 def stress_pairs(plot):
     """Terminal pairs of every thin-oxide device of the core and buffer."""
     v = {name: vector(plot, f"v({name})") for name in (
-        "xdut.tankp", "xdut.tankn", "xdut.tail", "xdut.gate", "vtune",
-        "xdut.xbuffer.gatep", "xdut.xbuffer.gaten", "outp", "outn")}
+        "xdut.tankp", "xdut.tankn", "xdut.xdrawn.tail", "xdut.xdrawn.gate", "vtune",
+        "xdut.xdrawn.xbuffer.gatep", "xdut.xdrawn.xbuffer.gaten", "outp", "outn")}
     ground = np.zeros_like(v["vtune"])
     tp, tn = v["xdut.tankp"], v["xdut.tankn"]
     pairs = [
-        ("pair drain-source", tp, v["xdut.tail"]), ("pair drain-source", tn, v["xdut.tail"]),
+        ("pair drain-source", tp, v["xdut.xdrawn.tail"]), ("pair drain-source", tn, v["xdut.xdrawn.tail"]),
         ("pair gate-drain", tp, tn),
-        ("switch gate-source", v["xdut.gate"], tn), ("switch gate-drain", v["xdut.gate"], tp),
+        ("switch gate-source", v["xdut.xdrawn.gate"], tn), ("switch gate-drain", v["xdut.xdrawn.gate"], tp),
         ("varactor gate-channel", tp, v["vtune"]), ("varactor gate-channel", tn, v["vtune"]),
-        ("buffer gate-drain", v["xdut.xbuffer.gatep"], v["outp"]),
-        ("buffer gate-drain", v["xdut.xbuffer.gaten"], v["outn"]),
+        ("buffer gate-drain", v["xdut.xdrawn.xbuffer.gatep"], v["outp"]),
+        ("buffer gate-drain", v["xdut.xdrawn.xbuffer.gaten"], v["outn"]),
         ("buffer drain-source", v["outp"], ground), ("buffer drain-source", v["outn"], ground),
-        ("buffer gate-source", v["xdut.xbuffer.gatep"], ground),
-        ("buffer gate-source", v["xdut.xbuffer.gaten"], ground),
+        ("buffer gate-source", v["xdut.xdrawn.xbuffer.gatep"], ground),
+        ("buffer gate-source", v["xdut.xdrawn.xbuffer.gaten"], ground),
     ]
-    bank = {name: vector(plot, f"v(xdut.xcore.xtuning_{name})")
+    bank = {name: vector(plot, f"v(xdut.xdrawn.xcore.xtuning_{name})")
             for name in ("p0", "n0", "g0", "p1a", "n1a", "p1b", "n1b", "g1")}
     for drain, source, gate in (("p0", "n0", "g0"), ("p1a", "n1a", "g1"), ("p1b", "n1b", "g1")):
         pairs += [("bank gate-drain", bank[drain], bank[gate]),
                   ("bank gate-source", bank[source], bank[gate]),
                   ("bank drain-source", bank[drain], bank[source])]
     bulk = [("tank to bulk", tp, ground), ("tank to bulk", tn, ground),
-            ("gate to bulk", v["xdut.gate"], ground)]
+            ("gate to bulk", v["xdut.xdrawn.gate"], ground)]
     bulk += [("bank node to bulk", bank[name], ground) for name in ("p0", "n0", "p1a", "n1a", "p1b", "n1b")]
     return pairs, bulk
 
@@ -50,7 +50,7 @@ def figures(plot, fin, vdd, stop=STOP):
     start = time[-1] - lock.CYCLES * 2 / fin
     mixer = vector(plot, "v(mgp)") - vector(plot, "v(mgn)")
     result["swing_mv"] = 1e3 * measure.component(time, mixer, fin / 2, start, time[-1])
-    result["gate_mv"] = 1e3 * measure.component(time, vector(plot, "v(xdut.gate)"), fin, start, time[-1])
+    result["gate_mv"] = 1e3 * measure.component(time, vector(plot, "v(xdut.xdrawn.gate)"), fin, start, time[-1])
     result["power_mw"] = -1e3 * vdd * measure.mean(time, vector(plot, "i(vsupply)"), start, time[-1])
     result["supply_ripple_mv"] = 1e3 * measure.component(time, vector(plot, "v(vdd)"), fin, start, time[-1])
     result["vtune_ripple_mv"] = 1e3 * measure.spread(time, vector(plot, "v(vtune)"), start, time[-1])

@@ -1,6 +1,7 @@
 """Kit headers and ngspice runs"""
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -13,11 +14,27 @@ CELLS = ["sneld_input", "sneld_bias", "sneld_buffer", "sneld_decap"]
 CORE = ROOT / "build" / "extracted" / "sneld_core_fingers.spice"
 BIAS = ROOT / "build" / "extracted" / "sneld_bias_fingers.spice"
 DRAWN = {"sneld_bias": BIAS}
-LEVELS = ["sneld_coil", "sneld"]
+LEVELS = ["sneld_coil", "sneld_drawn", "sneld"]
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def defined(path, seen=None):
+    """Names of the subcircuits that a netlist and its includes define."""
+    seen = set() if seen is None else seen
+    path = pathlib.Path(path)
+    if path in seen or not path.is_file():
+        return set()
+    seen.add(path)
+    text = path.read_text(errors="replace")
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    for target in INCLUDE.findall(text):
+        names |= defined(path.parent / target.strip("'\""), seen)
+    return names
 
 
 def kit():
@@ -85,14 +102,18 @@ def bench_files(folder, corner=None, fin=None, temp=None):
         else:
             (folder / "corner.spice").write_text("".join(kept))
         (folder / "netlist.spice").write_text(f".include {given_cells}\n")
+        # A given netlist that holds a level (the extracted sneld_drawn) replaces its schematic
+        have = defined(given_cells)
+        levels = [level for level in LEVELS if level not in have]
     else:
+        levels = LEVELS
         (folder / "corner.spice").write_text(header(corner, fin, temp))
         for drawn in (CORE, *DRAWN.values()):
             if not drawn.is_file():
                 raise SimulationError(f"{drawn.relative_to(ROOT)} is missing; run make extract")
         text = f".include {CORE}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
         (folder / "netlist.spice").write_text(text)
-    (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in LEVELS))
+    (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in levels))
 
 
 def block_files(folder, corner, cell):

@@ -19,8 +19,8 @@ SPAN = 0.2
 TOLERANCE = 0.01
 MINIMUM_TAIL = 2e-3
 CASES = [("enabled", 1, 0.0), ("shunt", 1, SHUNT), ("disabled", 0, 0.0)]
-OPERATING = re.compile(r"^(v\(xdut\.\w+\)|i\(vsupply\)|@n\.xdut\.xbias\.xtail\S+) = ([-+0-9.eE]+)$", re.MULTILINE)
-TAIL = "@n.xdut.xbias.xtail.nsg13_lv_nmos[ids]"
+OPERATING = re.compile(r"^(v\(xdut\.[\w.]+\)|i\(vsupply\)|@n\.xdut\.xdrawn\.xbias\.xtail\S+) = ([-+0-9.eE]+)$", re.MULTILINE)
+TAIL = "@n.xdut.xdrawn.xbias.xtail.nsg13_lv_nmos[ids]"
 
 
 class BenchError(RuntimeError):
@@ -88,8 +88,8 @@ def main():
             raise BenchError(f"the tail carries {point[TAIL] * 1e3:.3f} mA with EN high in {folder / name}")
         magnitude = np.interp(np.log(free_hz), np.log(frequency), np.abs(impedance))
         print(f"{name:9s} EN {'high' if enable else 'low '}, shunt {shunt * 1e3:.0f} mS: supply "
-              f"{-point['i(vsupply)'] * 1e3:.3f} mA, tail {point[TAIL] * 1e3:.3f} mA at {point['v(xdut.tail)']:.3f} V, gate "
-              f"{point['v(xdut.gate)']:.3f} V; |Z| {magnitude:.0f} ohm, Norton {density * 1e12:.3f} pA/rtHz, "
+              f"{-point['i(vsupply)'] * 1e3:.3f} mA, tail {point[TAIL] * 1e3:.3f} mA at {point['v(xdut.xdrawn.tail)']:.3f} V, gate "
+              f"{point['v(xdut.xdrawn.gate)']:.3f} V; |Z| {magnitude:.0f} ohm, Norton {density * 1e12:.3f} pA/rtHz, "
               f"sigma {sigma(density) * 1e6:.3f} uA", flush=True)
 
         # convert the pair-off case as the tank bench does

@@ -54,8 +54,8 @@ gshunt xdut.tankp xdut.tankn xdut.tankp xdut.tankn {gshunt}
 .csparam points={points}
 .control
 op
-print v(xdut.tail) v(xdut.gate) v(xdut.tankp) v(xdut.bbias) i(vsupply)
-print @n.xdut.xbias.xtail.nsg13_lv_nmos[ids]
+print v(xdut.xdrawn.tail) v(xdut.xdrawn.gate) v(xdut.tankp) v(xdut.xdrawn.bbias) i(vsupply)
+print @n.xdut.xdrawn.xbias.xtail.nsg13_lv_nmos[ids]
 ac dec $&points $&fstart $&fstop
 wrdata noise_ac.txt v(xdut.tankp,xdut.tankn)
 noise v(xdut.tankp,xdut.tankn) iprobe dec $&points $&fstart $&fstop
