@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias layout-input layout-decap extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -19,7 +19,7 @@ tune: extract
 crossings: extract
 	$(PYTHON) benches/crossings.py
 
-layout: layout-bias layout-input layout-decap
+layout: layout-bias layout-input layout-buffer layout-decap
 	$(PYTHON) layout/core.py
 
 layout-bias:
@@ -28,16 +28,24 @@ layout-bias:
 layout-input:
 	$(PYTHON) layout/input.py
 
+layout-buffer:
+	$(PYTHON) layout/buffer.py
+
 layout-decap:
 	$(PYTHON) layout/decap.py
 
-extract: layout
+layout-sneld: layout
+	$(PYTHON) layout/sneld.py
+
+extract: layout-sneld
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_bias.spice build/extracted/sneld_bias_fingers.spice
 	signoff extract signoff/input.toml
 	signoff extract signoff/decap.toml
+	signoff extract signoff/macro.toml -D fingers=
+	$(PYTHON) layout/fingers.py build/extracted/sneld_drawn.spice build/extracted/sneld_drawn_fingers.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
@@ -54,6 +62,7 @@ test: unit extract
 	signoff run signoff/bias.toml
 	signoff run signoff/input.toml
 	signoff run signoff/decap.toml
+	signoff run signoff/macro.toml
 
 clean:
 	rm -rf build
