@@ -8,4 +8,6 @@ xdrawn VDD VSS INP IBIAS EN B1 B0 VTUNE OUTP OUTN TANKP TANKN sneld_drawn
 * The drawn blocks' schematics must stay free of ideal parts for LVS, so their port-side
 * estimates stay here until the macro runs on the whole extraction.
 cinput INP VSS 5f                          ; pad-side feed of the input network
+coutp OUTP VSS 3f                          ; output leads of the buffer
+coutn OUTN VSS 3f                          ; as coutp
 .ends sneld

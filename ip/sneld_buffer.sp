@@ -25,10 +25,4 @@ xneutn GATEN OUTP cap_cmim w=1.95u l=1.95u                 ; as xneutp
 xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                  ; 360 ohm, the 27 um stage's gain at 0.78 of its current
 xloadn VDD OUTN VSS rppd w=4u l=5.15u b=0                  ; as xloadp
 
-* wire load estimates
-coutp OUTP VSS 3f
-coutn OUTN VSS 3f
-cgatep GATEP VSS 2f
-cgaten GATEN VSS 2f
-
 .ends sneld_buffer
