@@ -18,11 +18,11 @@ class BenchError(RuntimeError):
 
 
 def vector(plot, name):
-    """Real part of one vector of a plot."""
-    try:
-        return np.real(plot[name])
-    except KeyError:
-        raise BenchError(f"the raw file has no vector {name}") from None
+    """Real part of one vector of a plot, under its flat name on a whole drawn extraction."""
+    for key in (name, spice.flat_probes(name)):
+        if key in plot:
+            return np.real(plot[key])
+    raise BenchError(f"the raw file has no vector {name}")
 
 
 def vdd_at(corner):
@@ -40,6 +40,11 @@ def run_deck(folder, deck):
     """Copy a deck into folder, run it and return its last plot and CPU seconds."""
     folder, deck = pathlib.Path(folder), pathlib.Path(deck)
     shutil.copy(deck, folder / deck.name)
+
+    # Rename the drawn part's inner probes when its whole extraction stands in for the schematic
+    if spice.flat_drawn(folder):
+        copy = folder / deck.name
+        copy.write_text(spice.flat_probes(copy.read_text()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck.name, folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -17,6 +17,7 @@ DRAWN = {"sneld_bias": BIAS}
 LEVELS = ["sneld_coil", "sneld_drawn", "sneld"]
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+FLAT = re.compile(r"(\.xdrawn\.)(x\w+\.[\w.]+)", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -35,6 +36,17 @@ def defined(path, seen=None):
     for target in INCLUDE.findall(text):
         names |= defined(path.parent / target.strip("'\""), seen)
     return names
+
+
+def flat_drawn(folder):
+    """Whether a run folder's netlist holds the drawn part as one flat extraction."""
+    top = pathlib.Path(folder) / "top.spice"
+    return top.is_file() and "sneld_drawn.sp" not in top.read_text()
+
+
+def flat_probes(text):
+    """Write the drawn part's inner nets as the flat extraction names them (xcore.n becomes xcore_n)."""
+    return FLAT.sub(lambda match: match.group(1) + match.group(2).replace(".", "_"), text)
 
 
 def kit():
