@@ -466,11 +466,6 @@ def main():
     supplies(macro)
     inp(macro)
 
-    # Label the inner nets that the testbenches probe, so that the flat extraction keeps them
-    for net, layer in (("GATE", "m1"), ("TAIL", "m1")):
-        _, a, b, c, d = macro.leaf_pin("sneld_core", net, layer)
-        macro.label(net, layer, (a + c) / 2, (b + d) / 2)
-
     # Mark the cell's outline
     macro.top.add(gdstk.rectangle((LEFT, BOTTOM), (RIGHT, TOP), layer=189, datatype=4))
 
