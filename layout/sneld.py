@@ -20,8 +20,11 @@ LEF_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5
              "tm1": "TopMetal1", "tm2": "TopMetal2"}
 
 # Leaf origins (um)
-# The buffer is mirrored about x = BUFFER_AXIS, so that its TANKP pad lands on the left
-# under the core's TANKP line. A buffer of another size needs only BUFFER_BOX and its origin.
+# The buffer is mirrored about the axis, so that its TANKP pad lands on the left under the
+# core's TANKP line. A buffer of another size needs only BUFFER_BOX and its height.
+# Every feed takes its leaf's pin from that leaf's own GDS labels, so a moved pin or a
+# swapped MIM plate in the input network moves its feed.
+LEAVES = ["sneld_core", "sneld_buffer", "sneld_bias", "sneld_input", "sneld_decap"]
 CORE = (0.0, 0.0)
 AXIS = 60.0
 BUFFER_BOX = (-1.715, 0.67, 57.715, 24.25)
@@ -53,12 +56,12 @@ class Macro:
 
     # Leaves
     def place(self, name, origin, mirror=False):
-        """Place a leaf, renaming any subcell whose name another leaf already uses."""
+        """Place a leaf, renaming any subcell whose name another leaf uses (the core holds its own sneld_decap)."""
         source = gdstk.read_gds(str(BUILD / f"{name}.gds"))
         leaf = source.top_level()[0]
-        taken = {cell.name for cell in self.library.cells}
+        taken = {cell.name for cell in self.library.cells} | set(LEAVES)
         for cell in source.cells:
-            if cell.name in taken:
+            if cell is not leaf and cell.name in taken:
                 cell.name = f"{name}_{cell.name}"
             self.library.add(cell)
         self.top.add(gdstk.Reference(leaf, origin, rotation=math.pi if mirror else 0, x_reflection=mirror))
@@ -248,7 +251,7 @@ def bias_lines(macro):
         macro.pin(net, "m4", LEFT, y0, LEFT + 2.0, y1)
         macro.feed(f"{net} pin to core", ends[1], column, ends[0], edge)
 
-    # EN runs from its bias track to the left edge
+    # Run EN from its bias track to the left edge
     track = [p for p in pins["EN"] if p[0] == "m3"][0]
     start = track[1] + 1.0
     via = macro.stack("m3", "m4", start - 0.35, track[2], start + 0.35, track[4])
@@ -256,7 +259,7 @@ def bias_lines(macro):
     macro.pin("EN", "m4", LEFT, track[2], LEFT + 2.0, track[4])
     macro.feed("EN pin to bias", via, edge)
 
-    # IBIAS drops on Metal4 to the bottom edge
+    # Drop IBIAS to the bottom edge
     track = [p for p in pins["IBIAS"] if p[0] == "m3"][0]
     x = (track[1] + track[3]) / 2
     # The bias's VSS track below is on Metal3 and Metal4, so the drop is on Metal5
@@ -323,7 +326,7 @@ def supplies(macro):
     macro.pin("VDD", "tm2", vdd_x - 2.0, TOP - 2.0, vdd_x + 2.0, TOP)
     y0, y1 = buffer_vdd[2], buffer_vdd[4]
     buffer_down = macro.stack("m3", "m4", AXIS + 6.0, y0, buffer_vdd[3], y1, pads={"m3": False})
-    # Widen the run down to 0.8 um over the buffer's own Metal4
+    # Widen the run down to 0.8 um from the buffer's own Metal4
     run = macro.wire("m4", AXIS + 6.0, y0 - 1.6, vdd_x + 2.0, y1)
     buffer_up = macro.stack("m4", "tm2", vdd_x - 2.0, y0 - 1.6, vdd_x + 2.0, y1 + 1.0)
     macro.feed("VDD pin to buffer", buffer_up, run, buffer_down)
@@ -421,7 +424,7 @@ def lef(macro, path):
                 lines += [f"      LAYER {LEF_NAMES[layer]} ;", f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;"]
         lines += ["    END", f"  END {net}"]
 
-    # Cover every used metal except a clearance around that layer's pins
+    # Cover every used metal outside that layer's pins
     flat = macro.top.copy("sneld_drawn_flat").flatten()
     lines.append("  OBS")
     for layer in LEF_NAMES:
