@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -34,7 +34,10 @@ layout-buffer:
 layout-decap:
 	$(PYTHON) layout/decap.py
 
-extract: layout
+layout-sneld: layout
+	$(PYTHON) layout/sneld.py
+
+extract: layout-sneld
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
@@ -43,6 +46,8 @@ extract: layout
 	signoff extract signoff/buffer.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_buffer.spice build/extracted/sneld_buffer_fingers.spice
 	signoff extract signoff/decap.toml
+	signoff extract signoff/macro.toml -D fingers=
+	$(PYTHON) layout/fingers.py build/extracted/sneld_drawn.spice build/extracted/sneld_drawn_fingers.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
@@ -60,6 +65,7 @@ test: unit extract
 	signoff run signoff/input.toml
 	signoff run signoff/buffer.toml
 	signoff run signoff/decap.toml
+	signoff run signoff/macro.toml
 
 clean:
 	rm -rf build

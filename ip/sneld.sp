@@ -2,11 +2,11 @@
 
 .subckt sneld VDD VSS INP IBIAS EN B1 B0 VTUNE OUTP OUTN
 xcoil TANKP TANKN VDD VSS sneld_coil
-xcore TANKP TANKN TAIL GATE VTUNE B1 B0 VDD VSS sneld_core
-xinput INP GATE VDD VSS sneld_input
-xbias IBIAS EN B1 B0 TAIL BBIAS VDD VSS sneld_bias
-xbuffer TANKP TANKN BBIAS OUTP OUTN VDD VSS sneld_buffer
-coutp OUTP VSS 3f                           ; buffer output wiring estimate
-coutn OUTN VSS 3f                           ; as coutp
-xdecap VDD VSS sneld_decap
+xdrawn VDD VSS INP IBIAS EN B1 B0 VTUNE OUTP OUTN TANKP TANKN sneld_drawn
+
+* wire load estimates
+* The buffer's schematic must stay free of ideal parts for LVS, so its output estimates
+* stay here until the macro runs on the whole extraction.
+coutp OUTP VSS 3f                          ; output leads of the buffer
+coutn OUTN VSS 3f                          ; as coutp
 .ends sneld
