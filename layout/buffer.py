@@ -153,11 +153,12 @@ def build(devices, geometry):
     left_edge = coupling_x - 2.2
     load_y = zone_y + 0.9
     res_y = zone_y + 0.9
-    coupling_y = zone_y + 0.8
+    # Drop the coupling MIM so that its plate tab lands on the gate track, with no strap
+    coupling_y = tracks["GATE"] - 1.8
     neutral_y = zone_y + 2.4
     vdd_y = load_y + load["l"] + 1.6
     bbias_y = res_y + gate_res["l"] + 1.5
-    top_y = max(vdd_y, bbias_y, coupling_y + coupling["l"]) + 1.5
+    top_y = max(vdd_y, bbias_y) + 1.5
     buf.track("top", "BBIAS", bbias_y, 0.6)
 
     for side, sign in SIDES.items():
@@ -171,13 +172,11 @@ def build(devices, geometry):
         buf.place("coupling", mx(coupling_x, coupling["w"]), coupling_y)
         plate = (coupling_x + coupling["w"] + 0.6, coupling_y + 1.0, coupling_x + coupling["w"] + 3.0,
                  coupling_y + 4.0)
+        plate = (plate[0], tracks["GATE"] - 0.8, plate[2], tracks["GATE"] + 0.8)
         buf.hrect(side, "m5", coupling_x + coupling["w"] - 0.2, plate[1], plate[2], plate[3])
         plate_cuts = buf.column(min(mx(plate[0]), mx(plate[2])), plate[1], max(mx(plate[0]), mx(plate[2])), plate[3],
-                                "m4", "m5")["via4"]
-        strap = (plate[0], tracks["GATE"] - GATE_HALF, plate[2], plate[1] + 0.5)
-        buf.hrect(side, "m4", *strap)
-        strap_cuts = buf.array("via3", min(mx(strap[0]), mx(strap[2])), tracks["GATE"] - GATE_HALF,
-                               max(mx(strap[0]), mx(strap[2])), tracks["GATE"] + GATE_HALF)
+                                "m3", "m5")
+        strap_cuts, plate_cuts = plate_cuts["via3"], plate_cuts["via4"]
         buf.reach("pair", gate, mx(plate[0]))
         buf.reach("pair", gate, mx(plate[2]))
 
@@ -255,7 +254,7 @@ def build(devices, geometry):
         # Book this side's paths
         book(buf, side, ends[side], tracks, {
             "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "strap_cuts": strap_cuts,
-            "strap_length": plate[1] - tracks["GATE"], "gate_reach": abs(mx(plate[0]) - (xs[side] + span / 2)),
+            "strap_length": 0.0, "gate_reach": abs(mx(plate[0]) - (xs[side] + span / 2)),
             "load_low": load_low, "load_track": load_track, "load_high": load_high,
             "load_reach": abs(mx(load_x + load["w"] / 2) - (xs[side] + span / 2)),
             "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": gate_line, "neutral_stack": neutral_stack,
