@@ -158,7 +158,8 @@ def build(devices, geometry):
     coupling_x = res_x - 3.4 - coupling["w"]
     left_edge = coupling_x - 2.2
     load_y = zone_y + 0.9
-    res_y = zone_y + 0.9
+    # Hang the gate resistor just above the gate track, to keep the gate node's Metal2 short
+    res_y = tracks["GATE"] + GATE_HALF + 0.9
     # Drop the coupling MIM so that its plate tab lands on the gate track, with no strap
     coupling_y = tracks["GATE"] - 1.8
     neutral_y = zone_y + 2.4
