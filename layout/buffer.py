@@ -162,7 +162,8 @@ def build(devices, geometry):
     res_y = tracks["GATE"] + GATE_HALF + 0.9
     # Drop the coupling MIM so that its plate tab lands on the gate track, with no strap
     coupling_y = tracks["GATE"] - 1.8
-    neutral_y = zone_y + 2.4
+    # Sit the neutralisation MIM just above the output tracks, to shorten its drop to the gate
+    neutral_y = tracks["OUTN"] + 1.0
     vdd_y = load_y + load["l"] + 1.6
     bbias_y = res_y + gate_res["l"] + 1.5
     top_y = max(vdd_y, bbias_y) + 1.5
