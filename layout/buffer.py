@@ -29,7 +29,6 @@ SIDES = {"P": -1, "N": 1}
 # region. That cut the drawn gate-drain coupling from 3.3 to 2.2 fF.
 DRAIN_STUBS = 3
 STUB_CUTS = 2
-GATE_STUBS = 1
 GATE_CUTS = 3
 GATE_HALF = 0.25
 DUMMY_GAP = 0.6
@@ -120,15 +119,26 @@ def build(devices, geometry):
     # Shift the drain stubs inward by 0.1 um to make room for the three-cut gate riser
     drain_offsets = [snap(pitch * (k + 0.5) + 0.1) for k in range(DRAIN_STUBS)]
     gate_offsets = [0.0]
-    ends, gates_at = {}, {}
+    ends, gates_at, riser_cuts = {}, {}, {}
     for side, x in xs.items():
         # Mirror the stubs so that both halves match
         drains = drain_offsets if side == "P" else [span - d for d in drain_offsets[::-1]]
         gates = gate_offsets if side == "P" else [span - d for d in gate_offsets[::-1]]
         gates_at[side] = gates[0]
         ends[side] = buf.mos("amp", x, AMP_Y, ("VSS", "OUT" + side, "GATE" + side), "pair", extend=(0.0, 0.0),
-                             stubs={"top": drains, "gate": gates}, lift=0.2, bar=BAR,
-                             cuts={"top": STUB_CUTS, "gate": GATE_CUTS})
+                             stubs={"top": drains}, lift=0.2, bar=BAR, cuts={"top": STUB_CUTS})
+
+        # Gate riser, three cuts wide with rows up its whole height, since its cuts led the tank path
+        riser_y = ends[side]["gate_y"]
+        half = (GATE_CUTS * 0.19 + (GATE_CUTS - 1) * 0.22 + 0.1) / 2
+        left, right = x + gates[0] - half, x + gates[0] + half
+        buf.rect("m1", left, riser_y - 0.2, right, riser_y + 0.6)
+        buf.rect("m2", left, riser_y - 0.2, right, tracks["GATE"] + GATE_HALF)
+        buf.rect("m3", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF)
+        riser_cuts[side] = (buf.array("via1", left, riser_y - 0.2, right, riser_y + 0.6),
+                            buf.array("via2", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF))
+        buf.reach("pair", "GATE" + side, left + 0.2)
+        buf.reach("pair", "GATE" + side, right - 0.2)
 
         # Move the dummy out to clear the gate riser's Metal1 landing
         dx = x - DUMMY_GAP - dummy["right"] if side == "P" else x + amp["right"] + DUMMY_GAP
@@ -267,7 +277,7 @@ def build(devices, geometry):
             "load_reach": abs(mx(load_x + load["w"] / 2) - (xs[side] + span / 2)),
             "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": gate_line, "neutral_stack": neutral_stack,
             "neutral_gate": neutral_gate, "neutral_plate": neutral_plate, "neutral_out": neutral_out,
-            "source_cuts": source_cuts, "pad": pad, "gate_low": gate_low, "gate_track": gate_track,
+            "source_cuts": source_cuts, "riser_cuts": riser_cuts[side], "pad": pad, "gate_low": gate_low, "gate_track": gate_track,
         })
 
     # VDD rail between the loads on Metal3, clear of the gate resistors' straps
@@ -309,9 +319,9 @@ def book(buf, side, ends, tracks, drawn):
     buf.squares("tank", side, "m4", drawn["strap_length"] / 1.4)
     buf.cuts("tank", side, "via3", drawn["strap_cuts"])
     buf.squares("tank", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
-    buf.cuts("tank", side, "via2", GATE_STUBS * GATE_CUTS)
-    buf.squares("tank", side, "m2", (tracks["GATE"] - drawn["gate_line"]) / 1.11 / GATE_STUBS)
-    buf.cuts("tank", side, "via1", GATE_STUBS * GATE_CUTS)
+    buf.cuts("tank", side, "via2", drawn["riser_cuts"][1])
+    buf.squares("tank", side, "m2", 0.5)
+    buf.cuts("tank", side, "via1", drawn["riser_cuts"][0])
     # The bar is fed from one end, so it counts a third of its length
     buf.squares("tank", side, "m1", span / 0.3 / 3)
     buf.cuts("tank", side, "pcont", fingers)
