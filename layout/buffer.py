@@ -188,13 +188,12 @@ def build(devices, geometry):
 
         # Coupling MIM, bottom plate on the gate side
         buf.place("coupling", mx(coupling_x, coupling["w"]), coupling_y)
-        plate = (coupling_x + coupling["w"] + 0.6, coupling_y + 1.0, coupling_x + coupling["w"] + 3.0,
-                 coupling_y + 4.0)
-        plate = (plate[0], tracks["GATE"] - 0.8, plate[2], tracks["GATE"] + 0.8)
+        plate = (coupling_x + coupling["w"] + 0.6, tracks["GATE"] - 0.8, coupling_x + coupling["w"] + 3.0,
+                 tracks["GATE"] + 0.8)
         buf.hrect(side, "m5", coupling_x + coupling["w"] - 0.2, plate[1], plate[2], plate[3])
         plate_cuts = buf.column(min(mx(plate[0]), mx(plate[2])), plate[1], max(mx(plate[0]), mx(plate[2])), plate[3],
                                 "m3", "m5")
-        strap_cuts, plate_cuts = plate_cuts["via3"], plate_cuts["via4"]
+        track_cuts, plate_cuts = plate_cuts["via3"], plate_cuts["via4"]
         buf.reach("pair", gate, mx(plate[0]))
         buf.reach("pair", gate, mx(plate[2]))
 
@@ -271,8 +270,8 @@ def build(devices, geometry):
 
         # Book this side's paths
         book(buf, side, ends[side], tracks, {
-            "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "strap_cuts": strap_cuts,
-            "strap_length": 0.0, "gate_reach": abs(mx(plate[2]) - (xs[side] + (gates_at[side]))),
+            "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "track_cuts": track_cuts,
+            "gate_reach": abs(mx(plate[2]) - (xs[side] + (gates_at[side]))),
             "load_low": load_low, "load_track": load_track, "load_high": load_high,
             "load_reach": abs(mx(load_x + load["w"] / 2) - (xs[side] + span / 2)),
             "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": gate_line, "neutral_stack": neutral_stack,
@@ -311,13 +310,12 @@ def book(buf, side, ends, tracks, drawn):
     source_loads = [1] + [2] * (len(strips[0::2]) - 2) + [1]
     drain_loads = [2] * len(strips[1::2])
 
-    # Tank port to the gate: TopVia2, the cap's own TopVia1, plate stack, strap, track, stubs, poly
+    # Tank port to the gate: TopVia2, the cap's own TopVia1, plate stack, track, riser, poly
     buf.cuts("tank", side, "topvia2", drawn["tank_cuts"])
     buf.cuts("tank", side, "topvia1", drawn["top_cuts"])
     buf.area("tank", side, "tm2", 0, 0, drawn["pad"], drawn["pad"])
     buf.cuts("tank", side, "via4", drawn["plate_cuts"])
-    buf.squares("tank", side, "m4", drawn["strap_length"] / 1.4)
-    buf.cuts("tank", side, "via3", drawn["strap_cuts"])
+    buf.cuts("tank", side, "via3", drawn["track_cuts"])
     buf.squares("tank", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
     buf.cuts("tank", side, "via2", drawn["riser_cuts"][1])
     buf.squares("tank", side, "m2", 0.5)
