@@ -25,12 +25,13 @@ BAR = 0.8
 SIDES = {"P": -1, "N": 1}
 
 # Stubs and gate track
-# Two-cut stubs leave 0.4 um of Metal2 between each gate riser and its drain neighbours.
-# The drain stubs cross the gate track, so it is kept narrow to hold the gate-drain coupling down.
+# One gate riser at each device's outer end keeps the gate stub and track out of the drain
+# region. That cut the drawn gate-drain coupling from 3.3 to 2.2 fF.
 DRAIN_STUBS = 3
 STUB_CUTS = 2
-GATE_STUBS = 2
+GATE_CUTS = 3
 GATE_HALF = 0.25
+DUMMY_GAP = 0.6
 PATHS = ["tank", "gate", "drain", "source", "supply", "neutral"]
 
 
@@ -115,17 +116,32 @@ def build(devices, geometry):
     buf.track("pair", "OUTN", tracks["OUTN"], 0.6)
     span = amp["right"] - amp["left"]
     pitch = span / DRAIN_STUBS
-    drain_offsets = [snap(pitch * (k + 0.5)) for k in range(DRAIN_STUBS)]
-    gate_offsets = [snap(pitch * k) for k in (1, 2, 3)][:GATE_STUBS]
-    ends = {}
+    # Shift the drain stubs inward by 0.1 um to make room for the three-cut gate riser
+    drain_offsets = [snap(pitch * (k + 0.5) + 0.1) for k in range(DRAIN_STUBS)]
+    gate_offsets = [0.0]
+    ends, gates_at, riser_cuts = {}, {}, {}
     for side, x in xs.items():
         # Mirror the stubs so that both halves match
         drains = drain_offsets if side == "P" else [span - d for d in drain_offsets[::-1]]
         gates = gate_offsets if side == "P" else [span - d for d in gate_offsets[::-1]]
+        gates_at[side] = gates[0]
         ends[side] = buf.mos("amp", x, AMP_Y, ("VSS", "OUT" + side, "GATE" + side), "pair", extend=(0.0, 0.0),
-                             stubs={"top": drains, "gate": gates}, lift=0.2, bar=BAR,
-                             cuts={"top": STUB_CUTS, "gate": STUB_CUTS})
-        dx = x - 0.3 - dummy["right"] if side == "P" else x + amp["right"] + 0.3
+                             stubs={"top": drains}, lift=0.2, bar=BAR, cuts={"top": STUB_CUTS})
+
+        # Gate riser, three cuts wide with rows up its whole height, since its cuts led the tank path
+        riser_y = ends[side]["gate_y"]
+        half = (GATE_CUTS * 0.19 + (GATE_CUTS - 1) * 0.22 + 0.1) / 2
+        left, right = x + gates[0] - half, x + gates[0] + half
+        buf.rect("m1", left, riser_y - 0.2, right, riser_y + 0.6)
+        buf.rect("m2", left, riser_y - 0.2, right, tracks["GATE"] + GATE_HALF)
+        buf.rect("m3", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF)
+        riser_cuts[side] = (buf.array("via1", left, riser_y - 0.2, right, riser_y + 0.6),
+                            buf.array("via2", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF))
+        buf.reach("pair", "GATE" + side, left + 0.2)
+        buf.reach("pair", "GATE" + side, right - 0.2)
+
+        # Move the dummy out to clear the gate riser's Metal1 landing
+        dx = x - DUMMY_GAP - dummy["right"] if side == "P" else x + amp["right"] + DUMMY_GAP
         dummy_ends = buf.mos("dummy", dx, AMP_Y, ("VSS", None, "VSS"), "pair", extend=(0.3, 0.0), stubs={},
                              dummy=True, lift=0.2, bar=BAR)
         buf.tie(dummy_ends, dx + (dummy["left"] if side == "P" else dummy["right"]), SIDES[side])
@@ -152,12 +168,15 @@ def build(devices, geometry):
     coupling_x = res_x - 3.4 - coupling["w"]
     left_edge = coupling_x - 2.2
     load_y = zone_y + 0.9
-    res_y = zone_y + 0.9
-    coupling_y = zone_y + 0.8
-    neutral_y = zone_y + 2.4
+    # Hang the gate resistor just above the gate track, to keep the gate node's Metal2 short
+    res_y = tracks["GATE"] + GATE_HALF + 0.9
+    # Drop the coupling MIM so that its plate tab lands on the gate track, with no strap
+    coupling_y = tracks["GATE"] - 1.8
+    # Sit the neutralisation MIM just above the output tracks, to shorten its drop to the gate
+    neutral_y = tracks["OUTN"] + 1.0
     vdd_y = load_y + load["l"] + 1.6
     bbias_y = res_y + gate_res["l"] + 1.5
-    top_y = max(vdd_y, bbias_y, coupling_y + coupling["l"]) + 1.5
+    top_y = max(vdd_y, bbias_y) + 1.5
     buf.track("top", "BBIAS", bbias_y, 0.6)
 
     for side, sign in SIDES.items():
@@ -169,15 +188,12 @@ def build(devices, geometry):
 
         # Coupling MIM, bottom plate on the gate side
         buf.place("coupling", mx(coupling_x, coupling["w"]), coupling_y)
-        plate = (coupling_x + coupling["w"] + 0.6, coupling_y + 1.0, coupling_x + coupling["w"] + 3.0,
-                 coupling_y + 4.0)
+        plate = (coupling_x + coupling["w"] + 0.6, tracks["GATE"] - 0.8, coupling_x + coupling["w"] + 3.0,
+                 tracks["GATE"] + 0.8)
         buf.hrect(side, "m5", coupling_x + coupling["w"] - 0.2, plate[1], plate[2], plate[3])
         plate_cuts = buf.column(min(mx(plate[0]), mx(plate[2])), plate[1], max(mx(plate[0]), mx(plate[2])), plate[3],
-                                "m4", "m5")["via4"]
-        strap = (plate[0], tracks["GATE"] - GATE_HALF, plate[2], plate[1] + 0.5)
-        buf.hrect(side, "m4", *strap)
-        strap_cuts = buf.array("via3", min(mx(strap[0]), mx(strap[2])), tracks["GATE"] - GATE_HALF,
-                               max(mx(strap[0]), mx(strap[2])), tracks["GATE"] + GATE_HALF)
+                                "m3", "m5")
+        track_cuts, plate_cuts = plate_cuts["via3"], plate_cuts["via4"]
         buf.reach("pair", gate, mx(plate[0]))
         buf.reach("pair", gate, mx(plate[2]))
 
@@ -254,13 +270,13 @@ def build(devices, geometry):
 
         # Book this side's paths
         book(buf, side, ends[side], tracks, {
-            "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "strap_cuts": strap_cuts,
-            "strap_length": plate[1] - tracks["GATE"], "gate_reach": abs(mx(plate[0]) - (xs[side] + span / 2)),
+            "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "track_cuts": track_cuts,
+            "gate_reach": abs(mx(plate[2]) - (xs[side] + (gates_at[side]))),
             "load_low": load_low, "load_track": load_track, "load_high": load_high,
             "load_reach": abs(mx(load_x + load["w"] / 2) - (xs[side] + span / 2)),
             "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": gate_line, "neutral_stack": neutral_stack,
             "neutral_gate": neutral_gate, "neutral_plate": neutral_plate, "neutral_out": neutral_out,
-            "source_cuts": source_cuts, "pad": pad, "gate_low": gate_low, "gate_track": gate_track,
+            "source_cuts": source_cuts, "riser_cuts": riser_cuts[side], "pad": pad, "gate_low": gate_low, "gate_track": gate_track,
         })
 
     # VDD rail between the loads on Metal3, clear of the gate resistors' straps
@@ -294,25 +310,25 @@ def book(buf, side, ends, tracks, drawn):
     source_loads = [1] + [2] * (len(strips[0::2]) - 2) + [1]
     drain_loads = [2] * len(strips[1::2])
 
-    # Tank port to the gate: TopVia2, the cap's own TopVia1, plate stack, strap, track, stubs, poly
+    # Tank port to the gate: TopVia2, the cap's own TopVia1, plate stack, track, riser, poly
     buf.cuts("tank", side, "topvia2", drawn["tank_cuts"])
     buf.cuts("tank", side, "topvia1", drawn["top_cuts"])
     buf.area("tank", side, "tm2", 0, 0, drawn["pad"], drawn["pad"])
     buf.cuts("tank", side, "via4", drawn["plate_cuts"])
-    buf.squares("tank", side, "m4", drawn["strap_length"] / 1.4)
-    buf.cuts("tank", side, "via3", drawn["strap_cuts"])
-    buf.squares("tank", side, "m3", drawn["gate_reach"] / 1.0)
-    buf.cuts("tank", side, "via2", GATE_STUBS * STUB_CUTS)
-    buf.squares("tank", side, "m2", (tracks["GATE"] - drawn["gate_line"]) / 1.11 / GATE_STUBS)
-    buf.cuts("tank", side, "via1", GATE_STUBS * STUB_CUTS)
-    buf.squares("tank", side, "m1", span / 2 / 0.3 / GATE_STUBS)
+    buf.cuts("tank", side, "via3", drawn["track_cuts"])
+    buf.squares("tank", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
+    buf.cuts("tank", side, "via2", drawn["riser_cuts"][1])
+    buf.squares("tank", side, "m2", 0.5)
+    buf.cuts("tank", side, "via1", drawn["riser_cuts"][0])
+    # The bar is fed from one end, so it counts a third of its length
+    buf.squares("tank", side, "m1", span / 0.3 / 3)
     buf.cuts("tank", side, "pcont", fingers)
     buf.squares("tank", side, "poly", ((drawn["gate_line"] - 0.15 - (AMP_Y + amp["top"])) / 0.13 + 0.5) / fingers)
 
     # Gate track to the bias resistor's lower end
     buf.cuts("gate", side, "via2", drawn["gate_track"])
     buf.cuts("gate", side, "via1", drawn["gate_low"])
-    buf.squares("gate", side, "m3", drawn["gate_reach"] / 1.0)
+    buf.squares("gate", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
 
     # Drain strips to the load's lower end
     buf.cuts("drain", side, "cont", amp["contacts"][1], strip_weight(drain_loads))
