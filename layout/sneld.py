@@ -27,7 +27,7 @@ LEF_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5
 LEAVES = ["sneld_core", "sneld_buffer", "sneld_bias", "sneld_input", "sneld_decap"]
 CORE = (0.0, 0.0)
 AXIS = 60.0
-BUFFER_BOX = (-1.715, 0.67, 57.715, 24.25)
+BUFFER_BOX = (5.795, 0.67, 50.205, 22.4)
 BUFFER = (AXIS + (BUFFER_BOX[0] + BUFFER_BOX[2]) / 2, 112.0)
 BIAS = (-20.0, -64.0)
 INPUT = (-50.0, 67.95)
@@ -280,7 +280,8 @@ def bbias(macro):
     parts = [macro.stack("m3", "m5", x - 1.0, low[2], x + 1.0, low[4], pads={"m4": (x - 1.0, low[2] - 0.3, x + 1.0, low[4] + 0.3),
                                                                               "m5": (x - 1.0, low[2] - 0.3, x + 1.0, low[4] + 0.3)})]
     parts.append(macro.wire("m5", x - 1.0, low[4], x + 1.0, over + 2.0))
-    tap = AXIS + 10.0
+    # Drop left of the buffer's VDD track, clear of the VDD run on Metal4 to its right
+    tap = high[1] + 1.0
     parts.append(macro.wire("m5", tap - 1.0, over, x + 1.0, over + 2.0))
     parts.append(macro.stack("m4", "m5", tap - 1.0, over, tap + 1.0, over + 2.0))
     parts.append(macro.wire("m4", tap - 1.0, high[2], tap + 1.0, over))
