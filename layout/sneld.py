@@ -326,9 +326,11 @@ def supplies(macro):
     line = macro.wire("tm2", vdd_x - 2.0, track[2] - 0.8, vdd_x + 2.0, TOP)
     macro.pin("VDD", "tm2", vdd_x - 2.0, TOP - 2.0, vdd_x + 2.0, TOP)
     y0, y1 = buffer_vdd[2], buffer_vdd[4]
-    buffer_down = macro.stack("m3", "m4", AXIS + 6.0, y0, buffer_vdd[3], y1, pads={"m3": False})
+    # Take the whole VDD track, since BBIAS drops at its left end
+    start = buffer_vdd[1] + 0.4
+    buffer_down = macro.stack("m3", "m4", start, y0, buffer_vdd[3], y1, pads={"m3": False})
     # Widen the run down to 0.8 um from the buffer's own Metal4
-    run = macro.wire("m4", AXIS + 6.0, y0 - 1.6, vdd_x + 2.0, y1)
+    run = macro.wire("m4", start, y0 - 1.6, vdd_x + 2.0, y1)
     buffer_up = macro.stack("m4", "tm2", vdd_x - 2.0, y0 - 1.6, vdd_x + 2.0, y1 + 1.0)
     macro.feed("VDD pin to buffer", buffer_up, run, buffer_down)
     macro.feed("VDD pin to bias", line, bias_up)
