@@ -49,7 +49,7 @@ extract: layout-sneld
 	signoff extract signoff/macro.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_drawn.spice build/extracted/sneld_drawn_fingers.spice
 
-layout-plot: layout
+layout-plot: layout-sneld
 	$(PYTHON) layout/plot.py
 
 datasheet: extract layout-plot

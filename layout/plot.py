@@ -1,4 +1,4 @@
-# Sneld core layout plot
+# Sneld layout plots
 
 import gdstk
 import matplotlib
@@ -8,7 +8,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 CELLS = [("build/layout/sneld_core.gds", "doc/core_layout.png", (5, 4.3)),
-         ("build/layout/sneld_bias.gds", "doc/bias_layout.png", (8, 3.0))]
+         ("build/layout/sneld_bias.gds", "doc/bias_layout.png", (8, 3.0)),
+         ("build/layout/sneld_drawn.gds", "doc/sneld_layout.png", (7, 5.8))]
 COLORS = {
     (1, 0): "#2e8b57", (5, 0): "#d03030", (31, 0): "#a0a0ff", (128, 0): "#ff8000",
     (8, 0): "#3060d0", (10, 0): "#9050c0", (30, 0): "#20a0a0", (50, 0): "#c08020",
