@@ -100,7 +100,35 @@ held-tank testbench instantiates the input network on its own and had lost the
 estimate. The input's pad-side estimate now stands beside every instance of the
 input network (``ip/sneld.sp`` and the held-tank, tank and tank-loss
 testbenches), and the buffer keeps its schematic with its estimates until it is
-drawn again, so the macro's testbenches see the same netlists as before.
+drawn again, so the macro's testbenches see the same netlists as before. When the
+buffer was drawn again, its output estimates moved beside the macro's buffer
+instance and its gate estimates went.
+
+**Wide fingers draw more current.** Redrawn as 12 fingers of 1.75 um (21 um),
+the buffer drew 12% more supply current in its swing testbench (3.376 against
+3.106 mA for buffer and bias), because a wide finger carries more current per
+micron than a 0.75 um one at the same BBIAS. The pair is now 18.6 um.
+
+**Gate riser shorted to the drain.** With 12 fingers the drain stubs sit about
+2.2 um apart, and three-cut gate risers (1.11 um wide) between them merged with
+the stubs, so LVS found the gates on OUTP and OUTN. The risers have two cuts,
+which leaves about 0.4 um.
+
+**Load tap on one cut.** The Via2 row that joins the load to the output track
+was placed with a fixed stub half-width, and once the stubs moved closer it held
+one cut (20 ohm at high values). It is now sized from the drawn stub, and the
+drain path fell from 14.0 to 9.5 ohm (30.1 to 20.1 ohm high).
+
+**Notched TopMetal1 strap.** The strap to the neutralisation MIM's top plate was
+drawn for a 1.95 um plate and left notches that broke TM1.a on the 2.2 um
+plate. It is now sized from the plate.
+
+**Drawn buffer over the tank's budget.** The redesigned buffer meets its swing
+row at every corner, but loads each tank node with 33.75 fF at ``ss_hot``
+against the 28.3 fF that the tank can give (``signoff run signoff/buffer.toml``
+on b91d241). Its gate node keeps 6.3 fF to VSS and 2.2 fF to its own drain
+behind the 133 fF coupling MIM. The macro keeps the buffer's schematic, and the row is pending
+with its attempts in the buffer swing attempts.
 
 Input network
 -------------
@@ -112,8 +140,61 @@ and 4.0 fF from INP to VSS, mostly the plates' own capacitance to the
 substrate, where the schematic held 5 fF on INP alone. Behind 50 ohm at
 43.5 GHz each femtofarad costs about 0.65% of gain on either plate, so
 swapping the plates does not help, and 864 fF is already near the best
-coupling. The recorded EMFs must be set again once the macro runs on the whole
-extraction.
+coupling.
+
+**Recorded EMFs off the drawn network.** With the drawn input network's
+extraction in the macro's testbenches, the lock-range testbench at ``ss_hot``
+stopped on its own check: the recorded EMF gave 375.3 mV on the gate at the low
+edge, 6.2% off 400 mV. The settings in ``tune/`` were recorded with the
+schematic network. ``make tune`` recorded them again on the extracted network.
+
+Drawn part of the macro
+-----------------------
+
+**Dense cut arrays.** The first assembly spaced Via2 to Via4 at 0.22 um in
+large arrays, and DRC failed V2.b to V4.b1. The kit asks for 0.29 um once an
+array is larger than 3 by 3, so ``layout/sneld.py`` uses that pitch in both
+directions there.
+
+**Overlapping cut grids.** Two cut arrays drawn in overlapping windows on the
+TAIL feed broke the spacing rules. One Via1 row now sits on the pair's 0.4 um
+bar with one stack above it, and each array fills only the overlap of its two
+metal pads. A Via3 array on the bias's VSS track also landed on the bias's own
+Via3 grid (V3.a and V3.b, 144 errors), so that stack starts at Metal4, which
+the bias already joins to its Metal3 track.
+
+**IBIAS and a shared cell name.** An IBIAS drop on Metal4 would have shorted
+to the bias's Metal4 VSS bar, so it drops on Metal5. The core's VTUNE decap
+subcell is named ``sneld_decap`` like the decap cell, so the script renames it
+when it reads the core in.
+
+**Oscillator dead behind the first buffer.** With the first drawn buffer in
+place, the whole extraction did not oscillate at ``tt`` (239 mV of tank against
+1294 mV on separate cells). That buffer's extraction holds 6.8 fF from each
+output to its own gate, which its 5.7 fF crossed MIMs did not cancel. With
+those two capacitors deleted from a copy, the tank came back. The redesigned
+buffer balances its neutralisation against its drawn coupling.
+
+**BBIAS shorted to VDD.** The redesigned buffer has its BBIAS track below its
+VDD track, where the first cut had it above, and the BBIAS drop crossed the VDD
+run on Metal4 (LVS found BBIAS on VDD). BBIAS now drops at the left end of its
+track, clear of the VDD run, and the VDD stack takes the whole VDD track, which
+brought that feed from 6.8 to 2.8 ohm.
+
+**Band top and swing lost on the whole extraction.** One-off free-running runs
+of the lock testbench on the whole drawn part's extraction, with the coil model
+unchanged, show what the separate cells hide. At ``ff_hot`` band 3 reaches
+21.371 GHz at full VTUNE, against the 21.75 GHz that 43.5 GHz needs. At
+``ss_hot`` band 0 (VTUNE 0.135 V) runs at 18.361 GHz with 481 mV of
+differential swing, against 18.755 GHz and 561 mV on separate cells with the
+buffer's schematic. The drawn buffer alone takes it to 18.524 GHz and 506 mV.
+Putting the core's own values back on the tank's coupling to TAIL (5.1 against
+3.2 fF a side, from the TAIL feed between the tank lines) and to GATE (2.7
+against 1.5 fF on TANKP) gives 18.41 and 18.38 GHz. The buffer's row at
+``ss_hot`` scales with the tank swing, so the locked 38.5 GHz setting would
+drive the mixer gates with about 260 mV. The macro's testbenches therefore stay
+on separate cells, and the whole extraction waits for more tank swing at
+``ss_hot`` and a re-centred coil.
 
 Bias
 ----

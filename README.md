@@ -41,7 +41,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank with 36 um switches, 26 varactor gates of 1.4 by 0.15 um, 2 pF on VTUNE |
 | `ip/sneld_input.sp` | 864 fF coupling MIM and 2 kohm gate bias to VDD |
 | `ip/sneld_bias.sp` | reference diode and 48x tail mirror in 2 by 0.5 um unit fingers, drain switches cut by EN, band-3 trim, buffer-bias mirror |
-| `ip/sneld_buffer.sp` | AC-coupled common-source pair (21 um, 133 fF coupling) with rppd loads and neutralisation |
+| `ip/sneld_buffer.sp` | AC-coupled common-source pair (18.6 um in 12 fingers, 133 fF coupling) with rppd loads and neutralisation |
 | `ip/sneld_decap.sp` | 2.8 pF of cap_cmim from VDD to VSS |
 | `ip/sneld_coil.sp` | lumped coil model (the PDK has no inductor model) |
 | `ip/sneld_core.sp`, `ip/sneld.sp` | the core (pair, switch, tuning) and the macro top level |
@@ -49,6 +49,8 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
 | `layout/input.py` | the drawn input network, its coupling MIM and gate bias resistor |
 | `layout/decap.py` | the drawn supply decoupling, three MIMs under TopMetal2 rails |
+| `layout/buffer.py` | the drawn output buffer, mirrored about the tank's axis with dummies and crossed neutralisation MIMs |
+| `layout/sneld.py` | the drawn part of the macro: the five drawn cells placed and wired, its ports on the edges and its LEF abstract |
 
 The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction and the drawn bias's, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
@@ -69,14 +71,39 @@ The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, th
 
 ![Drawn bias](doc/bias_layout.png)
 
-The input network and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds one row on the block alone. The macro's rows still simulate their schematics, because they join the macro's testbenches only when the whole drawn part is extracted at once (the tank lines between blocks and the coil's leads belong in that run). Their figures come from each configuration's sign-off run in the CI run of 3a4e869.
+The input network, the output buffer and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds its rows on the block alone. The macro's testbenches simulate the input network's and the decap's extractions beside the core's and the bias's. The buffer stays a schematic there, because its drawing loads the tank more than the span allows (see below). Their figures come from each configuration's sign-off run on the commit that drew them, named in the table.
 
 | Block | Size (um) | Row | Figure | Status |
 |---|---|---|---|---|
-| `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner | pending |
-| `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF | met |
+| `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner (CI run of 3a4e869) | pending |
+| `sneld_buffer` | 44.4 by 21.7 | peak differential at the mixer gates from the smallest locked tank swing, at least 300 mV | 306.4 mV at `ss_hot`, up to 569.9 mV at `tt` (b91d241) | met |
+| `sneld_buffer` | | load on each tank node at `ss_hot` and 20.5 GHz, at most 28.3 fF and at least 2.9 kohm | 33.75 fF and 3.448 kohm (b91d241) | capacitance pending |
+| `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF (CI run of 3a4e869) | met |
 
-The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF, and the EMFs in `tune/` must be set again on the whole extraction. The output buffer is not drawn yet. Its first cut loaded each tank node with about 12 fF more than its schematic and missed the buffer's own swing row at `ss_hot`, so it waits for a redesign (see the design failures and the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the macro's layout must bring down.
+The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF. The EMFs in `tune/` are recorded on the drawn network. The output buffer is a mirrored pair of 18.6 um, 12-finger NMOS amplifiers with their rppd loads and gate-bias resistors between two 9.4 um coupling MIMs, whose bottom plates sit on the gate side, and crossed 2.2 um MIMs that neutralise the gate-drain coupling, including the 2.2 fF that its wiring adds. Its gate node still carries about 6.3 fF of wiring to VSS behind the coupling MIM, so each tank node sees 5.5 fF more than the 28.3 fF budget (the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the chip's fill must bring down around it.
+
+### Drawn part of the macro
+
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF.
+
+The pins, with their centres measured from the lower-left corner of the abstract:
+
+| Pin | Layer | Side | Centre (um) |
+|---|---|---|---|
+| TANKP | TopMetal2 | top, 8 um wide (coil pad) | 106, 210 |
+| TANKN | TopMetal2 | top, 8 um wide (coil pad) | 126, 210 |
+| OUTN | TopMetal1 | top | 82, 213 |
+| OUTP | TopMetal1 | top | 150, 213 |
+| VDD | TopMetal2 | top | 161, 213 |
+| VSS | TopMetal1 | top | 174, 213 |
+| VTUNE | TopMetal2 | bottom | 101.5, 1 |
+| IBIAS | Metal5 | bottom | 119.3, 1 |
+| INP | TopMetal1 | left | 1, 143.9 |
+| EN | Metal4 | left | 1, 39.8 |
+| B1 | Metal4 | left | 1, 46.2 |
+| B0 | Metal4 | left | 1, 47.0 |
+
+![Drawn part of the macro](doc/sneld_layout.png)
 
 ## Results
 
