@@ -121,10 +121,13 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+MACRO_NETLIST = "extracted core, bias, input network and decap, buffer schematic"
+
+
 def netlist_text(run):
     if run == "core":
         return "extracted core (Magic's own netlist)"
-    return "extracted core and bias, other cells schematic"
+    return MACRO_NETLIST
 
 
 def results_table(records):
@@ -242,7 +245,7 @@ def plot_settings(settings, path):
     for panel in axes[:, 0]:
         panel.set_ylabel("VTUNE (V)")
     axes[0, 1].legend(fontsize=7, loc="upper left")
-    figure_.suptitle("Recorded lock settings (make tune, extracted core, schematic bias)", fontsize=10)
+    figure_.suptitle("Recorded lock settings (make tune, extracted core, bias, input network and decap)", fontsize=10)
     save(figure_, path)
 
 
@@ -260,7 +263,7 @@ def plot_swing(records, path):
     axes.set_ylim(0, None)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
-    axes.set_title("Output swing (sneld sign-off, lock testbench, extracted core and bias)", fontsize=9)
+    axes.set_title("Output swing (sneld sign-off, lock testbench, extracted cells, buffer schematic)", fontsize=9)
     save(figure_, path)
 
 
@@ -298,7 +301,7 @@ def plot_wake(folder, printed, path):
     bottom.set_ylabel("OUTP - OUTN (V)")
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=7, loc="lower right")
-    top.set_title(f"Wake-up at tt, {WAKE_FIN / 1e9:.2f} GHz (wake testbench, extracted core and bias)", fontsize=9)
+    top.set_title(f"Wake-up at tt, {WAKE_FIN / 1e9:.2f} GHz (wake testbench, extracted cells, buffer schematic)", fontsize=9)
     save(figure_, path)
 
 
@@ -370,7 +373,7 @@ def plot_lockrange(figures, sweep, path):
     axes.set_ylim(0, None)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    axes.set_title("Lock range against injection (lock-range testbench, extracted core and bias)", fontsize=9)
+    axes.set_title("Lock range against injection (lock-range testbench, extracted cells, buffer schematic)", fontsize=9)
     save(figure_, path)
 
 
@@ -431,9 +434,9 @@ def main():
     sources = f"{relative(options.values)} and {relative(options.core_values)}"
     text = GENERATED.format(sources=sources) + "\n" + results_table(records)
     text += "\nPower-down current at ``ff_hot`` with EN low (sleep testbench, sneld sign-off, " \
-            "extracted core and bias, other cells schematic):\n\n" + sleep_table(options.values)
+            f"{MACRO_NETLIST}):\n\n" + sleep_table(options.values)
     text += "\nLargest terminal-to-bulk voltage, locked (lock testbench, sneld sign-off, " \
-            "extracted core and bias, other cells schematic):\n\n" + bulk_table(options.values)
+            f"{MACRO_NETLIST}):\n\n" + bulk_table(options.values)
     write(DOC / "datasheet_results.rst", text)
     model_figures = signoff_lockrange(options.values)
     write(DOC / "datasheet_model.rst", GENERATED.format(sources=f"the lock-range logs of {relative(options.values)}'s run")

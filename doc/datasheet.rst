@@ -24,9 +24,10 @@ DRC and matches its schematic in LVS.
 Views
 -----
 
-The macro is delivered in these views. The blocks are drawn one by one, and the
-drawn macro with its coil pads as ports, and its LEF abstract, are not built
-yet.
+The macro is delivered in these views. Every block is drawn, and
+``layout/sneld.py`` places them into the drawn part of the macro,
+``sneld_drawn`` (266.0 by 214.0 um), whose coil pads TANKP and TANKN are
+TopMetal2 pins at its top edge. The coil is outside it and is given as a model.
 
 .. list-table::
    :header-rows: 1
@@ -38,16 +39,18 @@ yet.
      - ``ip/*.sp`` (the macro in ``ip/sneld.sp``)
      - written by hand
    * - Extracted netlists
-     - ``build/extracted/`` for the core, the bias, the input network and the
-       decap (capacitance only, fingers merged for the core and the bias)
+     - ``build/extracted/`` for each block and for the whole drawn part
+       (capacitance only, fingers merged for the core, bias, buffer and drawn
+       part)
      - ``make extract``
    * - GDS
-     - ``build/layout/``, one file a drawn block
+     - ``build/layout/``, one file a drawn block and ``sneld_drawn.gds``
      - ``make layout`` (``layout/core.py``, ``bias.py``, ``input.py``,
-       ``decap.py``)
+       ``buffer.py``, ``decap.py``) and ``make layout-sneld``
+       (``layout/sneld.py``)
    * - LEF
-     - not built yet
-     - the macro assembly, still pending
+     - ``build/layout/sneld_drawn.lef`` (size, pins and obstructions)
+     - ``make layout-sneld`` (``layout/sneld.py``)
 
 Ports
 -----
@@ -106,8 +109,9 @@ frequency, so you must set the band and VTUNE for each channel. The tables
 below give the setting recorded for every input frequency at the four corners
 ``tt`` (27 C, 1.2 V), ``ss_cold`` (-40 C, 1.08 V), ``ss_hot`` (125 C, 1.08 V)
 and ``ff_hot`` (125 C, 1.32 V). They were written by ``make tune`` from
-free-running sweeps and locked calibration runs of the extracted core, with
-the other cells as schematics, and the sign-off lock runs use exactly these
+free-running sweeps and locked calibration runs of the extracted core, bias,
+input network and decap, with the buffer's schematic and the coil model, and
+the sign-off lock runs use exactly these
 settings. Only free-running points whose swing had settled and whose VTUNE lies
 above the stress floor were kept.
 
@@ -147,15 +151,16 @@ its own corner's source EMF.
 Results
 -------
 
-Every figure in this section comes from the sign-off runs of the CI run of
-3a4e869 (``signoff run signoff/sneld.toml`` and ``signoff run
-signoff/core.toml``) unless its caption names another run. The macro
-testbenches (lock, lock range, wake and sleep) simulate the drawn core's and
-the drawn bias's capacitance-only extractions, with each device's fingers
-merged into one instance, and the other cells (input network, buffer, decap
-and coil model) as schematics. Note that
-the sign-off tool's own table labels these figures "schematic" although the
-core is the extracted layout. This is a labelling quirk of the tool. The
+Every figure in this section comes from the sign-off runs of 38258ad
+(``signoff run signoff/sneld.toml`` and ``signoff run signoff/core.toml``)
+unless its caption names another run. The macro testbenches (lock, lock range,
+wake and sleep) simulate the capacitance-only extractions of the drawn core,
+bias, input network and decap, with each device's fingers merged into one
+instance, and the buffer's schematic with the coil model. The sign-off tool
+labels these figures "schematic", because the buffer in these runs is its
+schematic. The drawn buffer loads the tank more than its schematic, so the
+rows are not yet judged on the whole drawn part (the README's drawn part of
+the macro). The
 ``core_swing`` row simulates Magic's own extracted netlist of the core, every
 finger a device, with the rest of the macro as its fixture.
 
@@ -205,7 +210,7 @@ pulls it into lock. The ``wake_up`` row counts the time from the enable edge
 until the output phase stays within 10 degrees of its final value and the
 amplitude stays above 90% of it, over a 25 ns transient. The plot shows one
 wake testbench run at ``tt`` and 40.32 GHz (channel 2), made by
-``make datasheet`` on the extracted core with the other cells as schematics.
+``make datasheet`` on the same netlist as the sign-off runs.
 Its legend gives the settling time of that run.
 
 .. image:: datasheet_wake.png

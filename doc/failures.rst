@@ -190,11 +190,8 @@ differential swing, against 18.755 GHz and 561 mV on separate cells with the
 buffer's schematic. The drawn buffer alone takes it to 18.524 GHz and 506 mV.
 Putting the core's own values back on the tank's coupling to TAIL (5.1 against
 3.2 fF a side, from the TAIL feed between the tank lines) and to GATE (2.7
-against 1.5 fF on TANKP) gives 18.41 and 18.38 GHz. The buffer's row at
-``ss_hot`` scales with the tank swing, so the locked 38.5 GHz setting would
-drive the mixer gates with about 260 mV. The macro's testbenches therefore stay
-on separate cells, and the whole extraction waits for more tank swing at
-``ss_hot`` and a re-centred coil.
+against 1.5 fF on TANKP) gives 18.41 and 18.38 GHz. The band top needs the
+coil re-centred, and the settings must be recorded on the whole extraction.
 
 Bias
 ----

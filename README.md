@@ -52,7 +52,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `layout/buffer.py` | the drawn output buffer, mirrored about the tank's axis with dummies and crossed neutralisation MIMs |
 | `layout/sneld.py` | the drawn part of the macro: the five drawn cells placed and wired, its ports on the edges and its LEF abstract |
 
-The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction and the drawn bias's, with the other cells as schematics. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
+The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction with those of the bias, input network and decap, and the buffer's schematic. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
 
 Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8 um wide. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its arrays add, and writes the table to `build/layout/sneld_core_paths.json`. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). Only the sources meet theirs, because arrays that meet the others add 15 to 50 fF of tank capacitance, which the capacitance-only rows at `ss_hot` cannot carry, so the missed budgets are listed in `signoff/pending` with their figures (`doc/attempts/tank_paths.rst`). The kept arrays add 2.2 fF of differential tank capacitance, and the coil is re-centred from 435 to 432 pH.
 
@@ -84,7 +84,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ### Drawn part of the macro
 
-`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF.
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells. In its sign-off run on 38258ad, 43.5 GHz at `ff_hot` locks (0.26 deg, 395.8 mV at the mixer gates), but at 38.5 GHz at `ss_hot` the tank holds only 33 mV and the gate is 6% off 400 mV, so that row is pending. On the whole extraction band 0 at `ss_hot` runs about 0.4 GHz lower and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). The macro's rows move to the whole extraction once the tank keeps its swing there.
 
 The pins, with their centres measured from the lower-left corner of the abstract:
 
@@ -107,32 +107,32 @@ The pins, with their centres measured from the lower-left corner of the abstract
 
 ## Results
 
-Every figure below comes from the CI run of 3a4e869 (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a fresh clone), with the drawn core's and the drawn bias's extractions and the other cells as schematics, and the settings in `tune/` (recorded by `make tune` with the bias still a schematic with its first, wider drain switches). Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
+Every figure below comes from the sign-off runs of 38258ad (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a worktree), with the drawn core's, bias's, input network's and decap's extractions and the buffer's schematic, and the settings in `tune/` recorded by `make tune` on that netlist. Sign-off labels each row "met on the schematic", because the buffer in these runs is not its drawing. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lock_band | at most 10 deg | 0.56 deg | tt, 40.5 GHz | met |
-| lock_channels_typical | at most 10 deg | 0.33 deg | tt only, 43.2 GHz | met |
-| lock_channels | at most 10 deg | 0.42 deg | ss_hot, 38.88 GHz | met |
-| lock_mismatch | at most 10 deg | 0.33 deg | tt, 43.5 GHz, 6 samples | met |
-| lock_range | at least 1.0 GHz | 1.19 GHz | ss_hot | met |
-| power | at most 16 mW | 11.01 mW | tt only | met |
-| output_swing | at least 300 mV | 411.8 mV | ss_hot, 38.5 GHz | met |
-| wake_up | at most 10 ns | 3.97 ns | ss_hot, 43.2 GHz | met |
-| power_down | at most 2 uA | 1.715 uA | ff_hot only | met |
-| core_swing | at least 400 mV | 553.5 mV | ss_hot, band 0 | met |
-| oxide_stress (own row) | at most 1.6 V | 1.451 V | ff_hot, 43.5 GHz | met |
-| supply_ripple (own row) | at most 50 mV | 18.06 mV | ss_cold, 43.5 GHz | met |
-| vtune_ripple (own row) | at most 30 mV | 9.81 mV | tt, 38.5 GHz | met |
-| lock_drift (own row) | at most 10 deg | 0.42 deg | ss_hot, 38.88 GHz | met |
-| output_swing_mismatch (own row) | at least 300 mV | 402.7 mV | ss_hot, 38.5 GHz, 6 samples | met |
-| core_swing_mismatch (own row) | at least 400 mV | 540.2 mV | ss_hot, band 0, 6 samples | met |
-| model_agreement | at most 15% | 9.99% | ss_cold (2.20 against 2.00 GHz) | met |
-| lock_range goal | at least 1.3 GHz | 1.19 GHz | ss_hot | open, three attempts |
-| output_swing goal | at least 345 mV | 411.8 mV | ss_hot | met |
-| core_swing goal | at least 460 mV | 553.5 mV | ss_hot | met |
+| lock_band | at most 10 deg | 0.50 deg | ss_hot, 40.5 GHz | met |
+| lock_channels_typical | at most 10 deg | 0.31 deg | tt only, 41.76 GHz | met |
+| lock_channels | at most 10 deg | 0.40 deg | ss_hot, 43.2 GHz | met |
+| lock_mismatch | at most 10 deg | 0.39 deg | tt, 43.5 GHz, 6 samples | met |
+| lock_range | at least 1.0 GHz | 1.18 GHz | ss_hot | met |
+| power | at most 16 mW | 10.95 mW | tt only | met |
+| output_swing | at least 300 mV | 412.6 mV | ss_hot, 38.5 GHz | met |
+| wake_up | at most 10 ns | 3.92 ns | ss_hot, 43.2 GHz | met |
+| power_down | at most 2 uA | 1.714 uA | ff_hot only | met |
+| core_swing | at least 400 mV | 598.4 mV | ss_hot, band 0 | met |
+| oxide_stress (own row) | at most 1.6 V | 1.457 V | ff_hot, 43.5 GHz | met |
+| supply_ripple (own row) | at most 50 mV | 18.69 mV | ss_cold, 43.5 GHz | met |
+| vtune_ripple (own row) | at most 30 mV | 9.96 mV | tt, 38.5 GHz | met |
+| lock_drift (own row) | at most 10 deg | 0.45 deg | ss_hot, 43.2 GHz, `ss_cold`'s setting | met |
+| output_swing_mismatch (own row) | at least 300 mV | 403.2 mV | ss_hot, 38.5 GHz, 6 samples | met |
+| core_swing_mismatch (own row) | at least 400 mV | 584.8 mV | ss_hot, band 0, 6 samples | met |
+| model_agreement | at most 15% | 12.22% | ss_cold (2.30 against 2.05 GHz) | met |
+| lock_range goal | at least 1.3 GHz | 1.18 GHz | ss_hot | open, three attempts |
+| output_swing goal | at least 345 mV | 412.6 mV | ss_hot | met |
+| core_swing goal | at least 460 mV | 598.4 mV | ss_hot | met |
 
-The single-band lock range is 2.20 GHz at `tt`, 2.00 GHz at `ss_cold`, 1.19 GHz at `ss_hot` and 2.31 GHz at `ff_hot`, and the model gives 2.35, 2.20, 1.24 and 2.31 GHz (errors 6.82, 9.99, 4.20 and 0.00%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1099 and 1049 mV at `tt`, 1187 and 1173 mV at `ss_cold`, 553.5 and 697.3 mV at `ss_hot` and 883.8 and 842.3 mV at `ff_hot` (band 0 and band 3). These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` does not start (`doc/wiring.rst`), which stays listed in `signoff/pending`.
+The single-band lock range is 2.27 GHz at `tt`, 2.05 GHz at `ss_cold`, 1.18 GHz at `ss_hot` and 2.48 GHz at `ff_hot`, and the model gives 2.42, 2.30, 1.23 and 2.68 GHz (errors 6.61, 12.22, 4.23 and 8.07%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1120 and 1076 mV at `tt`, 1212 and 1206 mV at `ss_cold`, 598.4 and 738.4 mV at `ss_hot` and 903.6 and 866.2 mV at `ff_hot` (band 0 and band 3), from the sign-off run of 38258ad (`signoff run signoff/core.toml`). These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` does not start (`doc/wiring.rst`), which stays listed in `signoff/pending`.
 
 The band and VTUNE settings of each corner are recorded in `tune/CORNER.csv`. At `tt` the free-running output runs from 19.08 GHz (band 0, VTUNE 0.15 V) to 21.89 GHz (band 3, VTUNE 1.2 V), and the source EMF that puts 400 mV on the switch gate rises from 0.56 V at 38.5 GHz to 0.61 V at 43.5 GHz.
 
@@ -151,10 +151,10 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 | Command | What it does |
 |---|---|
 | `make` | draws and extracts every block, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml` and `decap.toml` |
+| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml`, `decap.toml` and `macro.toml` |
 | `make datasheet` | draws and extracts every block, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
-`make layout` writes one GDS a block under `build/layout/`, and `make extract` extracts each and merges the fingers of the core and the bias into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the core's and the bias's extractions. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+`make layout` writes one GDS a block under `build/layout/` and `make layout-sneld` the drawn part of the macro with its LEF, and `make extract` extracts each and merges the fingers of the core, the bias, the buffer and the drawn part into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the extractions of the core, bias, input network and decap, and the buffer's schematic, as `signoff/sneld.toml` does. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. The four corners' files were last recorded on the netlist that 38258ad simulates. The five crossings' files and `doc/crossings.rst` are older, from before the drawn input network and the buffer's redesign. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
 `.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
