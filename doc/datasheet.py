@@ -402,8 +402,10 @@ def drift_table():
     """Each setting's free-running offset at the other temperature, by band."""
     text = ""
     for source, running in (("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")):
-        rows = drift.offsets(source, running)
-        body = [[f"{row['fin_ghz']:g}", row["band"], f"{row['vtune_v']:.3f}", f"{row['offset_ghz']:+.3f}"]
+        # Mark a setting whose VTUNE lies outside the other corner's usable sweep
+        rows = drift.offsets(source, running, mark_outside=True)
+        body = [[f"{row['fin_ghz']:g}", row["band"], f"{row['vtune_v']:.3f}",
+                 "outside the sweep" if row["offset_ghz"] is None else f"{row['offset_ghz']:+.3f}"]
                 for row in rows]
         text += f"Settings recorded at ``{source}``, free-running at ``{running}``:\n\n"
         text += list_table(["Input (GHz)", "Band", "VTUNE (V)", "Offset of input (GHz)"], body) + "\n"

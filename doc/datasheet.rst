@@ -144,7 +144,10 @@ narrowest. The lock-range testbench gives 0.80 GHz at the 38.5 GHz setting in
 band 0 (38.17 to 38.97 GHz), and the ``lock_range`` row gives band 2's. The
 ``lock_drift`` row runs each of 38.5 GHz, 43.5 GHz and the four channels at
 ``ss_hot`` with the settings of ``ss_cold`` and the other way round, each with
-its own corner's source EMF.
+its own corner's source EMF. A setting whose VTUNE lies below the other
+corner's usable sweep (below its stress floor) reads "outside the sweep", since
+the offset is never extrapolated. Note that the 0.80 GHz range of band 0 was
+measured with an earlier netlist.
 
 .. include:: datasheet_drift.rst
 

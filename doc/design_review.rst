@@ -79,5 +79,5 @@ by the macro's rows, and R30 to the quadrature mode, which is not started.
    "R26", "A matched tail mirror puts picofarads on the tail's gate line, and recharging it from IBIAS after EN would take 10 to 25 ns at ``ss_hot``.", "high", "The gate line stays on the reference diode while asleep, and EN cuts the tail at its drain. A cut at the source was tried first and kicked the gate line 0.2 V down (design failures).", "``wake_up`` at every corner, ``power_down``, ``signoff/bias.toml``", "Fixed. ``wake_up`` fell from 7.25 ns to 3.92 ns at worst (sign-off run with the first drain switches). The narrower switches meet ``power_down`` with 1.71 uA at ``ff_hot`` (``signoff sim``)."
    "R27", "A 1 ohm budget a side cannot be met, the arrays add tank capacitance where band 3's top at ``ff_hot`` has about 2 fF to spare, and the switch is the path where resistance matters.", "high", "Each path budgeted by its cost at ``ss_hot`` with the high values: the switch at most 5% of g2, the others together at most 3% of the tank's conductance. The added capacitance kept within the span, the coil re-centred once.", "``tests/test_paths.py`` (budgets with their derivation), the wiring page (costs per ohm), ``lock_band`` at the band ends", "Budgets derived: switch 2.87 ohm, bank 1.6, varactor 3.0, pair gate 3.0, drain 3.0, source 5.0 ohm a side. Only the sources meet theirs, and the missed ones are listed in ``signoff/pending`` with their figures. The kept arrays add 2.2 fF of differential tank capacitance (extraction), and the coil is re-centred from 435 to 432 pH."
    "R28", "Band 0's lock range at ``ss_hot`` would stay below twice its 0.62 GHz offset even with band 2 at 1.3 GHz, and the offset changes sign between bands.", "high", "``lock_drift`` budgeted per band against the band's own half range at ``ss_hot``, band 0's range measured at its 38.5 GHz setting, and the datasheet gives each setting's offset by band.", "``lock_drift``; ``python3 benches/lockrange.py --corner ss_hot --at 38.5e9``; the datasheet's drift tables", "Fixed. Band 0's range at the 38.5 GHz setting is 0.80 GHz (38.17 to 38.97 GHz, model 1.00 GHz), a half range of 0.40 GHz against offsets of -0.209 to -0.085 GHz. Band 2's range is 1.20 GHz (``lock_range``)."
-   "R29", "With each block extracted on its own, no run holds the tank lines between the core and the buffer or the coil's leads, and the settings are recorded without them. Band 3 at ``ff_hot`` tolerates about 2 fF or 7 pH.", "high", "``signoff/sneld.toml`` lists the drawn part of the macro as its one leaf, extracted whole with merged fingers, the settings are recorded on that netlist, the coil model takes its leads, and the macro configuration's row runs at the band ends.", "``signoff/macro.toml`` (the drawn part's DRC, LVS, extraction and LEF, and its band-end rows on the whole extraction); one-off free-running runs of the lock testbench on the whole extraction (design failures, drawn part of the macro)", "Open. Every cell is drawn and ``layout/sneld.py`` assembles them, clean in DRC and LVS. The macro's rows run on the extracted core, bias, input network and decap with the buffer's schematic, and the settings are recorded on that netlist. On the whole extraction band 3 at ``ff_hot`` reaches only 21.371 GHz, against 21.75 GHz, and band 0 at ``ss_hot`` swings 14% less (481 against 561 mV, 10 points of it from the drawn buffer and the rest mostly from the tank's coupling to the TAIL and GATE feeds). The coil must be re-centred and the settings recorded on the whole extraction before the macro's rows move to it, so the band-end row at ``ss_hot`` stays pending."
+   "R29", "With each block extracted on its own, no run holds the tank lines between the core and the buffer or the coil's leads, and the settings are recorded without them. Band 3 at ``ff_hot`` tolerates about 2 fF or 7 pH.", "high", "``signoff/sneld.toml`` lists the drawn part of the macro as its one leaf, extracted whole with merged fingers, the settings are recorded on that netlist, the coil model takes its leads, and the macro configuration's row runs at the band ends.", "``signoff/macro.toml`` (the drawn part's DRC, LVS, extraction and LEF, and its band-end rows on the whole extraction); one-off free-running runs of the lock testbench on the whole extraction (design failures, drawn part of the macro)", "Open. Every cell is drawn and ``layout/sneld.py`` assembles them, clean in DRC and LVS. The macro's rows run on the extracted core, bias, input network and decap with the buffer's schematic, and the settings are recorded on that netlist. On the whole extraction band 3 at ``ff_hot`` reaches only 21.371 GHz, against 21.75 GHz, and band 0 at ``ss_hot`` swings 14% less (481 against 561 mV, 10 points of it from the drawn buffer and the rest mostly from the tank's coupling to the TAIL and GATE feeds). On the branch ``whole-extraction`` the coil is re-centred to 416 pH with its leads and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner there, with ``output_swing`` at 315.2 mV, but the lock-range testbench stops at ``tt`` and ``ss_cold`` on its gate check at the low edge (5.3% and 8.2% off 400 mV), so the tree keeps the separate cells and the band-end row at ``ss_hot`` stays pending."
    "R30", "For the quadrature mode, two locked cores whose free-running frequencies differ by df sit df/(fL cos theta) apart in phase. At ``ss_hot`` 2 degrees allows about 9 MHz, while bank and varactor mismatch alone is about 4 MHz sigma and two coils 0.1% apart add 10 MHz. A coupling that dominates detunes the cores by about m/2Q, beyond the span's spare.", "medium", "Topologies are compared on paper with these budgets, the phase-error row runs under mismatch at ``ss_hot`` at the band ends, and each topology has a power budget.", "the quadrature mode's rows (not built yet)", "Open. The quadrature mode is not started."

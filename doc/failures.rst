@@ -190,8 +190,36 @@ differential swing, against 18.755 GHz and 561 mV on separate cells with the
 buffer's schematic. The drawn buffer alone takes it to 18.524 GHz and 506 mV.
 Putting the core's own values back on the tank's coupling to TAIL (5.1 against
 3.2 fF a side, from the TAIL feed between the tank lines) and to GATE (2.7
-against 1.5 fF on TANKP) gives 18.41 and 18.38 GHz. The band top needs the
-coil re-centred, and the settings must be recorded on the whole extraction.
+against 1.5 fF on TANKP) gives 18.41 and 18.38 GHz.
+
+**Whole extraction with a re-centred coil.** On the branch
+``whole-extraction``, ``signoff/sneld.toml`` lists the drawn part as its one
+leaf, the coil model takes the tank lines' and leads' inductance (25 pH a side)
+and is re-centred to 416 pH with them, and ``make tune`` records the settings
+on that netlist. Band 3 at ``ff_hot`` then reaches 21.920 GHz and band 0 starts
+at 19.140 GHz there. In the sign-off run of be2a1af on that branch, 13 of the
+15 rows are met at every corner on the whole extraction: ``output_swing``
+315.2 mV and 308.1 mV under mismatch at ``ss_hot`` and 38.5 GHz, ``wake_up``
+4.39 ns, ``power`` 11.15 mW, and a lock range of 1.31 GHz at ``ss_hot`` and
+2.51 GHz at ``ff_hot``. The lock-range testbench stopped at ``tt`` and
+``ss_cold``, because at the low edge the gate carried 379.0 and 367.1 mV,
+5.3% and 8.2% off 400 mV, where separate cells gave 390 and 387 mV. So
+``lock_range`` and ``model_agreement`` have no figure there. A first attempt
+narrowed the TAIL feed, which ran 8 um wide on TopMetal2 between the tank lines
+and landed 2.6 um from the GATE stack with 1.05 fF to GATE. At 3 um, with its
+landing lifted above the pair's bar, it gives 0.58 fF, yet the edges gave the
+same gate amplitude, so the cause lies elsewhere (GATE carries 20.7 fF to VSS
+on the whole extraction against 13.9 fF on separate cells, and 2.7 fF to
+TANKP). The macro's testbenches stay on separate cells in the tree until that
+is found.
+
+**Gap between bands 2 and 3 at ss_cold.** Recorded again on the whole
+extraction with the narrower TAIL feed, the ``ss_cold`` sweep left 42.0 GHz
+without a setting: band 2 ended at 20.911 GHz and band 3 began at 21.062 GHz
+(VTUNE 0.135 V), 62 MHz from the target, beyond the 50 MHz that a band end may
+be from it. The sweep stepped VTUNE from VDD/8, although the usable span
+reaches down to the stress floor. On the branch ``make tune`` adds a point at
+VDD/16, where band 3 starts at 21.025 GHz, and 42.0 GHz takes that end.
 
 Bias
 ----

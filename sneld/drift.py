@@ -14,12 +14,13 @@ def curve(corner, band, folder=setting.FOLDER):
     return np.array([p[0] for p in points]), np.array([p[1] for p in points])
 
 
-def offsets(source, running, folder=setting.FOLDER):
+def offsets(source, running, folder=setting.FOLDER, mark_outside=False):
     """Input-frequency offset of each lock setting recorded at source, when run at running.
 
     The offset is twice the running corner's free-running frequency at the setting's band
     and VTUNE, less the locked input frequency. A setting outside the running corner's
-    swept VTUNE span is an error, never an extrapolation.
+    swept VTUNE span is an error, never an extrapolation, unless mark_outside is set:
+    then its offset is None.
     """
     result = []
     for row in setting.rows(source, folder):
@@ -28,6 +29,9 @@ def offsets(source, running, folder=setting.FOLDER):
         band, vtune, fin = int(row["band"]), float(row["vtune_v"]), float(row["fin_ghz"])
         grid, free = curve(running, band, folder)
         if not grid[0] - 1e-9 <= vtune <= grid[-1] + 1e-9:
+            if mark_outside:
+                result.append({"fin_ghz": fin, "band": band, "vtune_v": vtune, "offset_ghz": None})
+                continue
             raise setting.SettingError(f"VTUNE {vtune:.3f} V of {fin:.3f} GHz at {source} is outside "
                                        f"{running}'s sweep of band {band}")
         result.append({"fin_ghz": fin, "band": band, "vtune_v": vtune,
@@ -36,9 +40,9 @@ def offsets(source, running, folder=setting.FOLDER):
 
 
 def by_band(rows):
-    """Smallest and largest offset of each band."""
+    """Smallest and largest offset of each band, over the settings that have one."""
     bands = {}
-    for row in rows:
+    for row in (row for row in rows if row["offset_ghz"] is not None):
         low, high = bands.get(row["band"], (row["offset_ghz"], row["offset_ghz"]))
         bands[row["band"]] = (min(low, row["offset_ghz"]), max(high, row["offset_ghz"]))
     return dict(sorted(bands.items()))

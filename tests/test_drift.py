@@ -31,3 +31,12 @@ def test_lock_bench_refuses_an_unknown_settings_corner():
                              "--settings", "warm"], capture_output=True, text=True, cwd=setting.ROOT)
     assert result.returncode == 1
     assert "corner warm is in neither" in result.stderr
+
+
+
+def test_setting_outside_the_other_sweep_can_be_marked(tmp_path):
+    (tmp_path / "ss_cold.csv").write_text(COLD.replace("lock,0,0.400", "lock,0,0.700"))
+    (tmp_path / "ss_hot.csv").write_text(HOT)
+    rows = drift.offsets("ss_cold", "ss_hot", tmp_path, mark_outside=True)
+    assert rows[0]["offset_ghz"] is None
+    assert drift.by_band(rows) == {}

@@ -84,7 +84,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ### Drawn part of the macro
 
-`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells. In its sign-off run on 38258ad, 43.5 GHz at `ff_hot` locks (0.26 deg, 395.8 mV at the mixer gates), but at 38.5 GHz at `ss_hot` the tank holds only 33 mV and the gate is 6% off 400 mV, so that row is pending. On the whole extraction band 0 at `ss_hot` runs about 0.4 GHz lower and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). The macro's rows move to the whole extraction once the tank keeps its swing there.
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells. In its sign-off run on 38258ad, 43.5 GHz at `ff_hot` locks (0.26 deg, 395.8 mV at the mixer gates), but at 38.5 GHz at `ss_hot` the tank holds only 33 mV and the gate is 6% off 400 mV, so that row is pending. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
 
 The pins, with their centres measured from the lower-left corner of the abstract:
 
