@@ -140,7 +140,7 @@ The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceed
 
 The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Four figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 38.5 GHz at `ff_cold_hv` (1.627 V), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs`, which have no setting there.
 
-One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 3a4e869 took 1398 s on 8 cores with an empty HOME and `CI=true`. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal) and the input network (its gain row), each open item listed in `signoff/pending`.
+One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 02e76c4 took 1585 s on 8 cores with an empty HOME and `CI=true`, and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
