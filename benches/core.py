@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -18,22 +17,6 @@ STOP = 12e-9
 SPAN = 1e-9
 SETTLE = 0.02
 STARTED_MV = 20.0
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def defined(path, seen=None):
-    """Names of the subcircuits that a netlist and its includes define."""
-    seen = set() if seen is None else seen
-    path = pathlib.Path(path)
-    if path in seen or not path.is_file():
-        return set()
-    seen.add(path)
-    text = path.read_text(errors="replace")
-    names = {name.lower() for name in SUBCKT.findall(text)}
-    for target in INCLUDE.findall(text):
-        names |= defined(path.parent / target.strip("'\""), seen)
-    return names
 
 
 def bench_files(folder, corner, band, stop):
@@ -43,7 +26,7 @@ def bench_files(folder, corner, band, stop):
     given = os.environ.get("SIGNOFF_NETLIST")
     if given and os.environ.get("SIGNOFF_HEADER"):
         # Add the fixture cells that the given netlist lacks; it holds the drawn sneld_core.
-        have = defined(given)
+        have = spice.defined(given)
         extra = [cell for cell in spice.CELLS if cell not in have]
         text = f".include {given}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
         (folder / "netlist.spice").write_text(text)

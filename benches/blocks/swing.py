@@ -101,14 +101,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Take the buffer and models from signoff, or the schematic outside it
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        (folder / "corner.spice").write_text(f".include {header}\n")
-        (folder / "netlist.spice").write_text(f".include {netlist}\n")
-    else:
-        (folder / "corner.spice").write_text(spice.header(options.corner))
-        netlist = pathlib.Path(options.netlist).resolve() if options.netlist else spice.IP / "sneld_buffer.sp"
-        (folder / "netlist.spice").write_text(f".include {netlist}\n")
+    spice.block_files(folder, options.corner, "sneld_buffer")
+    if options.netlist and not (os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST")):
+        (folder / "netlist.spice").write_text(f".include {pathlib.Path(options.netlist).resolve()}\n")
     (folder / "bias.spice").write_text(f".include {BIAS}\n")
 
     # Drive each side with half the smallest locked differential tank swing
