@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sneld import bench, lock, locked, measure, raw, spice  # noqa: E402
+from sneld import bench, lock, locked, measure, raw, spice, wires  # noqa: E402
 from sneld.bench import BenchError, vector  # noqa: E402
 
 DECK = pathlib.Path(__file__).resolve().parent / "core.sp"
@@ -19,25 +19,25 @@ SETTLE = 0.02
 STARTED_MV = 20.0
 
 
-def bench_files(folder, corner, band, stop):
+def bench_files(folder, corner, band, stop, wiring=None):
     """Write the deck's includes, taking the core from signoff and the fixture from ip/."""
     folder = pathlib.Path(folder)
-    spice.bench_files(folder, corner)
+    spice.bench_files(folder, corner, wiring=wiring)
     given = os.environ.get("SIGNOFF_NETLIST")
     if given and os.environ.get("SIGNOFF_HEADER"):
         # Add the fixture cells that the given netlist lacks; it holds the drawn sneld_core.
         have = spice.defined(given)
         extra = [cell for cell in spice.CELLS if cell not in have]
-        text = f".include {given}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
+        text = f".include {spice.cells_file(folder, wiring)}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
         (folder / "netlist.spice").write_text(text)
         levels = [level for level in spice.LEVELS if level not in have]
         (folder / "top.spice").write_text("".join(f".include {spice.IP / level}.sp\n" for level in levels))
     bench.write_setting(folder, {"band": band, "stop": stop})
 
 
-def simulate(folder, corner, band, stop=STOP):
+def simulate(folder, corner, band, stop=STOP, wiring=None):
     """Run the core deck once in folder and return its plot and CPU seconds."""
-    bench_files(folder, corner, band, stop)
+    bench_files(folder, corner, band, stop, wiring)
     return bench.run_deck(folder, DECK)
 
 
@@ -96,17 +96,21 @@ def main():
     parser.add_argument("--band", type=float, default=os.environ.get("SIGNOFF_BAND"))
     parser.add_argument("--stop", type=float, default=STOP, help="transient length in s")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--wiring", choices=wires.COLUMNS,
+                        help="put the layout's path table, at these values, in series on the core's tank paths")
     options = parser.parse_args()
     if not options.corner or options.band is None:
         raise BenchError("give --corner and --band, or run under signoff")
     band = int(float(options.band))
     if band not in range(4):
         raise BenchError(f"band {band} is not 0 to 3")
-    folder = pathlib.Path(options.folder or ROOT / "build" / "core" / f"{options.corner}_b{band}")
+    wired = f"_{options.wiring}" if options.wiring else ""
+    folder = pathlib.Path(options.folder or ROOT / "build" / "core" / f"{options.corner}_b{band}{wired}")
 
     # Simulate
-    print(f"core at {options.corner}, band {band}, VTUNE at VDD/2, {options.stop * 1e9:.1f} ns", flush=True)
-    plot, cpu = simulate(folder, options.corner, band, options.stop)
+    print(f"core at {options.corner}, band {band}, VTUNE at VDD/2, {options.stop * 1e9:.1f} ns, "
+          f"{options.wiring or 'no'} wiring", flush=True)
+    plot, cpu = simulate(folder, options.corner, band, options.stop, options.wiring)
 
     # Measure and judge settling
     result = figures(plot, options.stop)

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sneld import bench, lock, locked, measure, raw, setting, spice  # noqa: E402
+from sneld import bench, lock, locked, measure, raw, setting, spice, wires  # noqa: E402
 
 
 def report(result):
@@ -58,6 +58,8 @@ def main():
     parser.add_argument("--settings", default=os.environ.get("SIGNOFF_SETTINGS"),
                         help="corner whose recorded band and VTUNE are used (default: the running corner)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--wiring", choices=wires.COLUMNS,
+                        help="put the layout's path table, at these values, in series on the core's tank paths")
     options = parser.parse_args()
     if not options.corner or options.fin is None:
         raise bench.BenchError("give --corner and --fin, or run under signoff")
@@ -65,6 +67,7 @@ def main():
     source = options.settings or options.corner
     spice.corner(source)
     name = f"{options.corner}_{fin / 1e9:.2f}" + ("" if source == options.corner else f"_from_{source}")
+    name += f"_{options.wiring}" if options.wiring else ""
     folder = pathlib.Path(options.folder or ROOT / "build" / "lock" / name)
     vdd = bench.vdd_at(options.corner)
 
@@ -74,8 +77,9 @@ def main():
         recorded = setting.lookup(source, fin)
         chosen.update(band=recorded["band"], vtune=recorded["vtune"])
     print(f"lock at {options.corner}, {fin / 1e9:.3f} GHz: band {chosen['band']}, "
-          f"VTUNE {chosen['vtune']:.3f} V (recorded at {source}), EMF {chosen['emf']:.3f} V", flush=True)
-    plot, cpu = bench.simulate(folder, options.corner, fin, **chosen)
+          f"VTUNE {chosen['vtune']:.3f} V (recorded at {source}), EMF {chosen['emf']:.3f} V, "
+          f"{options.wiring or 'no'} wiring", flush=True)
+    plot, cpu = bench.simulate(folder, options.corner, fin, **chosen, wiring=options.wiring)
     result = locked.figures(plot, fin, vdd)
     result["cpu_s"] = cpu
     report(result)

@@ -1,6 +1,7 @@
 # Sneld core layout
 
 import atexit
+import hashlib
 import json
 import math
 import os
@@ -697,6 +698,14 @@ def main():
     library = gdstk.Library("sneld", unit=1e-6, precision=1e-9)
     library.add(core.top, *core.top.dependencies(True))
     library.write_gds(OUT)
+
+    # Stamp the path table with the layout it was booked on, so a stale table is refused
+    with open(TABLE) as handle:
+        table = json.load(handle)
+    with open(OUT, "rb") as handle:
+        table["layout_sha256"] = hashlib.sha256(handle.read()).hexdigest()
+    with open(TABLE, "w") as handle:
+        json.dump(table, handle, indent=1)
     (x0, y0), (x1, y1) = core.top.bounding_box()
     print(f"core: wrote {OUT}, {x1 - x0:.1f} x {y1 - y0:.1f} um from ({x0:.1f}, {y0:.1f})")
 

@@ -51,10 +51,10 @@ def run_deck(folder, deck):
     return raw.read(folder / f"{deck.stem}.raw"), cpu
 
 
-def simulate(folder, corner, fin, band, vtune, emf, stop=STOP, deck=DECK):
+def simulate(folder, corner, fin, band, vtune, emf, stop=STOP, deck=DECK, wiring=None):
     """Run the lock deck, or one that takes the same setting, once in folder."""
     folder = pathlib.Path(folder)
-    spice.bench_files(folder, corner, fin)
+    spice.bench_files(folder, corner, fin, wiring=wiring)
     write_setting(folder, {"band": band, "vtune": vtune, "emf": emf, "flo": fin, "stop": stop})
     return run_deck(folder, deck)
 

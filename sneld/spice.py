@@ -95,12 +95,26 @@ def header(name, fin=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def bench_files(folder, corner=None, fin=None, temp=None):
+def cells_file(folder, wiring=None):
+    """The netlist that holds the core: the given one, or with wiring its wired copy in folder."""
+    given = os.environ.get("SIGNOFF_NETLIST") if os.environ.get("SIGNOFF_HEADER") else None
+    source = pathlib.Path(given) if given else CORE
+    if not wiring:
+        return source
+    from sneld import wires
+    try:
+        return wires.wired_netlist(source, folder, wiring)
+    except wires.WiringError as problem:
+        raise SimulationError(f"wiring: {problem}") from None
+
+
+def bench_files(folder, corner=None, fin=None, temp=None, wiring=None):
     """Write corner.spice, netlist.spice and top.spice into a run folder.
 
     Under signoff the header and the cells come from $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST; otherwise they are made here from the limits file, ip/
-    and the drawn core's extraction that make extract writes.
+    and the drawn core's extraction that make extract writes. With wiring
+    (typ or high) the core carries the layout's path table in series.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,7 +128,7 @@ def bench_files(folder, corner=None, fin=None, temp=None):
             (folder / "corner.spice").write_text(f".include {given_header}\n")
         else:
             (folder / "corner.spice").write_text("".join(kept))
-        (folder / "netlist.spice").write_text(f".include {given_cells}\n")
+        (folder / "netlist.spice").write_text(f".include {cells_file(folder, wiring)}\n")
         # A given netlist that holds a level (the extracted sneld_drawn) replaces its schematic
         have = defined(given_cells)
         levels = [level for level in LEVELS if level not in have]
@@ -124,7 +138,7 @@ def bench_files(folder, corner=None, fin=None, temp=None):
         for drawn in (CORE, *DRAWN.values()):
             if not drawn.is_file():
                 raise SimulationError(f"{drawn.relative_to(ROOT)} is missing; run make extract")
-        text = f".include {CORE}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
+        text = f".include {cells_file(folder, wiring)}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
         (folder / "netlist.spice").write_text(text)
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in levels))
 
