@@ -77,7 +77,8 @@ def main():
         recorded = setting.lookup(source, fin)
         chosen.update(band=recorded["band"], vtune=recorded["vtune"])
     print(f"lock at {options.corner}, {fin / 1e9:.3f} GHz: band {chosen['band']}, "
-          f"VTUNE {chosen['vtune']:.3f} V (recorded at {source}), EMF {chosen['emf']:.3f} V, "
+          f"VTUNE {chosen['vtune']:.3f} V (recorded at {source}, {1e3 * setting.offset(source, fin):+.0f} MHz "
+          f"off target), EMF {chosen['emf']:.3f} V, "
           f"{options.wiring or 'no'} wiring", flush=True)
     plot, cpu = bench.simulate(folder, options.corner, fin, **chosen, wiring=options.wiring)
     result = locked.figures(plot, fin, vdd)

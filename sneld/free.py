@@ -37,8 +37,8 @@ def choose(sweep, target_ghz, bands=range(4), edge_ghz=EDGE_GHZ):
     """Band and VTUNE whose free-running output is the target, nearest the middle of its usable span.
 
     Only neighbouring usable points are interpolated, so a refused point is never bridged.
-    A target that falls between two bands takes the nearer band end if that end lies within
-    edge_ghz, a small part of the half lock range.
+    A target outside every span takes the nearest band end if that end lies within
+    edge_ghz, a part of the half lock range.
     """
     best = None
     for band in bands:
@@ -68,3 +68,12 @@ def nearest_end(sweep, target_ghz, bands, edge_ghz):
         return None
     _, band, vtune = min(ends)
     return band, round(vtune, 3)
+
+
+def offset(sweep, band, vtune, target_ghz):
+    """Target less the free-running output that a band gives at a VTUNE, interpolated in its sweep."""
+    points = sorted((p["vtune"], p["free_ghz"]) for p in sweep if p["band"] == band and p["usable"])
+    if not points:
+        raise ValueError(f"band {band} has no usable point")
+    volts, ghz = zip(*points)
+    return target_ghz - float(np.interp(vtune, volts, ghz))

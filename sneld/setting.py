@@ -4,7 +4,8 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "tune"
-COLUMNS = ["kind", "band", "vtune_v", "fin_ghz", "emf_v", "free_ghz", "swing_v", "gate_mv"]
+COLUMNS = ["kind", "band", "vtune_v", "fin_ghz", "emf_v", "free_ghz", "swing_v", "gate_mv", "offset_ghz"]
+EARLIER = COLUMNS[:-1]
 
 
 class SettingError(LookupError):
@@ -23,7 +24,7 @@ def rows(corner, folder=FOLDER):
                            f"is missing, and no other corner's file is used")
     lines = [line for line in name.read_text().splitlines() if line and not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
+    if reader.fieldnames not in (COLUMNS, EARLIER):
         raise SettingError(f"{name}: columns {reader.fieldnames}, expected {COLUMNS}")
     return list(reader)
 
@@ -54,3 +55,11 @@ def nearest(corner, target_ghz, folder=FOLDER):
     row = min(locked, key=lambda row: abs(float(row["fin_ghz"]) - 2 * free))
     return {"band": band, "vtune": vtune, "free_ghz": free, "emf": float(row["emf_v"]),
             "emf_fin_ghz": float(row["fin_ghz"])}
+
+
+def offset(corner, fin, folder=FOLDER):
+    """Output offset of the recorded setting from half the input frequency, zero where none was recorded."""
+    for row in rows(corner, folder):
+        if row["kind"] == "lock" and abs(float(row["fin_ghz"]) * 1e9 - fin) < 1e3:
+            return float(row.get("offset_ghz") or 0.0)
+    raise SettingError(f"no recorded setting for {fin / 1e9:.3f} GHz at corner {corner}")

@@ -64,3 +64,11 @@ def test_choose_takes_a_band_end_just_short_of_the_target():
 def test_choose_refuses_a_gap_wider_than_the_edge():
     sweep = [point(1, 0.9, 20.10), point(1, 1.08, 20.15), point(2, 0.135, 20.35), point(2, 0.3, 20.40)]
     assert free.choose(sweep, 20.25) is None
+
+
+def test_offset_of_a_band_end():
+    sweep = [point(1, 0.6, 20.1), point(1, 0.9, 20.3), point(1, 1.08, 20.4)]
+    assert free.offset(sweep, 1, 1.08, 20.55) == pytest.approx(0.15)
+    assert free.offset(sweep, 1, 0.75, 20.2) == pytest.approx(0.0)
+    assert free.choose(sweep, 20.55, edge_ghz=0.1) is None
+    assert free.choose(sweep, 20.55, edge_ghz=0.2) == (1, 1.08)
