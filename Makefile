@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld antenna extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -36,6 +36,9 @@ layout-decap:
 
 layout-sneld: layout
 	$(PYTHON) layout/sneld.py
+
+antenna: layout-sneld
+	$(PYTHON) layout/antenna.py
 
 extract: layout-sneld
 	signoff extract signoff/core.toml

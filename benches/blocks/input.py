@@ -1,18 +1,15 @@
 #!/usr/bin/env python3
 """Sneld input network gain at the top of the lock range"""
-import argparse
-import os
 import pathlib
 import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from sneld import bench, setting, spice  # noqa: E402
+from sneld import bench, block, setting, spice  # noqa: E402
 from sneld.locked import TAIL_V  # noqa: E402
 
 FIN = 43.5e9
-FIGURE = re.compile(r"^(drawn|schematic)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 # The recorded EMFs were tuned with the schematic's former 5 fF feed estimate on INP, so the
 # reference network carries it again.
@@ -53,16 +50,12 @@ print drawn schematic
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args()
+    options = block.options(__doc__)
     if options.corner not in TAIL_V:
         raise SystemExit(f"input: no locked TAIL voltage for corner {options.corner!r}")
     if not spice.CORE.is_file():
         raise SystemExit(f"input: {spice.CORE.relative_to(ROOT)} is missing; run make extract")
-    folder = pathlib.Path(options.folder or ROOT / "build" / "input" / options.corner)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = block.folder(options, "input")
 
     # Take the cells and models from signoff, or the schematic outside it
     spice.block_files(folder, options.corner, "sneld_input")
@@ -76,18 +69,11 @@ def main():
     tail = TAIL_V[options.corner][1 if band == 3 else 0]
     deck = DECK.format(core=spice.CORE, tail=tail, vtune=recorded["vtune"], band1=vdd * (band >> 1),
                        band0=vdd * (band & 1), fin=FIN)
-    (folder / "input.sp").write_text(deck)
     print(f"input at {options.corner}, {FIN / 1e9} GHz from 50 ohm, band {band}, VTUNE {recorded['vtune']} V, "
           f"TAIL {tail} V, tank nodes at VDD", flush=True)
 
     # Run and report both networks
-    try:
-        text = spice.run("input.sp", folder)
-    except spice.SimulationError as problem:
-        raise SystemExit(f"input: {problem}")
-    figures = {name: float(value) for name, value in FIGURE.findall(text)}
-    if set(figures) != {"drawn", "schematic"}:
-        raise SystemExit(f"input: no gate amplitude in {folder / 'ngspice.log'}")
+    figures = block.run("input", folder, deck, ["drawn", "schematic"])
     print(f"gate_gain = {figures['drawn']:.5f}")
     print(f"schematic_gain = {figures['schematic']:.5f}")
     print(f"gain_ratio = {figures['drawn'] / figures['schematic']:.5f}")

@@ -1,17 +1,13 @@
 #!/usr/bin/env python3
 """Sneld tail current at the locked TAIL voltage"""
-import argparse
-import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from sneld import spice  # noqa: E402
+from sneld import block, spice  # noqa: E402
 from sneld.locked import TAIL_V  # noqa: E402
 
-FIGURE = re.compile(r"^(tail_ma|band3_ma)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 DECK = """* Sneld tail current
 .include corner.spice
@@ -37,32 +33,21 @@ print tail_ma band3_ma
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args()
+    options = block.options(__doc__)
     if options.corner not in TAIL_V:
         raise SystemExit(f"tail: no locked TAIL voltage for corner {options.corner!r}")
-    folder = pathlib.Path(options.folder or ROOT / "build" / "tail" / options.corner)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = block.folder(options, "tail")
 
     # Take the cells and models from signoff, or the schematic outside it
     spice.block_files(folder, options.corner, "sneld_bias")
     full, band3 = TAIL_V[options.corner]
-    (folder / "tail.sp").write_text(DECK.format(full=full, band3=band3))
     print(f"tail at {options.corner}, TAIL at {full} V (bands 0 to 2) and {band3} V (band 3), "
           f"IBIAS at the corner's iref", flush=True)
 
     # Run and report both settings
-    try:
-        text = spice.run("tail.sp", folder)
-    except spice.SimulationError as problem:
-        raise SystemExit(f"tail: {problem}")
-    figures = dict(FIGURE.findall(text))
-    if set(figures) != {"tail_ma", "band3_ma"}:
-        raise SystemExit(f"tail: no current in {folder / 'ngspice.log'}")
+    figures = block.run("tail", folder, DECK.format(full=full, band3=band3), ["tail_ma", "band3_ma"])
     for name, value in figures.items():
-        print(f"{name} = {float(value):.4g}")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
