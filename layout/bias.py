@@ -10,10 +10,10 @@ from core import OHMS, Core, db, measure, strip_weight, um  # noqa: E402
 
 # Devices (um): kind, w, l, ng, from ip/sneld_bias.sp
 DEVICES = {
-    "unit_n": ("nmos", 2, 0.5, 1),
+    "unit_n": ("nmos", 3, 0.5, 1),
     "unit_p": ("pmos", 4, 0.5, 1),
-    "tsw": ("nmos", 108, 0.13, 36),
-    "tsw3": ("nmos", 36, 0.13, 12),
+    "tsw": ("nmos", 120, 0.13, 40),
+    "tsw3": ("nmos", 40, 0.13, 10),
     "invp": ("pmos", 2, 0.13, 1),
     "invn": ("nmos", 1, 0.13, 1),
     "drvp": ("pmos", 16, 0.13, 8),
