@@ -10,16 +10,17 @@ xdrvp ENI ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8           ; charges the sw
 xdrvn ENI ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4            ; half the PMOS width
 
 * reference diode and tail mirror
-* One 3 um by 0.5 um finger is the unit of both sides. At ss_hot the pair holds TAIL near
-* 0.29 V, where 2 um units gave 3.64 mA of the 4.0 mA that their ratio reaches; 3 um units
-* lower the gate line from 0.60 to 0.53 V and give 3.77 mA there. 4 um units would give more,
-* but their saturated ratio at ff_hot puts 4.16 mA through band 3's 36x against its 4.1 mA
-* bound. At 0.5 um the length error (2 nm sigma) costs 0.4% of current, and the diode's
-* 3 um2 gives about 2.3 mV of threshold sigma, about 1.2% of current.
+* One 3 um by 0.5 um finger is the unit of both sides. At ss_hot the free-running pair holds
+* TAIL near 0.29 V, where 2 um units gave 3.64 mA of the 4.0 mA that their ratio reaches.
+* 3 um units lower the gate line from 0.60 to 0.53 V and give 3.77 mA there. 4 um units give
+* more, but at ff_hot their ratio puts 4.16 mA through band 3's 36x against its 4.1 mA bound.
+* At 0.5 um the length error (2 nm sigma) costs 0.4% of current. The diode's 3 um2 gives
+* about 2.3 mV of threshold sigma, but the wider units run at a higher gm/ID, so the ratio
+* keeps about 1.5% sigma against the 2% budget.
 * The diode holds the gate line at its bias while EN is low, as long as IBIAS flows, so
 * waking does not charge the tail's 2.2 pF of gate from 90 uA.
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2       ; 2 units, 15 uA/um at 90 uA
-xtail TD IBIAS VSS VSS sg13_lv_nmos w=216u l=0.5u ng=72       ; 72 units, 36x: 3.85 mA with trim at ss_hot's locked 0.32 V
+xtail TD IBIAS VSS VSS sg13_lv_nmos w=216u l=0.5u ng=72       ; 72 units, 36x, 3.85 mA with the trim at ss_hot's locked 0.323 V
 xtrim TD3 IBIAS VSS VSS sg13_lv_nmos w=72u l=0.5u ng=24        ; 24 units, 12x, on in bands 0 to 2: 48x in all, 5.36 mA at ff_hot
 
 * tail drain switches
