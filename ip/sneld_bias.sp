@@ -27,7 +27,7 @@ xtrim TD3 IBIAS VSS VSS sg13_lv_nmos w=72u l=0.5u ng=24        ; 24 units, 12x, 
 * Cut at the drain, the tail's source stays grounded and its gate line stays at its bias,
 * so the current is back within 50 ps of EN. A cut at the source lets the source float up
 * while asleep, and closing it pulls the gate line 0.2 V down through Cgs (3.5 ns to 82%).
-xtsw TAIL ENI TD VSS sg13_lv_nmos w=120u l=0.13u ng=40         ; 18 ohm for headroom at ss_hot; 160 um of cuts leak about 1.1 uA at ff_hot, asleep
+xtsw TAIL ENI TD VSS sg13_lv_nmos w=120u l=0.13u ng=40         ; 17 ohm, 49 mV at ss_hot; 160 um of cuts leak about 1.1 uA at ff_hot, asleep
 xtsw3 TAIL ENT TD3 VSS sg13_lv_nmos w=40u l=0.13u ng=10        ; a third of xtsw for a third of its current, the same drop
 
 * band-3 trim
