@@ -38,6 +38,9 @@ SIZES = {
 AXIS = 60.0
 TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
+BANK_BAR = 0.8
+RISER = (2.4, 1.15)
+PLATE_ARRAY = 5
 GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
 BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
@@ -311,6 +314,14 @@ class Core:
         high = self.array("via2", x - half, track_y - 0.2, x + half, track_y + 0.2)
         return min(low, high)
 
+    def riser(self, row, net, x0, y0, x1, y1):
+        """Pad with stacked Via1 and Via2 arrays at a bar's end, and Metal3 from it to its track."""
+        track_y = self.reach(row, net, (x0 + x1) / 2)
+        for level in ("m1", "m2", "m3"):
+            self.rect(level, x0, y0, x1, y1)
+        self.rect("m3", x0, min(y0, track_y), x1, max(y1, track_y))
+        return self.array("via1", x0, y0, x1, y1), self.array("via2", x0, y0, x1, y1)
+
     def draw_tracks(self):
         for (row, net), track in self.tracks.items():
             xs, half = track["xs"], track["width"] / 2
@@ -441,7 +452,16 @@ def build(devices, geometry):
         core.track(row, "n", net_y, 1.0)
         core.track(row, band_net, net_y + 1.2)
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
-                        cuts={"bottom": 3, "top": 3})
+                        stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
+
+        # Rise from each bar's end through full Via1 and Via2 arrays
+        first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
+        low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
+        risers = {
+            "p": (first - 0.2 - RISER[0], low_top - RISER[1], first - 0.2, low_top),
+            "n": (last + 0.2, high_bottom, last + 0.2 + RISER[0], high_bottom + RISER[1]),
+        }
+        riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)
         strap_x = GATE_STRAP_X[band_net]
         core.reach(row, band_net, strap_x)
@@ -464,8 +484,15 @@ def build(devices, geometry):
             plate_edge = plate_x0 if sign < 0 else 2 * AXIS - plate_x0
             via_x = plate_edge + sign * 1.0
             core.rect("m5", plate_edge + sign * 1.6, net_y - 0.8, plate_edge - sign * 0.5, net_y + 0.8)
-            plate_cuts = core.stack_array(via_x, net_y, "m3", "m5")
+            core.stack_array(via_x, net_y, "m3", "m5")
             core.reach(row, side, via_x)
+
+            # Drop the plate at its switch side too, with a larger array
+            inner_edge = plate_edge - sign * (cap_w + 1.2)
+            near_x = inner_edge - sign * 0.6
+            core.rect("m5", inner_edge + sign * 0.5, net_y - 1.0, near_x - sign * 1.0, net_y + 1.0)
+            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", PLATE_ARRAY, "bank", tank)
+            core.reach(row, side, near_x)
             core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
             # Bias resistor laid along x, its inner end on the track
@@ -481,23 +508,33 @@ def build(devices, geometry):
             core.via("m3", strap, net_y)
             bias_points[bias_net].append((strap, net_y))
 
-            # Book one unit's path, from the top plate's tab to the switch's contacts
+            # Book every unit's added area and one unit's path, from the top plate's tab to the switch's contacts
+            box = risers[side]
+            riser_w, riser_h = box[2] - box[0], box[3] - box[1]
+            track_y = core.tracks[(row, side)]["y"]
+            rise = max(0.0, abs(track_y - (box[1] + box[3]) / 2) - riser_h / 2 - 0.5)
+            bar_y = ends["ends"]["bottom" if side == "p" else "top"][1]
+            stub_m2 = abs(track_y - bar_y) + 0.4
+            core.paths["bank"]["aF"][tank] += (riser_w * riser_h * (AREA_CAP["m1"] + AREA_CAP["m2"] + AREA_CAP["m3"])
+                                               + riser_w * rise * AREA_CAP["m3"]
+                                               - 1.11 * 0.4 * AREA_CAP["m1"] - 1.11 * stub_m2 * AREA_CAP["m2"])
+            width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
+            core.area("bank", tank, "m1", 0, 0, width + 0.9, BANK_BAR - 0.4)
+            core.area("bank", tank, "tm2", *tab)
             if lane == 0:
                 strips = [s for s in g["bank_switch"]["strips"]]
                 loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
                 contacts = g["bank_switch"]["contacts"][0 if side == "p" else 1]
                 core.cuts("bank", tank, "topvia2", tab_cuts)
-                core.area("bank", tank, "tm2", *tab)
                 core.squares("bank", tank, "tm1", abs(tab[2] - tab[0]) / 2 / (tab[3] - tab[1]))
                 for cut, number in plate_cuts.items():
                     core.cuts("bank", tank, cut, number)
-                run = abs(via_x - (ends["ends"]["bottom" if side == "p" else "top"][0]))
+                run = abs(near_x - (box[0] + box[2]) / 2)
                 core.squares("bank", tank, "m3", run / 1.0)
-                core.cuts("bank", tank, "via2", ends["cuts"]["bottom" if side == "p" else "top"])
-                core.squares("bank", tank, "m2", 1.2 / 1.1)
-                core.cuts("bank", tank, "via1", ends["cuts"]["bottom" if side == "p" else "top"])
-                width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
-                core.squares("bank", tank, "m1", (0.9 + width / 3) / 0.4)
+                core.squares("bank", tank, "m3", (rise + riser_h / 2) / riser_w)
+                core.cuts("bank", tank, "via2", riser_cuts[side][1])
+                core.cuts("bank", tank, "via1", riser_cuts[side][0])
+                core.squares("bank", tank, "m1", (0.9 + width / 3) / BANK_BAR)
                 core.squares("bank", tank, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
                 core.cuts("bank", tank, "cont", contacts, strip_weight(loads))
         lane_y += max(net_y + 2.0 - lane_y, cap_l + 2.7)
