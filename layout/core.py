@@ -40,7 +40,12 @@ TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
 BANK_BAR = 0.8
 RISER = (2.4, 1.15)
-PLATE_ARRAY = 5
+LANDING = 6
+PAIR_LIFT = 0.8
+PAIR_TRACK = 0.7
+PAIR_NECK = 0.25
+VARACTOR_NECK = 0.45
+VARACTOR_LIFT = -0.8
 GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
 BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
@@ -81,7 +86,7 @@ OHMS = {
 }
 
 # Area capacitance to substrate (aF/um2), from the kit's Magic extraction rules
-AREA_CAP = {"m1": 35.0, "m2": 18.2, "m3": 12.0, "m4": 8.9, "m5": 7.1, "tm1": 5.6, "tm2": 3.2}
+AREA_CAP = {"poly": 87.4, "m1": 35.0, "m2": 18.2, "m3": 12.0, "m4": 8.9, "m5": 7.1, "tm1": 5.6, "tm2": 3.2}
 PATHS = ["switch", "pair_drain", "pair_gate", "pair_source", "bank", "varactor"]
 TABLE = "build/layout/sneld_core_paths.json"
 
@@ -138,6 +143,11 @@ def snap(value, grid=0.005):
 def strip_weight(loads):
     """Share of one strip's resistance that a side sees, for strips that carry loads[i] fingers each."""
     return sum(load * load for load in loads) / sum(loads) ** 2
+
+
+def gate_squares(length, rise, neck):
+    """Poly squares from a finger's active edge to its contact, with a wider neck past 0.1 um."""
+    return 0.1 / length + (rise - 0.1) / neck + 0.5
 
 
 def boxes(layout, cell, layer):
@@ -252,17 +262,23 @@ class Core:
             else:
                 self.via(level, x, y)
 
-    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None):
+    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None, landing=None, top=None):
         """Stack from lower to upper with an n by n cut array at each thin level, fewer TopVias.
+
+        A landing sizes the arrays from Via3 up, and top, when given, those from Via4 up; n stays for Via1 and Via2.
 
         With a path, book the area capacitance of each pad beyond the single-cut stack it replaces.
         """
         counts = {}
+        thin = n
         single = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.0, "tm1": 2.0, "tm2": 2.0}
         drawn = {}
         for level in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]:
             cut = CUT_ABOVE[level]
             above = LEVELS[LEVELS.index(level) + 1]
+            n = thin if cut in ("via1", "via2") or not landing else landing
+            if cut in ("via4", "topvia1", "topvia2") and top:
+                n = top
             if cut == "topvia1":
                 m = max(1, n - 1)
                 span = m * 0.42 + (m - 1) * 0.42
@@ -306,12 +322,19 @@ class Core:
             self.rect("m2", x - 0.2, y, x + 0.2, track_y)
             self.via("m2", x, track_y)
             return 1
-        half = (cuts * 0.19 + (cuts - 1) * 0.22 + 0.1) / 2
-        self.rect("m1", x - half, y - 0.2, x + half, y + 0.2)
-        self.rect("m2", x - half, min(y, track_y) - 0.2, x + half, max(y, track_y) + 0.2)
-        self.rect("m3", x - half, track_y - 0.2, x + half, track_y + 0.2)
-        low = self.array("via1", x - half, y - 0.2, x + half, y + 0.2)
-        high = self.array("via2", x - half, track_y - 0.2, x + half, track_y + 0.2)
+        columns, rows = cuts if isinstance(cuts, tuple) else (cuts, 1)
+        half = (columns * 0.19 + (columns - 1) * 0.22 + 0.1) / 2
+        tall = max(0.2, (rows * 0.19 + (rows - 1) * 0.22 + 0.1) / 2)
+        self.rect("m1", x - half, y - tall, x + half, y + tall)
+        if rows == 1:
+            self.rect("m2", x - half, min(y, track_y) - tall, x + half, max(y, track_y) + tall)
+        else:
+            for end in (y, track_y):
+                self.rect("m2", x - half, end - tall, x + half, end + tall)
+            self.rect("m2", x - 0.2, min(y, track_y), x + 0.2, max(y, track_y))
+        self.rect("m3", x - half, track_y - tall, x + half, track_y + tall)
+        low = self.array("via1", x - half, y - tall, x + half, y + tall)
+        high = self.array("via2", x - half, track_y - tall, x + half, track_y + tall)
         return min(low, high)
 
     def riser(self, row, net, x0, y0, x1, y1):
@@ -329,7 +352,7 @@ class Core:
 
     # MOS device with its source, drain and gate bars
     def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0,
-            bar=0.4, cuts=None):
+            bar=0.4, cuts=None, neck=None, heads=1):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
@@ -351,10 +374,16 @@ class Core:
         # Strap the gates with poly and contacts
         for f in fingers:
             self.rect("poly", f[0], f[3] - 0.01, f[2], gate_y - 0.15)
-        self.rect("poly", fingers[0][0] - 0.15, gate_y - 0.2, fingers[-1][2] + 0.15, gate_y + 0.2)
+            if neck:
+                middle = (f[0] + f[2]) / 2
+                self.rect("poly", middle - neck / 2, f[3] - 0.08, middle + neck / 2, gate_y - 0.15)
+        offsets = [0.0] if heads == 1 else [-0.17, 0.17]
+        reach = 0.15 if heads == 1 else 0.32 - (fingers[0][2] - fingers[0][0]) / 2
+        self.rect("poly", fingers[0][0] - reach, gate_y - 0.2, fingers[-1][2] + reach, gate_y + 0.2)
         for f in fingers:
-            self.square("cont", (f[0] + f[2]) / 2, gate_y, 0.16)
-        self.rect("m1", fingers[0][0] - 0.15, gate_y - 0.15, fingers[-1][2] + 0.15, gate_y + 0.15)
+            for offset in offsets:
+                self.square("cont", (f[0] + f[2]) / 2 + offset, gate_y, 0.16)
+        self.rect("m1", fingers[0][0] - reach, gate_y - 0.15, fingers[-1][2] + reach, gate_y + 0.15)
 
         ends = {
             "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.4 - bar / 2),
@@ -491,7 +520,7 @@ def build(devices, geometry):
             inner_edge = plate_edge - sign * (cap_w + 1.2)
             near_x = inner_edge - sign * 0.6
             core.rect("m5", inner_edge + sign * 0.5, net_y - 1.0, near_x - sign * 1.0, net_y + 1.0)
-            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", PLATE_ARRAY, "bank", tank)
+            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=LANDING)
             core.reach(row, side, near_x)
             core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
@@ -560,22 +589,31 @@ def build(devices, geometry):
     var = g["varactor"]
     count = SIZES["varactor"]["count"]
     var_top = var_y + var["top"]
-    core.track("var", "TANKP", var_top + 2.6, 0.6)
-    core.track("var", "TANKN", var_top + 2.6, 0.6)
+    core.track("var", "TANKP", var_top + 2.6, PAIR_TRACK)
+    core.track("var", "TANKN", var_top + 2.6, PAIR_TRACK)
     width = var["right"] - var["left"]
     pitch = 1.3
     for sign, net in ((-1, "TANKP"), (1, "TANKN")):
         xs = [AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count)]
         for vx in sorted(xs):
             ends = core.mos("varactor", vx, var_y, ("VTUNE", None, net), "var",
-                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True)
+                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True, lift=VARACTOR_LIFT,
+                            cuts={"gate": (2, 2)}, neck=VARACTOR_NECK, heads=2)
         track_y = var_top + 2.6
-        core.squares("varactor", net, "poly", ((ends["gate_y"] - 0.15 - var_top) / 0.15 + 0.5) / count)
-        core.cuts("varactor", net, "pcont", count)
-        core.cuts("varactor", net, "via1", count)
+        rise = ends["gate_y"] - 0.15 - var_top
+        core.squares("varactor", net, "poly", gate_squares(SIZES["varactor"]["l"], rise, VARACTOR_NECK) / count)
+        core.cuts("varactor", net, "pcont", 2 * count)
+        core.cuts("varactor", net, "via1", count * ends["cuts"]["gate"])
         core.squares("varactor", net, "m2", (track_y - ends["gate_y"]) / 0.4 / count)
-        core.cuts("varactor", net, "via2", count)
-        arms = [abs(TANK_X[net] - min(xs)) / 0.6 / 3, abs(max(xs) + width - TANK_X[net]) / 0.6 / 3]
+        core.cuts("varactor", net, "via2", count * ends["cuts"]["gate"])
+
+        # Book the necks, the wider poly heads and the 2 by 2 stubs beyond the single-cut stub
+        head = 0.64 * 0.4 - 0.45 * 0.4
+        core.paths["varactor"]["aF"][net] += count * (
+            ((rise - 0.1) * (VARACTOR_NECK - SIZES["varactor"]["l"]) + head) * AREA_CAP["poly"]
+            + 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"]))
+        arms = [abs(TANK_X[net] - min(xs)) / PAIR_TRACK / 3, abs(max(xs) + width - TANK_X[net]) / PAIR_TRACK / 3]
+        core.area("varactor", net, "m3", min(xs), 0, max(xs) + width, PAIR_TRACK - 0.6)
         core.squares("varactor", net, "m3", arms[0] * arms[1] / (arms[0] + arms[1]))
 
     # Join the two sides' VTUNE bars across the axis and drop to the decap
@@ -585,7 +623,7 @@ def build(devices, geometry):
     core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, bar_y)
     core.label("m1", "VTUNE", AXIS - 1.0, bar_y)
     for net in ("TANKP", "TANKN"):
-        landing = core.stack_array(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2", path="varactor", tank=net)
+        landing = core.stack_array(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2", path="varactor", tank=net, landing=LANDING)
         for cut, number in landing.items():
             core.cuts("varactor", net, cut, number)
 
@@ -610,7 +648,10 @@ def build(devices, geometry):
     width = s["right"] - s["left"]
     for bar_y, net, key in ((ends["bottom"] - 0.4 - SWITCH_BAR / 2, "TANKN", 0), (ends["top"] + 0.4 + SWITCH_BAR / 2,
                                                                                 "TANKP", 1)):
-        landing = core.stack_array(TANK_X[net], bar_y, "m1", "tm2", SWITCH_LANDING, "switch", net)
+        # Keep the Metal5 pads at the switch's small size, because the macro's GATE run on Metal5
+        # passes 1 um above the TANKP landing
+        landing = core.stack_array(TANK_X[net], bar_y, "m1", "tm2", SWITCH_LANDING, "switch", net, landing=LANDING,
+                                   top=SWITCH_LANDING)
         if net == "TANKN":
             # Merge the TANKN pads of the switch and the varactor track, to avoid a TopMetal notch
             track = core.tracks[("var", net)]["y"]
@@ -630,8 +671,8 @@ def build(devices, geometry):
     core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    core.track("pair", "TANKP", p_top + 3.2, 0.6)
-    core.track("pair", "TANKN", p_top + 6.2, 0.6)
+    core.track("pair", "TANKP", p_top + 3.2, PAIR_TRACK)
+    core.track("pair", "TANKN", p_top + 6.2, PAIR_TRACK)
     groups = SIZES["pair"]["units"] // 2
     order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
     unit_pitch = 2.2
@@ -642,7 +683,7 @@ def build(devices, geometry):
         ux = x0 + unit_pitch * i
         stubs = {} if kind == "D" else {"gate": [None], "top": [1.70]}
         ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.35), stubs=stubs,
-                        dummy=(kind == "D"), lift=0.8, cuts={"top": 2})
+                        dummy=(kind == "D"), lift=PAIR_LIFT, cuts={"top": (2, 2), "gate": (2, 2)}, neck=PAIR_NECK)
         if kind != "D":
             stub_cuts, gate_y = ends["cuts"], ends["gate_y"]
 
@@ -662,8 +703,9 @@ def build(devices, geometry):
     span = (x0, x0 + unit_pitch * (len(order) - 1) + unit_w)
     for net in ("TANKP", "TANKN"):
         track_y = core.reach("pair", net, TANK_X[net])
-        landing = core.stack_array(TANK_X[net], track_y, "m3", "tm2", path="pair_drain", tank=net)
-        arms = [(TANK_X[net] - span[0]) / 0.6 / 3, (span[1] - TANK_X[net]) / 0.6 / 3]
+        landing = core.stack_array(TANK_X[net], track_y, "m3", "tm2", path="pair_drain", tank=net, landing=LANDING)
+        arms = [(TANK_X[net] - span[0]) / PAIR_TRACK / 3, (span[1] - TANK_X[net]) / PAIR_TRACK / 3]
+        core.area("pair_drain", net, "m3", span[0], 0, span[1], PAIR_TRACK - 0.6)
         for path in ("pair_drain", "pair_gate"):
             for cut, number in landing.items():
                 core.cuts(path, net, cut, number)
@@ -671,13 +713,19 @@ def build(devices, geometry):
         core.cuts("pair_drain", net, "cont", unit["contacts"][1], 1 / units)
         core.squares("pair_drain", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16 + 1.0 / 0.4) / units)
         core.cuts("pair_drain", net, "via1", stub_cuts["top"], 1 / units)
-        core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.7 / units)
+        core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.4 / units)
         core.cuts("pair_drain", net, "via2", stub_cuts["top"], 1 / units)
-        core.squares("pair_gate", net, "poly", ((gate_y - 0.15 - p_top) / 0.13 + 0.5) / fingers)
+        rise = gate_y - 0.15 - p_top
+        core.squares("pair_gate", net, "poly", gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK) / fingers)
+        core.paths["pair_gate"]["aF"][net] += fingers * (rise - 0.1) * (PAIR_NECK - SIZES["pair"]["l"]) * AREA_CAP["poly"]
         core.cuts("pair_gate", net, "pcont", fingers)
         core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
         core.squares("pair_gate", net, "m2", (track_y - gate_y) / 0.4 / units)
         core.cuts("pair_gate", net, "via2", stub_cuts["gate"], 1 / units)
+        # Book the 2 by 2 stubs' area beyond the single-cut gate stub and the row of two drain cuts
+        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_drain"]["aF"][net] += units / 2 * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+                                                            - 0.3 * (track_y - p_top - 0.6) * AREA_CAP["m2"])
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
         core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
         core.squares("pair_source", net, "m1", (span[1] - span[0]) / 2 / 0.4 / 3)
