@@ -648,10 +648,28 @@ def build(devices, geometry):
     width = s["right"] - s["left"]
     for bar_y, net, key in ((ends["bottom"] - 0.4 - SWITCH_BAR / 2, "TANKN", 0), (ends["top"] + 0.4 + SWITCH_BAR / 2,
                                                                                 "TANKP", 1)):
+        # Lift the bar to Metal3 through arrays of SWITCH_LANDING rows, three times as long, beside the line
+        toward = 1 if net == "TANKP" else -1
+        rows, columns = SWITCH_LANDING, 3 * SWITCH_LANDING
+        length, tall = 0.29 + (columns - 1) * 0.41, max(SWITCH_BAR, 0.29 + (rows - 1) * 0.41)
+        near = TANK_X[net] - toward * (0.19 * LANDING + 0.22 * (LANDING - 1) + 0.1) / 2
+        # Grow the pad away from the VSS bar below the switch and the GATE bar above it
+        inward = bar_y + toward * (SWITCH_BAR / 2 - tall)
+        pad = (min(near, near + toward * length), min(inward, inward + toward * tall),
+               max(near, near + toward * length), max(inward, inward + toward * tall))
+        for level in ("m1", "m2", "m3"):
+            core.rect(level, *pad)
+        lifted = {"via1": core.array("via1", *pad), "via2": core.array("via2", *pad)}
+
         # Keep the Metal5 pads at the switch's small size, because the macro's GATE run on Metal5
         # passes 1 um above the TANKP landing
-        landing = core.stack_array(TANK_X[net], bar_y, "m1", "tm2", SWITCH_LANDING, "switch", net, landing=LANDING,
+        landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net, landing=LANDING,
                                    top=SWITCH_LANDING)
+        landing.update(lifted)
+        core.area("switch", net, "m1", pad[0], 0, pad[2], tall - SWITCH_BAR)
+        core.area("switch", net, "m2", *pad)
+        core.area("switch", net, "m3", *pad)
+        pad_middle = (pad[0] + pad[2]) / 2
         if net == "TANKN":
             # Merge the TANKN pads of the switch and the varactor track, to avoid a TopMetal notch
             track = core.tracks[("var", net)]["y"]
@@ -660,8 +678,9 @@ def build(devices, geometry):
         loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if key == 0 else [2] * len(strips[1::2])
         core.cuts("switch", net, "cont", s["contacts"][key], strip_weight(loads))
         core.squares("switch", net, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
-        run = abs(TANK_X[net] - AXIS) - width / 2
+        run = abs(pad_middle - AXIS) - width / 2
         core.squares("switch", net, "m1", (run + width / 3) / SWITCH_BAR)
+        core.squares("switch", net, "m3", abs(pad_middle - TANK_X[net]) / tall)
         for cut, number in landing.items():
             core.cuts("switch", net, cut, number)
 
