@@ -262,15 +262,16 @@ class Core:
             else:
                 self.via(level, x, y)
 
-    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None, landing=None, top=None):
+    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None, landing=None, top=None, shift=0.0):
         """Stack from lower to upper with an n by n cut array at each thin level, fewer TopVias.
 
         A landing sizes the arrays from Via3 up, and top, when given, those from Via4 up; n stays for Via1 and Via2.
+        A shift moves the levels from Via4 up by that much down.
 
         With a path, book the area capacitance of each pad beyond the single-cut stack it replaces.
         """
         counts = {}
-        thin = n
+        thin, base = n, y
         single = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.0, "tm1": 2.0, "tm2": 2.0}
         drawn = {}
         for level in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]:
@@ -279,6 +280,7 @@ class Core:
             n = thin if cut in ("via1", "via2") or not landing else landing
             if cut in ("via4", "topvia1", "topvia2") and top:
                 n = top
+            y = base - shift if cut in ("via4", "topvia1", "topvia2") else base
             if cut == "topvia1":
                 m = max(1, n - 1)
                 span = m * 0.42 + (m - 1) * 0.42
@@ -661,10 +663,10 @@ def build(devices, geometry):
             core.rect(level, *pad)
         lifted = {"via1": core.array("via1", *pad), "via2": core.array("via2", *pad)}
 
-        # Keep the Metal5 pads at the switch's small size, because the macro's GATE run on Metal5
-        # passes 1 um above the TANKP landing
+        # Set the levels from Metal4 up 1.2 um toward the switch's middle, because the macro's GATE run on
+        # Metal5 passes 1 um above the TANKP landing
         landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net, landing=LANDING,
-                                   top=SWITCH_LANDING)
+                                   shift=toward * 1.2)
         landing.update(lifted)
         core.area("switch", net, "m1", pad[0], 0, pad[2], tall - SWITCH_BAR)
         core.area("switch", net, "m2", *pad)
@@ -674,7 +676,8 @@ def build(devices, geometry):
             # Merge the TANKN pads of the switch and the varactor track, to avoid a TopMetal notch
             track = core.tracks[("var", net)]["y"]
             for level in ("tm1", "tm2"):
-                core.rect(level, TANK_X[net] - 1.95, track, TANK_X[net] + 1.95, bar_y)
+                core.rect(level, TANK_X[net] - 2.31, track, TANK_X[net] + 2.31, bar_y)
+                core.area("switch", net, level, 0, track, 2 * 2.31 - 3.9, bar_y)
         loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if key == 0 else [2] * len(strips[1::2])
         core.cuts("switch", net, "cont", s["contacts"][key], strip_weight(loads))
         core.squares("switch", net, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
