@@ -39,7 +39,7 @@ AXIS = 60.0
 TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
 BANK_BAR = 0.8
-RISER = (2.4, 1.15)
+RISER = (2.4, 1.98)
 LANDING = 6
 PAIR_LIFT = 0.8
 PAIR_TRACK = 0.7
@@ -491,11 +491,11 @@ def build(devices, geometry):
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
-        # Rise from each bar's end through full Via1 and Via2 arrays
+        # Rise from each bar's end through full Via1 and Via2 arrays, the TANKP pad 0.25 um above the VSS bar
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
-            "p": (first - 0.2 - RISER[0], low_top - RISER[1], first - 0.2, low_top),
+            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, low_top - 1.15 + RISER[1]),
             "n": (last + 0.2, high_bottom, last + 0.2 + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
