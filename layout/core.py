@@ -656,11 +656,11 @@ def build(devices, geometry):
     width = s["right"] - s["left"]
     for bar_y, net, key in ((ends["bottom"] - 0.4 - SWITCH_BAR / 2, "TANKN", 0), (ends["top"] + 0.4 + SWITCH_BAR / 2,
                                                                                 "TANKP", 1)):
-        # Lift the bar to Metal3 through arrays of SWITCH_LANDING rows, three times as long, beside the line
+        # Lift the bar to Metal3 through arrays of SWITCH_LANDING rows and its square in columns, beside the line
         toward = 1 if net == "TANKP" else -1
-        rows, columns = SWITCH_LANDING, 3 * SWITCH_LANDING
+        rows, columns = SWITCH_LANDING, SWITCH_LANDING ** 2
         length, tall = 0.29 + (columns - 1) * 0.41, max(SWITCH_BAR, 0.29 + (rows - 1) * 0.41)
-        near = TANK_X[net] - toward * (0.19 * LANDING + 0.22 * (LANDING - 1) + 0.1) / 2
+        near = TANK_X[net] - toward * (0.19 * 2 * SWITCH_LANDING + 0.22 * (2 * SWITCH_LANDING - 1) + 0.1) / 2
         # Grow the pad away from the VSS bar below the switch and the GATE bar above it
         inward = bar_y + toward * (SWITCH_BAR / 2 - tall)
         pad = (min(near, near + toward * length), min(inward, inward + toward * tall),
@@ -671,8 +671,8 @@ def build(devices, geometry):
 
         # Set the levels from Metal4 up 1.2 um toward the switch's middle, because the macro's GATE run on
         # Metal5 passes 1 um above the TANKP landing
-        landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net, landing=LANDING,
-                                   shift=toward * 1.2)
+        landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net,
+                                   landing=2 * SWITCH_LANDING, shift=toward * 1.2)
         landing.update(lifted)
         core.area("switch", net, "m1", pad[0], 0, pad[2], tall - SWITCH_BAR)
         core.area("switch", net, "m2", *pad)
