@@ -45,6 +45,28 @@ of the drawn core with the other cells as schematics.
      - switch 12.2, bank 21.9, varactor 15.6, pair gate 24.2, drain 10.5, source 2.1
      - 24.8 fF (10.7 fF TANKP to TANKN)
      - band 0 swings 408.5 mV at 432 pH, and does not start with the table's high or typical values in the copy
+   * - 4
+     - Attempt 3 with full Via1 and Via2 arrays: each bank switch's bars 0.8 um wide and lifted through
+       a 2.4 by 2 um pad of 24 cuts a level, each bank plate dropped again on its switch side, the pair's
+       and varactors' gate and drain stubs 2 by 2, wider poly necks, two gate contacts a finger, Via3 and
+       Via4 arrays of 30 and 25 TopVia1 on every landing, and the switch's bars lifted to Metal3 beside
+       each tank line through 27 cuts a level
+     - switch 5.3, bank 5.5, varactor 4.9, pair gate 8.5, drain 5.0, source 2.1 (8.3% of the tank's
+       conductance)
+     - 28.5 fF (12.2 fF TANKP to TANKN)
+     - band 0 swings 572.7 mV without wiring; with the table's high values it has 273 mV at 12 ns and
+       is still rising, and settles at 310.3 mV in 30 ns; with typical values it swings 419.7 mV
+   * - 5
+     - Attempt 4 with the pair's gate bar 0.8 um lower, nearer the drain bar
+     - pair gate 1.9 lower than attempt 4 before its other gate changes
+     - 1.3 fF more from TANKP to TANKN
+     - not kept: the gate bar couples to the drain bar across every unit
+   * - 6
+     - Attempt 4 with nine TopVia2 cuts on every landing and the switch's pads merged with the
+       varactor track's on both lines
+     - 0.3 lower on the switch, drain, gate and varactor paths
+     - 29.0 fF (12.4 fF TANKP to TANKN)
+     - not kept: 296 mV at 12 ns against 273 mV, for 0.5 fF
 
 Adding the second attempt's extra capacitance piece by piece to the released
 extraction (``core`` testbench at ``ss_hot``, band 0) shows where the swing
@@ -55,6 +77,13 @@ capacitance there, while ``core_swing`` had 7% to spare and ``lock_range``
 2%. Re-centring the coil restores the frequency but not the swing, because
 the tank's parallel resistance at a given frequency and coil Q falls with the
 capacitance.
+
+Attempt 4 repairs the gross wiring and books every array's area in ``layout/core.py``, the bank's
+for all three units. Against attempt 3 it takes 3.7 fF more of differential tank capacitance, and band 3
+at ``ff_hot`` runs 0.32 GHz lower (21.22 to 20.90 GHz, ``core`` testbench, no wiring). The largest
+remaining parts are the pair's poly necks (3.5 ohm), the switch's Metal1 bars (1.3 ohm), the Via1 to
+Via4 arrays (0.7 to 0.8 ohm a level) and the few TopVia2 cuts on the landings and the bank tabs. The
+wired swing still misses 400 mV, so every budget but the sources' stays missed.
 
 So the budgets cannot be met without first giving the core more swing at
 ``ss_hot``: the arrays that meet them add 15 to 50 fF, which the capacitance-only
