@@ -39,6 +39,15 @@ SIZES = {
 AXIS = 60.0
 TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
+BANK_BAR = 0.8
+RISER = (2.4, 1.98)
+LANDING = 6
+PAIR_LIFT = 0.8
+PAIR_TRACK = 0.7
+PAIR_NECK = 0.25
+PAIR_FLARE = 0.4
+VARACTOR_NECK = 0.45
+VARACTOR_LIFT = -0.8
 GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
 BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
@@ -79,7 +88,7 @@ OHMS = {
 }
 
 # Area capacitance to substrate (aF/um2), from the kit's Magic extraction rules
-AREA_CAP = {"m1": 35.0, "m2": 18.2, "m3": 12.0, "m4": 8.9, "m5": 7.1, "tm1": 5.6, "tm2": 3.2}
+AREA_CAP = {"poly": 87.4, "m1": 35.0, "m2": 18.2, "m3": 12.0, "m4": 8.9, "m5": 7.1, "tm1": 5.6, "tm2": 3.2}
 PATHS = ["switch", "pair_drain", "pair_gate", "pair_source", "bank", "varactor"]
 TABLE = "build/layout/sneld_core_paths.json"
 
@@ -136,6 +145,11 @@ def snap(value, grid=0.005):
 def strip_weight(loads):
     """Share of one strip's resistance that a side sees, for strips that carry loads[i] fingers each."""
     return sum(load * load for load in loads) / sum(loads) ** 2
+
+
+def gate_squares(length, rise, neck):
+    """Poly squares from a finger's active edge to its contact, with a wider neck past 0.1 um."""
+    return 0.1 / length + (rise - 0.1) / neck + 0.5
 
 
 def boxes(layout, cell, layer):
@@ -250,17 +264,25 @@ class Core:
             else:
                 self.via(level, x, y)
 
-    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None):
+    def stack_array(self, x, y, lower, upper, n=3, path=None, tank=None, landing=None, top=None, shift=0.0):
         """Stack from lower to upper with an n by n cut array at each thin level, fewer TopVias.
+
+        A landing sizes the arrays from Via3 up, and top, when given, those from Via4 up; n stays for Via1 and Via2.
+        A shift moves the levels from Via4 up by that much down.
 
         With a path, book the area capacitance of each pad beyond the single-cut stack it replaces.
         """
         counts = {}
+        thin, base = n, y
         single = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 1.0, "tm1": 2.0, "tm2": 2.0}
         drawn = {}
         for level in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]:
             cut = CUT_ABOVE[level]
             above = LEVELS[LEVELS.index(level) + 1]
+            n = thin if cut in ("via1", "via2") or not landing else landing
+            if cut in ("via4", "topvia1", "topvia2") and top:
+                n = top
+            y = base - shift if cut in ("via4", "topvia1", "topvia2") else base
             if cut == "topvia1":
                 m = max(1, n - 1)
                 span = m * 0.42 + (m - 1) * 0.42
@@ -304,13 +326,28 @@ class Core:
             self.rect("m2", x - 0.2, y, x + 0.2, track_y)
             self.via("m2", x, track_y)
             return 1
-        half = (cuts * 0.19 + (cuts - 1) * 0.22 + 0.1) / 2
-        self.rect("m1", x - half, y - 0.2, x + half, y + 0.2)
-        self.rect("m2", x - half, min(y, track_y) - 0.2, x + half, max(y, track_y) + 0.2)
-        self.rect("m3", x - half, track_y - 0.2, x + half, track_y + 0.2)
-        low = self.array("via1", x - half, y - 0.2, x + half, y + 0.2)
-        high = self.array("via2", x - half, track_y - 0.2, x + half, track_y + 0.2)
+        columns, rows = cuts if isinstance(cuts, tuple) else (cuts, 1)
+        half = (columns * 0.19 + (columns - 1) * 0.22 + 0.1) / 2
+        tall = max(0.2, (rows * 0.19 + (rows - 1) * 0.22 + 0.1) / 2)
+        self.rect("m1", x - half, y - tall, x + half, y + tall)
+        if rows == 1:
+            self.rect("m2", x - half, min(y, track_y) - tall, x + half, max(y, track_y) + tall)
+        else:
+            for end in (y, track_y):
+                self.rect("m2", x - half, end - tall, x + half, end + tall)
+            self.rect("m2", x - 0.2, min(y, track_y), x + 0.2, max(y, track_y))
+        self.rect("m3", x - half, track_y - tall, x + half, track_y + tall)
+        low = self.array("via1", x - half, y - tall, x + half, y + tall)
+        high = self.array("via2", x - half, track_y - tall, x + half, track_y + tall)
         return min(low, high)
+
+    def riser(self, row, net, x0, y0, x1, y1):
+        """Pad with stacked Via1 and Via2 arrays at a bar's end, and Metal3 from it to its track."""
+        track_y = self.reach(row, net, (x0 + x1) / 2)
+        for level in ("m1", "m2", "m3"):
+            self.rect(level, x0, y0, x1, y1)
+        self.rect("m3", x0, min(y0, track_y), x1, max(y1, track_y))
+        return self.array("via1", x0, y0, x1, y1), self.array("via2", x0, y0, x1, y1)
 
     def draw_tracks(self):
         for (row, net), track in self.tracks.items():
@@ -319,7 +356,7 @@ class Core:
 
     # MOS device with its source, drain and gate bars
     def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0,
-            bar=0.4, cuts=None):
+            bar=0.4, cuts=None, neck=None, heads=1, flare=0.0, tiers=1):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
@@ -341,10 +378,21 @@ class Core:
         # Strap the gates with poly and contacts
         for f in fingers:
             self.rect("poly", f[0], f[3] - 0.01, f[2], gate_y - 0.15)
-        self.rect("poly", fingers[0][0] - 0.15, gate_y - 0.2, fingers[-1][2] + 0.15, gate_y + 0.2)
+            if neck:
+                middle = (f[0] + f[2]) / 2
+                self.rect("poly", middle - neck / 2, f[3] - 0.08, middle + neck / 2, gate_y - 0.15)
+        # Widen the first finger's neck outward only, since the drain bar covers the others
+        if flare:
+            self.rect("poly", fingers[0][0] - flare, fingers[0][3] - 0.08, fingers[0][2], gate_y - 0.15)
+        offsets = [0.0] if heads == 1 else [-0.17, 0.17]
+        reach = 0.15 if heads == 1 else 0.32 - (fingers[0][2] - fingers[0][0]) / 2
+        rise = 0.34 * (tiers - 1)
+        self.rect("poly", fingers[0][0] - reach, gate_y - 0.2, fingers[-1][2] + reach, gate_y + 0.2 + rise)
         for f in fingers:
-            self.square("cont", (f[0] + f[2]) / 2, gate_y, 0.16)
-        self.rect("m1", fingers[0][0] - 0.15, gate_y - 0.15, fingers[-1][2] + 0.15, gate_y + 0.15)
+            for offset in offsets:
+                for tier in range(tiers):
+                    self.square("cont", (f[0] + f[2]) / 2 + offset, gate_y + 0.34 * tier, 0.16)
+        self.rect("m1", fingers[0][0] - reach, gate_y - 0.15, fingers[-1][2] + reach, gate_y + 0.15 + rise)
 
         ends = {
             "bottom": (lower[0][0] - extend[0] + 0.2, bottom - 0.4 - bar / 2),
@@ -442,7 +490,16 @@ def build(devices, geometry):
         core.track(row, "n", net_y, 1.0)
         core.track(row, band_net, net_y + 1.2)
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
-                        cuts={"bottom": 3, "top": 3})
+                        stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
+
+        # Rise from each bar's end through full Via1 and Via2 arrays, the TANKP pad 0.25 um above the VSS bar
+        first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
+        low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
+        risers = {
+            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, low_top - 1.15 + RISER[1]),
+            "n": (last + 0.2, high_bottom, last + 0.2 + RISER[0], high_bottom + RISER[1]),
+        }
+        riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)
         strap_x = GATE_STRAP_X[band_net]
         core.reach(row, band_net, strap_x)
@@ -465,8 +522,15 @@ def build(devices, geometry):
             plate_edge = plate_x0 if sign < 0 else 2 * AXIS - plate_x0
             via_x = plate_edge + sign * 1.0
             core.rect("m5", plate_edge + sign * 1.6, net_y - 0.8, plate_edge - sign * 0.5, net_y + 0.8)
-            plate_cuts = core.stack_array(via_x, net_y, "m3", "m5")
+            core.stack_array(via_x, net_y, "m3", "m5")
             core.reach(row, side, via_x)
+
+            # Drop the plate at its switch side too, with a larger array
+            inner_edge = plate_edge - sign * (cap_w + 1.2)
+            near_x = inner_edge - sign * 0.6
+            core.rect("m5", inner_edge + sign * 0.5, net_y - 1.0, near_x - sign * 1.0, net_y + 1.0)
+            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=LANDING)
+            core.reach(row, side, near_x)
             core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
             # Bias resistor laid along x, its inner end on the track
@@ -482,23 +546,33 @@ def build(devices, geometry):
             core.via("m3", strap, net_y)
             bias_points[bias_net].append((strap, net_y))
 
-            # Book one unit's path, from the top plate's tab to the switch's contacts
+            # Book every unit's added area and one unit's path, from the top plate's tab to the switch's contacts
+            box = risers[side]
+            riser_w, riser_h = box[2] - box[0], box[3] - box[1]
+            track_y = core.tracks[(row, side)]["y"]
+            rise = max(0.0, abs(track_y - (box[1] + box[3]) / 2) - riser_h / 2 - 0.5)
+            bar_y = ends["ends"]["bottom" if side == "p" else "top"][1]
+            stub_m2 = abs(track_y - bar_y) + 0.4
+            core.paths["bank"]["aF"][tank] += (riser_w * riser_h * (AREA_CAP["m1"] + AREA_CAP["m2"] + AREA_CAP["m3"])
+                                               + riser_w * rise * AREA_CAP["m3"]
+                                               - 1.11 * 0.4 * AREA_CAP["m1"] - 1.11 * stub_m2 * AREA_CAP["m2"])
+            width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
+            core.area("bank", tank, "m1", 0, 0, width + 0.9, BANK_BAR - 0.4)
+            core.area("bank", tank, "tm2", *tab)
             if lane == 0:
                 strips = [s for s in g["bank_switch"]["strips"]]
                 loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
                 contacts = g["bank_switch"]["contacts"][0 if side == "p" else 1]
                 core.cuts("bank", tank, "topvia2", tab_cuts)
-                core.area("bank", tank, "tm2", *tab)
                 core.squares("bank", tank, "tm1", abs(tab[2] - tab[0]) / 2 / (tab[3] - tab[1]))
                 for cut, number in plate_cuts.items():
                     core.cuts("bank", tank, cut, number)
-                run = abs(via_x - (ends["ends"]["bottom" if side == "p" else "top"][0]))
+                run = abs(near_x - (box[0] + box[2]) / 2)
                 core.squares("bank", tank, "m3", run / 1.0)
-                core.cuts("bank", tank, "via2", ends["cuts"]["bottom" if side == "p" else "top"])
-                core.squares("bank", tank, "m2", 1.2 / 1.1)
-                core.cuts("bank", tank, "via1", ends["cuts"]["bottom" if side == "p" else "top"])
-                width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
-                core.squares("bank", tank, "m1", (0.9 + width / 3) / 0.4)
+                core.squares("bank", tank, "m3", (rise + riser_h / 2) / riser_w)
+                core.cuts("bank", tank, "via2", riser_cuts[side][1])
+                core.cuts("bank", tank, "via1", riser_cuts[side][0])
+                core.squares("bank", tank, "m1", (0.9 + width / 3) / BANK_BAR)
                 core.squares("bank", tank, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
                 core.cuts("bank", tank, "cont", contacts, strip_weight(loads))
         lane_y += max(net_y + 2.0 - lane_y, cap_l + 2.7)
@@ -524,22 +598,31 @@ def build(devices, geometry):
     var = g["varactor"]
     count = SIZES["varactor"]["count"]
     var_top = var_y + var["top"]
-    core.track("var", "TANKP", var_top + 2.6, 0.6)
-    core.track("var", "TANKN", var_top + 2.6, 0.6)
+    core.track("var", "TANKP", var_top + 2.6, PAIR_TRACK)
+    core.track("var", "TANKN", var_top + 2.6, PAIR_TRACK)
     width = var["right"] - var["left"]
     pitch = 1.3
     for sign, net in ((-1, "TANKP"), (1, "TANKN")):
         xs = [AXIS + sign * (2.0 + pitch * i) - (width if sign < 0 else 0) for i in range(count)]
         for vx in sorted(xs):
             ends = core.mos("varactor", vx, var_y, ("VTUNE", None, net), "var",
-                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True)
+                            extend=(pitch + 0.1, 0), stubs={"gate": [None]}, dummy=True, lift=VARACTOR_LIFT,
+                            cuts={"gate": (2, 2)}, neck=VARACTOR_NECK, heads=2)
         track_y = var_top + 2.6
-        core.squares("varactor", net, "poly", ((ends["gate_y"] - 0.15 - var_top) / 0.15 + 0.5) / count)
-        core.cuts("varactor", net, "pcont", count)
-        core.cuts("varactor", net, "via1", count)
+        rise = ends["gate_y"] - 0.15 - var_top
+        core.squares("varactor", net, "poly", gate_squares(SIZES["varactor"]["l"], rise, VARACTOR_NECK) / count)
+        core.cuts("varactor", net, "pcont", 2 * count)
+        core.cuts("varactor", net, "via1", count * ends["cuts"]["gate"])
         core.squares("varactor", net, "m2", (track_y - ends["gate_y"]) / 0.4 / count)
-        core.cuts("varactor", net, "via2", count)
-        arms = [abs(TANK_X[net] - min(xs)) / 0.6 / 3, abs(max(xs) + width - TANK_X[net]) / 0.6 / 3]
+        core.cuts("varactor", net, "via2", count * ends["cuts"]["gate"])
+
+        # Book the necks, the wider poly heads and the 2 by 2 stubs beyond the single-cut stub
+        head = 0.64 * 0.4 - 0.45 * 0.4
+        core.paths["varactor"]["aF"][net] += count * (
+            ((rise - 0.1) * (VARACTOR_NECK - SIZES["varactor"]["l"]) + head) * AREA_CAP["poly"]
+            + 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"]))
+        arms = [abs(TANK_X[net] - min(xs)) / PAIR_TRACK / 3, abs(max(xs) + width - TANK_X[net]) / PAIR_TRACK / 3]
+        core.area("varactor", net, "m3", min(xs), 0, max(xs) + width, PAIR_TRACK - 0.6)
         core.squares("varactor", net, "m3", arms[0] * arms[1] / (arms[0] + arms[1]))
 
     # Join the two sides' VTUNE bars across the axis and drop to the decap
@@ -549,7 +632,7 @@ def build(devices, geometry):
     core.rect("m4", AXIS - 0.2, vtune_y, AXIS + 0.2, bar_y)
     core.label("m1", "VTUNE", AXIS - 1.0, bar_y)
     for net in ("TANKP", "TANKN"):
-        landing = core.stack_array(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2", path="varactor", tank=net)
+        landing = core.stack_array(TANK_X[net], core.reach("var", net, TANK_X[net]), "m3", "tm2", path="varactor", tank=net, landing=LANDING)
         for cut, number in landing.items():
             core.cuts("varactor", net, cut, number)
 
@@ -574,17 +657,40 @@ def build(devices, geometry):
     width = s["right"] - s["left"]
     for bar_y, net, key in ((ends["bottom"] - 0.4 - SWITCH_BAR / 2, "TANKN", 0), (ends["top"] + 0.4 + SWITCH_BAR / 2,
                                                                                 "TANKP", 1)):
-        landing = core.stack_array(TANK_X[net], bar_y, "m1", "tm2", SWITCH_LANDING, "switch", net)
+        # Lift the bar to Metal3 through arrays of SWITCH_LANDING rows and its square in columns, beside the line
+        toward = 1 if net == "TANKP" else -1
+        rows, columns = SWITCH_LANDING, SWITCH_LANDING ** 2
+        length, tall = 0.29 + (columns - 1) * 0.41, max(SWITCH_BAR, 0.29 + (rows - 1) * 0.41)
+        near = TANK_X[net] - toward * (0.19 * 2 * SWITCH_LANDING + 0.22 * (2 * SWITCH_LANDING - 1) + 0.1) / 2
+        # Grow the pad away from the VSS bar below the switch and the GATE bar above it
+        inward = bar_y + toward * (SWITCH_BAR / 2 - tall)
+        pad = (min(near, near + toward * length), min(inward, inward + toward * tall),
+               max(near, near + toward * length), max(inward, inward + toward * tall))
+        for level in ("m1", "m2", "m3"):
+            core.rect(level, *pad)
+        lifted = {"via1": core.array("via1", *pad), "via2": core.array("via2", *pad)}
+
+        # Set the levels from Metal4 up 1.2 um toward the switch's middle, because the macro's GATE run on
+        # Metal5 passes 1 um above the TANKP landing
+        landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net,
+                                   landing=2 * SWITCH_LANDING, shift=toward * 1.2)
+        landing.update(lifted)
+        core.area("switch", net, "m1", pad[0], 0, pad[2], tall - SWITCH_BAR)
+        core.area("switch", net, "m2", *pad)
+        core.area("switch", net, "m3", *pad)
+        pad_middle = (pad[0] + pad[2]) / 2
         if net == "TANKN":
             # Merge the TANKN pads of the switch and the varactor track, to avoid a TopMetal notch
             track = core.tracks[("var", net)]["y"]
             for level in ("tm1", "tm2"):
-                core.rect(level, TANK_X[net] - 1.95, track, TANK_X[net] + 1.95, bar_y)
+                core.rect(level, TANK_X[net] - 2.31, track, TANK_X[net] + 2.31, bar_y)
+                core.area("switch", net, level, 0, track, 2 * 2.31 - 3.9, bar_y)
         loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if key == 0 else [2] * len(strips[1::2])
         core.cuts("switch", net, "cont", s["contacts"][key], strip_weight(loads))
         core.squares("switch", net, "m1", strip_weight(loads) * (2.0 / 0.16 / 3 + 0.6 / 0.16))
-        run = abs(TANK_X[net] - AXIS) - width / 2
+        run = abs(pad_middle - AXIS) - width / 2
         core.squares("switch", net, "m1", (run + width / 3) / SWITCH_BAR)
+        core.squares("switch", net, "m3", abs(pad_middle - TANK_X[net]) / tall)
         for cut, number in landing.items():
             core.cuts("switch", net, cut, number)
 
@@ -594,8 +700,8 @@ def build(devices, geometry):
     core.vss_bar(pair_y - 2.0)
     unit = g["pair_unit"]
     p_top = pair_y + unit["top"]
-    core.track("pair", "TANKP", p_top + 3.2, 0.6)
-    core.track("pair", "TANKN", p_top + 6.2, 0.6)
+    core.track("pair", "TANKP", p_top + 3.2, PAIR_TRACK)
+    core.track("pair", "TANKN", p_top + 6.2, PAIR_TRACK)
     groups = SIZES["pair"]["units"] // 2
     order = ["D"] + ["A", "B", "B", "A"] * groups + ["D"]
     unit_pitch = 2.2
@@ -606,7 +712,8 @@ def build(devices, geometry):
         ux = x0 + unit_pitch * i
         stubs = {} if kind == "D" else {"gate": [None], "top": [1.70]}
         ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.35), stubs=stubs,
-                        dummy=(kind == "D"), lift=0.8, cuts={"top": 2})
+                        dummy=(kind == "D"), lift=PAIR_LIFT, cuts={"top": (2, 2), "gate": (2, 2)}, neck=PAIR_NECK,
+                        flare=PAIR_FLARE, tiers=2)
         if kind != "D":
             stub_cuts, gate_y = ends["cuts"], ends["gate_y"]
 
@@ -626,8 +733,9 @@ def build(devices, geometry):
     span = (x0, x0 + unit_pitch * (len(order) - 1) + unit_w)
     for net in ("TANKP", "TANKN"):
         track_y = core.reach("pair", net, TANK_X[net])
-        landing = core.stack_array(TANK_X[net], track_y, "m3", "tm2", path="pair_drain", tank=net)
-        arms = [(TANK_X[net] - span[0]) / 0.6 / 3, (span[1] - TANK_X[net]) / 0.6 / 3]
+        landing = core.stack_array(TANK_X[net], track_y, "m3", "tm2", path="pair_drain", tank=net, landing=LANDING)
+        arms = [(TANK_X[net] - span[0]) / PAIR_TRACK / 3, (span[1] - TANK_X[net]) / PAIR_TRACK / 3]
+        core.area("pair_drain", net, "m3", span[0], 0, span[1], PAIR_TRACK - 0.6)
         for path in ("pair_drain", "pair_gate"):
             for cut, number in landing.items():
                 core.cuts(path, net, cut, number)
@@ -635,13 +743,23 @@ def build(devices, geometry):
         core.cuts("pair_drain", net, "cont", unit["contacts"][1], 1 / units)
         core.squares("pair_drain", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16 + 1.0 / 0.4) / units)
         core.cuts("pair_drain", net, "via1", stub_cuts["top"], 1 / units)
-        core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.7 / units)
+        core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.4 / units)
         core.cuts("pair_drain", net, "via2", stub_cuts["top"], 1 / units)
-        core.squares("pair_gate", net, "poly", ((gate_y - 0.15 - p_top) / 0.13 + 0.5) / fingers)
-        core.cuts("pair_gate", net, "pcont", fingers)
+        rise = gate_y - 0.15 - p_top
+        inner = gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK)
+        outer = gate_squares(SIZES["pair"]["l"], rise, max(PAIR_NECK, PAIR_NECK / 2 + SIZES["pair"]["l"] / 2 + PAIR_FLARE))
+        core.squares("pair_gate", net, "poly", 2 / (1 / inner + 1 / outer) / fingers)
+        core.paths["pair_gate"]["aF"][net] += fingers * (rise - 0.1) * (PAIR_NECK - SIZES["pair"]["l"]
+                                                                        + PAIR_FLARE / 2) * AREA_CAP["poly"]
+        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
+        core.cuts("pair_gate", net, "pcont", 2 * fingers)
         core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
         core.squares("pair_gate", net, "m2", (track_y - gate_y) / 0.4 / units)
         core.cuts("pair_gate", net, "via2", stub_cuts["gate"], 1 / units)
+        # Book the 2 by 2 stubs' area beyond the single-cut gate stub and the row of two drain cuts
+        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_drain"]["aF"][net] += units / 2 * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+                                                            - 0.3 * (track_y - p_top - 0.6) * AREA_CAP["m2"])
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
         core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
         core.squares("pair_source", net, "m1", (span[1] - span[0]) / 2 / 0.4 / 3)
