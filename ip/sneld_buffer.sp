@@ -2,29 +2,25 @@
 
 .subckt sneld_buffer TANKP TANKN BBIAS OUTP OUTN VDD VSS
 
-* tank coupling
-* The buffer was the largest fixed load after the pair. Together with the narrower
-* amplifiers, the smaller MIM takes 4 fF of differential capacitance and half the loss
-* off the tank, at about 0.77 of the tank swing on the gate.
-xcoupp TANKN GATEP cap_cmim w=9.4u l=9.4u                  ; 133 fF, 23 fF on the tank
-xcoupn TANKP GATEN cap_cmim w=9.4u l=9.4u                  ; as xcoupp
-xbiasp BBIAS GATEP VSS rppd w=0.5u l=7.5u b=0              ; 4 kohm, 1 ns gate time constant against the wake budget
-xbiasn BBIAS GATEN VSS rppd w=0.5u l=7.5u b=0              ; as xbiasp
+* differential pair on the tank
+* The gates sit on the tank at VDD, so no coupling MIM divides the swing and no bias
+* resistor has to settle on wake. The pair is switched hard by every locked tank swing,
+* so the tank sees about half the gate capacitance of the former common-source stage.
+xampp OUTP TANKN SOURCE VSS sg13_lv_nmos w=10u l=0.13u ng=4    ; 17.5 fF on each tank node for 374 mV at ss_hot, 2.5 um fingers for current per micron
+xampn OUTN TANKP SOURCE VSS sg13_lv_nmos w=10u l=0.13u ng=4    ; as xampp
 
-* common-source pair
-* The 1.55 um fingers draw about 12% more current per micron than the 0.75 um ones at the
-* same BBIAS, so the width went from 21 to 18.6 um to hold the current.
-xampp OUTP GATEP VSS VSS sg13_lv_nmos w=18.6u l=0.13u ng=12  ; 1.17 mA each side at rest, 12 wide fingers for short gate wiring
-xampn OUTN GATEN VSS VSS sg13_lv_nmos w=18.6u l=0.13u ng=12  ; as xampp
-
+* tail
+* BBIAS comes from the bias's diode of 0.75 um fingers at 56 uA/um. The pair's gate-source
+* voltage leaves the tail about 0.3 V at ss_hot, so it sits near the edge of saturation.
+xtail SOURCE BBIAS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=20    ; 2.2 mA at ss_hot, 3 um fingers; 0.33 uA asleep at ff_hot
 * neutralization
-* Cross caps near Cgd cancel the Miller conductance, which otherwise loads each tank node
-* with about 1.2 kohm.
-xneutp GATEP OUTN cap_cmim w=2.2u l=2.2u                   ; 7.3 fF, Cgd plus the drawn 3.3 fF gate-drain coupling
-xneutn GATEN OUTP cap_cmim w=2.2u l=2.2u                   ; as xneutp
+* Each cross cap carries the opposite tank's phase onto the output, so that the pair's
+* gate-drain capacitance no longer shows as loss on the tank.
+xneutp TANKN OUTN cap_cmim w=1.14u l=1.14u                     ; 2 fF, the kit's smallest MIM, near the pair's Cgd
+xneutn TANKP OUTP cap_cmim w=1.14u l=1.14u                     ; as xneutp
 
 * drain loads
-xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                  ; 360 ohm, the 27 um stage's gain at 0.78 of its current
-xloadn VDD OUTN VSS rppd w=4u l=5.15u b=0                  ; as xloadp
+xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                      ; 360 ohm, 0.4 V drop at ss_hot leaves the pair out of deep triode
+xloadn VDD OUTN VSS rppd w=4u l=5.15u b=0                      ; as xloadp
 
 .ends sneld_buffer

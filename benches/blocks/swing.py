@@ -57,7 +57,7 @@ cmixgaten mgn 0 30f
 xmixbiasp mgp mid 0 rppd w=1u l=19u b=0
 xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 
-.save v(mgp) v(mgn) i(vsupply) i(vtankp)
+.save v(mgp) v(mgn) i(vsupply) i(vtankp) i(vtankn)
 .options method=gear reltol=1e-4
 .control
 * driven swing at the mixer gates
@@ -76,12 +76,15 @@ let mixer_peak = 2*sqrt(sum_inphase^2 + sum_quadrature^2)/(stop - from)
 let supply_ma = -supply*1e3
 print mixer_peak supply_ma
 
-* load on one tank node, as capacitance and parallel resistance
+* load on each tank node, as capacitance and parallel resistance
 ac lin 1 {fout} {fout}
-let admittance = -i(vtankp)
-let tank_ff = imag(admittance)/(2*pi*{fout})*1e15
-let tank_kohm = 1/real(admittance)/1e3
-print tank_ff tank_kohm
+let admittance_p = -i(vtankp)
+let admittance_n = i(vtankn)
+let tankp_ff = imag(admittance_p)/(2*pi*{fout})*1e15
+let tankp_kohm = 1/real(admittance_p)/1e3
+let tankn_ff = imag(admittance_n)/(2*pi*{fout})*1e15
+let tankn_kohm = 1/real(admittance_n)/1e3
+print tankp_ff tankp_kohm tankn_ff tankn_kohm
 .endc
 .end
 """
@@ -124,11 +127,18 @@ def main():
     supply = re.search(r"^supply_ma\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
     if supply:
         print(f"swing: buffer and bias supply {float(supply.group(1)):.3f} mA")
-    for name, unit in (("tank_ff", "fF"), ("tank_kohm", "kohm")):
+    # Report each tank node's load, and the worse of the two as the figure
+    load = {}
+    for name in ("tankp_ff", "tankp_kohm", "tankn_ff", "tankn_kohm"):
         value = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
         if not value:
             raise SystemExit(f"swing: no {name} in {folder / 'ngspice.log'}")
-        print(f"{name} = {float(value.group(1)):.4g}")
+        load[name] = float(value.group(1))
+    for node in ("tankp", "tankn"):
+        print(f"swing: {node.upper()} load {load[node + '_ff']:.4g} fF, {load[node + '_kohm']:.4g} kohm "
+              f"at {options.corner}, {FOUT / 1e9:g} GHz")
+    print(f"tank_ff = {max(load['tankp_ff'], load['tankn_ff']):.4g}")
+    print(f"tank_kohm = {min(load['tankp_kohm'], load['tankn_kohm']):.4g}")
     print(f"swing_mv = {float(found[0]) * 1e3:.4g}")
 
 
