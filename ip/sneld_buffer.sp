@@ -16,8 +16,8 @@ xtail SOURCE BBIAS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=20    ; 2.2 mA at ss_ho
 * neutralization
 * Each cross cap carries the opposite tank's phase onto the output, so that the pair's
 * gate-drain capacitance no longer shows as loss on the tank.
-xneutp TANKN OUTN cap_cmim w=1.14u l=1.14u                     ; 2 fF, the kit's smallest MIM, near the pair's Cgd
-xneutn TANKP OUTP cap_cmim w=1.14u l=1.14u                     ; as xneutp
+xneutp TANKN OUTN cap_cmim w=1.15u l=1.15u                     ; 2 fF, just above the kit's 1.3 um2 least MIM area, near the pair's Cgd
+xneutn TANKP OUTP cap_cmim w=1.15u l=1.15u                     ; as xneutp
 
 * drain loads
 xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                      ; 360 ohm, 0.4 V drop at ss_hot leaves the pair out of deep triode

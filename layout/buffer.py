@@ -10,29 +10,33 @@ from core import OHMS, Core, db, measure, snap, strip_weight, um  # noqa: E402
 
 # Devices (um), from ip/sneld_buffer.sp
 DEVICES = {
-    "amp": ("nmos", {"w": 18.6, "l": 0.13, "ng": 12}),  # 12 fingers shorten the gate and drain bars
-    "dummy": ("nmos", {"w": 1.55, "l": 0.13, "ng": 1}),  # edge finger of the same width
-    "coupling": ("cmim", {"w": 9.4, "l": 9.4}),
-    "neutral": ("cmim", {"w": 2.2, "l": 2.2}),
-    "gate_res": ("rppd", {"w": 0.5, "l": 7.5, "b": 0}),
+    "amp": ("nmos", {"w": 10, "l": 0.13, "ng": 4}),
+    "dummy": ("nmos", {"w": 2.5, "l": 0.13, "ng": 1}),  # edge finger of the same width
+    "tail": ("nmos", {"w": 60, "l": 0.13, "ng": 20}),
+    "tail_dummy": ("nmos", {"w": 3, "l": 0.13, "ng": 1}),
+    "neutral": ("cmim", {"w": 1.15, "l": 1.15}),
     "load": ("rppd", {"w": 4, "l": 5.15, "b": 0}),
 }
 
 OUT = "build/layout/sneld_buffer.gds"
 AXIS = 28.0
-AMP_Y = 4.0
+TAIL_Y = 4.0
+AMP_Y = 10.3
 BAR = 0.8
 SIDES = {"P": -1, "N": 1}
 
-# Stubs and gate track
-# One gate riser at each device's outer end keeps the gate stub and track out of the drain
-# region. That cut the drawn gate-drain coupling from 3.3 to 2.2 fF.
-DRAIN_STUBS = 3
-STUB_CUTS = 2
+# Stubs, tank stack and BBIAS column
+# The tank stack sits under the core's tank line, so that the macro's stub to it stays short.
+DRAIN_STUBS = 1
+STUB_CUTS = 3
 GATE_CUTS = 3
 GATE_HALF = 0.25
 DUMMY_GAP = 0.6
-PATHS = ["tank", "gate", "drain", "source", "supply", "neutral"]
+POLY_WIDEN = 0.09
+STACK_X = 21.66
+BBIAS_X = 41.0
+EDGE = 13.3
+PATHS = ["tank", "drain", "source", "tail", "supply", "neutral"]
 
 
 # Make the kit's devices
@@ -101,129 +105,129 @@ class Buffer(Core):
 def build(devices, geometry):
     buf = Buffer(devices, geometry)
     g = geometry
-    amp, dummy = g["amp"], g["dummy"]
+    amp, dummy, tail, tail_dummy = g["amp"], g["dummy"], g["tail"], g["tail_dummy"]
 
-    # Amplifier row: dummy, ampp | axis | ampn, dummy
-    print("buffer: amplifier pair")
-    gap = 1.2
-    xs = {"P": AXIS - gap / 2 - amp["right"], "N": AXIS + gap / 2}
-    top = AMP_Y + amp["top"]
-    gate_y = top + 1.6
-    tracks = {"GATE": gate_y + 1.3, "OUTP": gate_y + 3.2, "OUTN": gate_y + 4.6}
-    buf.track("pair", "GATEP", tracks["GATE"], 2 * GATE_HALF)
-    buf.track("pair", "GATEN", tracks["GATE"], 2 * GATE_HALF)
-    buf.track("pair", "OUTP", tracks["OUTP"], 0.6)
-    buf.track("pair", "OUTN", tracks["OUTN"], 0.6)
-    span = amp["right"] - amp["left"]
-    pitch = span / DRAIN_STUBS
-    # Shift the drain stubs inward by 0.1 um to make room for the three-cut gate riser
-    drain_offsets = [snap(pitch * (k + 0.5) + 0.1) for k in range(DRAIN_STUBS)]
-    gate_offsets = [0.0]
-    ends, gates_at, riser_cuts = {}, {}, {}
-    for side, x in xs.items():
-        # Mirror the stubs so that both halves match
-        drains = drain_offsets if side == "P" else [span - d for d in drain_offsets[::-1]]
-        gates = gate_offsets if side == "P" else [span - d for d in gate_offsets[::-1]]
-        gates_at[side] = gates[0]
-        ends[side] = buf.mos("amp", x, AMP_Y, ("VSS", "OUT" + side, "GATE" + side), "pair", extend=(0.0, 0.0),
-                             stubs={"top": drains}, lift=0.2, bar=BAR, cuts={"top": STUB_CUTS})
+    # Tail row: dummy, tail, dummy, centred on the axis
+    print("buffer: tail")
+    xt = AXIS - tail["right"] / 2
+    tail_ends = buf.mos("tail", xt, TAIL_Y, ("VSS", "SOURCE", "BBIAS"), "tail", extend=(0.0, 0.0), stubs={},
+                        lift=0.2, bar=BAR)
+    posts = {}
+    for side, sign in SIDES.items():
+        dx = xt - DUMMY_GAP - tail_dummy["right"] if side == "P" else xt + tail["right"] + DUMMY_GAP
+        ends = buf.mos("tail_dummy", dx, TAIL_Y, ("VSS", None, "VSS"), "tail", extend=(0.3, 0.0), stubs={},
+                       dummy=True, lift=0.2, bar=BAR)
+        edge = dx + (tail_dummy["left"] if side == "P" else tail_dummy["right"])
+        buf.tie(ends, edge, sign)
+        posts[side] = edge + sign * 1.2
 
-        # Gate riser, three cuts wide with rows up its whole height, since its cuts led the tank path
-        riser_y = ends[side]["gate_y"]
-        half = (GATE_CUTS * 0.19 + (GATE_CUTS - 1) * 0.22 + 0.1) / 2
-        left, right = x + gates[0] - half, x + gates[0] + half
-        buf.rect("m1", left, riser_y - 0.2, right, riser_y + 0.6)
-        buf.rect("m2", left, riser_y - 0.2, right, tracks["GATE"] + GATE_HALF)
-        buf.rect("m3", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF)
-        riser_cuts[side] = (buf.array("via1", left, riser_y - 0.2, right, riser_y + 0.6),
-                            buf.array("via2", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF))
-        buf.reach("pair", "GATE" + side, left + 0.2)
-        buf.reach("pair", "GATE" + side, right - 0.2)
-
-        # Move the dummy out to clear the gate riser's Metal1 landing
-        dx = x - DUMMY_GAP - dummy["right"] if side == "P" else x + amp["right"] + DUMMY_GAP
-        dummy_ends = buf.mos("dummy", dx, AMP_Y, ("VSS", None, "VSS"), "pair", extend=(0.3, 0.0), stubs={},
-                             dummy=True, lift=0.2, bar=BAR)
-        buf.tie(dummy_ends, dx + (dummy["left"] if side == "P" else dummy["right"]), SIDES[side])
-    gate_line = ends["P"]["gate_y"]
-
-    # Source bar across both devices, doubled on Metal2 and tapped below
-    bar = (xs["P"] - 2.0, AMP_Y + amp["bottom"] - 0.4 - BAR, 2 * AXIS - xs["P"] + 2.0, AMP_Y + amp["bottom"] - 0.4)
+    # VSS bar under the tail, doubled on Metal2 and tapped below
+    bar = (EDGE + 0.5, TAIL_Y + tail["bottom"] - 0.4 - BAR, 2 * AXIS - EDGE - 0.5, TAIL_Y + tail["bottom"] - 0.4)
     buf.rect("m1", *bar)
-    source_cuts = buf.column(bar[0], bar[1], bar[2], bar[3], "m1", "m2")["via1"]
+    vss_cuts = buf.column(bar[0], bar[1], bar[2], bar[3], "m1", "m2")["via1"]
     tap_y = bar[1] - 1.6
     buf.rect("m1", bar[0], tap_y - 0.2, bar[2], bar[1])
     for tx in range(int(bar[0]) + 1, int(bar[2]), 4):
         buf.place("ptap", tx, tap_y - 0.5)
     buf.label("m2", "VSS", AXIS, (bar[1] + bar[3]) / 2)
 
-    # Upper zone: coupling MIM, gate resistor, load, neutralisation MIM per side
-    print("buffer: MIMs and resistors")
+    # Tail drain up to the pair's source bar on a Metal2 plate over the tail's gate strap
+    drain_bar = (xt + 0.5, TAIL_Y + tail["top"] + 0.4, xt + tail["right"] - 1.2, TAIL_Y + tail["top"] + 0.4 + BAR)
+    tail_drain_cuts = buf.array("via1", *drain_bar)
+    source_bar = (xt + 0.5, AMP_Y + amp["bottom"] - 0.4 - BAR, xt + tail["right"] - 1.2, AMP_Y + amp["bottom"] - 0.4)
+    buf.rect("m2", drain_bar[0], drain_bar[1], drain_bar[2], source_bar[3])
+    buf.label("m2", "SOURCE", AXIS, (drain_bar[3] + source_bar[1]) / 2)
+
+    # Tail gate strap out to the BBIAS column at the N side's outer edge
+    gate_y = tail_ends["gate_y"]
+    gate_end = xt + tail["right"] - 0.45
+    buf.rect("m1", gate_end - 0.25, gate_y - 0.15, gate_end + 0.25, gate_y + 0.15)
+    bbias_cuts = {"via1": buf.array("via1", gate_end - 0.25, gate_y - 0.15, gate_end + 0.25, gate_y + 0.15)}
+    buf.rect("m2", gate_end - 0.25, gate_y - 0.2, BBIAS_X + 0.5, gate_y + 0.2)
+    bbias_cuts.update(buf.column(BBIAS_X - 0.5, gate_y - 0.2, BBIAS_X + 0.5, gate_y + 0.3, "m2", "m4"))
+
+    # Pair row: dummy, ampp | axis | ampn, dummy
+    print("buffer: pair")
+    gap = 1.2
+    xs = {"P": AXIS - gap / 2 - amp["right"], "N": AXIS + gap / 2}
+    top = AMP_Y + amp["top"]
+    riser_top = top + 1.6
+    tracks = {"GATE": riser_top + 1.3, "OUTP": riser_top + 3.2, "OUTN": riser_top + 4.6}
+    buf.track("pair", "TANKN", tracks["GATE"], 2 * GATE_HALF)
+    buf.track("pair", "TANKP", tracks["GATE"], 2 * GATE_HALF)
+    buf.track("pair", "OUTP", tracks["OUTP"], 0.6)
+    buf.track("pair", "OUTN", tracks["OUTN"], 0.6)
+    span = amp["right"] - amp["left"]
+    # One three-cut drain stub, shifted inward to clear the gate riser
+    drain_offsets = [snap(span / 2 + 0.25)]
+    ends, riser_cuts, risers = {}, {}, {}
+    gates = {"P": "TANKN", "N": "TANKP"}
+    for side, x in xs.items():
+        drains = drain_offsets if side == "P" else [span - d for d in drain_offsets[::-1]]
+        riser_x = x if side == "P" else x + span
+        ends[side] = buf.mos("amp", x, AMP_Y, ("SOURCE", "OUT" + side, gates[side]), "pair", extend=(0.0, 0.0),
+                             stubs={"top": drains}, lift=0.2, bar=BAR, cuts={"top": STUB_CUTS})
+
+        # Widen each finger's poly between the active and the gate strap, which leads the tank path
+        riser_y = ends[side]["gate_y"]
+        for finger in amp["fingers"]:
+            buf.rect("poly", x + finger[0] - POLY_WIDEN, top + 0.2, x + finger[2] + POLY_WIDEN, riser_y - 0.15)
+
+        # Gate riser at the device's outer end, three cuts wide with rows up its height
+        half = (GATE_CUTS * 0.19 + (GATE_CUTS - 1) * 0.22 + 0.1) / 2
+        left, right = riser_x - half, riser_x + half
+        buf.rect("m1", left, riser_y - 0.2, right, riser_y + 0.6)
+        buf.rect("m2", left, riser_y - 0.2, right, tracks["GATE"] + GATE_HALF)
+        buf.rect("m3", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF)
+        riser_cuts[side] = (buf.array("via1", left, riser_y - 0.2, right, riser_y + 0.6),
+                            buf.array("via2", left, riser_y + 0.7, right, tracks["GATE"] + GATE_HALF))
+        risers[side] = riser_x
+        buf.reach("pair", gates[side], left + 0.2)
+        buf.reach("pair", gates[side], right - 0.2)
+
+        # Dummy tied to the tail dummy's VSS post
+        dx = x - DUMMY_GAP - dummy["right"] if side == "P" else x + amp["right"] + DUMMY_GAP
+        dummy_ends = buf.mos("dummy", dx, AMP_Y, ("VSS", None, "VSS"), "pair", extend=(0.3, 0.0), stubs={},
+                             dummy=True, lift=0.2, bar=BAR)
+        edge = dx + (dummy["left"] if side == "P" else dummy["right"])
+        buf.tie(dummy_ends, edge, SIDES[side])
+        post, sign = posts[side], SIDES[side]
+        dummy_bar_y = AMP_Y + dummy["bottom"] - 0.4 - BAR / 2
+        buf.rect("m1", post, TAIL_Y + tail["top"], post + sign * 0.3, dummy_bar_y + 0.2)
+        buf.rect("m1", post, dummy_bar_y - 0.2, edge + sign * 1.2, dummy_bar_y + 0.2)
+
+    # Source bar across both devices, doubled on Metal2
+    buf.rect("m1", xs["P"] + amp["strips"][0][0], source_bar[1], xs["N"] + amp["strips"][-1][2], source_bar[3])
+    source_cuts = buf.array("via1", xs["P"] + amp["strips"][0][0], source_bar[1], xs["N"] + amp["strips"][-1][2],
+                            source_bar[3])
+
+    # Upper zone: load and neutralisation MIM per side
+    print("buffer: tank stacks, loads and MIMs")
     zone_y = tracks["OUTN"] + 2.5
-    coupling, neutral, gate_res, load = (DEVICES[name][1] for name in ("coupling", "neutral", "gate_res", "load"))
+    neutral, load = DEVICES["neutral"][1], DEVICES["load"][1]
     neutral_x = AXIS - 3.0 - neutral["w"]
-    # Land the load's strap on the first two drain stubs, so that the metal merges without a notch
-    load_x = xs["P"] + drain_offsets[0] - 0.555 + 0.1
-    res_x = load_x - 2.0 - gate_res["w"]
-    coupling_x = res_x - 3.4 - coupling["w"]
-    left_edge = coupling_x - 2.2
+    load_x = AXIS - 1.0 - load["w"]
     load_y = zone_y + 0.9
-    # Hang the gate resistor just above the gate track, to keep the gate node's Metal2 short
-    res_y = tracks["GATE"] + GATE_HALF + 0.9
-    # Drop the coupling MIM so that its plate tab lands on the gate track, with no strap
-    coupling_y = tracks["GATE"] - 1.8
-    # Sit the neutralisation MIM just above the output tracks, to shorten its drop to the gate
     neutral_y = tracks["OUTN"] + 1.0
     vdd_y = load_y + load["l"] + 1.6
-    bbias_y = res_y + gate_res["l"] + 1.5
-    top_y = max(vdd_y, bbias_y) + 1.5
+    bbias_y = vdd_y
+    top_y = vdd_y + 2.0
     buf.track("top", "BBIAS", bbias_y, 0.6)
 
     for side, sign in SIDES.items():
         other = "N" if side == "P" else "P"
-        out, gate = "OUT" + side, "GATE" + side
+        out, gate = "OUT" + side, gates[side]
 
         def mx(x, width=0.0):
             return x if side == "P" else 2 * AXIS - x - width
 
-        # Coupling MIM, bottom plate on the gate side
-        buf.place("coupling", mx(coupling_x, coupling["w"]), coupling_y)
-        plate = (coupling_x + coupling["w"] + 0.6, tracks["GATE"] - 0.8, coupling_x + coupling["w"] + 3.0,
-                 tracks["GATE"] + 0.8)
-        buf.hrect(side, "m5", coupling_x + coupling["w"] - 0.2, plate[1], plate[2], plate[3])
-        plate_cuts = buf.column(min(mx(plate[0]), mx(plate[2])), plate[1], max(mx(plate[0]), mx(plate[2])), plate[3],
-                                "m3", "m5")
-        track_cuts, plate_cuts = plate_cuts["via3"], plate_cuts["via4"]
-        buf.reach("pair", gate, mx(plate[0]))
-        buf.reach("pair", gate, mx(plate[2]))
-
-        # Tank port on TopMetal2 over the top plate
-        tank = "TANKN" if side == "P" else "TANKP"
-        centre = (mx(coupling_x + coupling["w"] / 2), coupling_y + coupling["l"] / 2)
+        # Tank stack from the gate track up to a TopMetal2 pad
+        sx = mx(STACK_X)
+        tank_stack = buf.stack_array(sx, tracks["GATE"], "m3", "tm2", 3)
+        buf.reach("pair", gate, sx - 0.555)
+        buf.reach("pair", gate, sx + 0.555)
         pad = 3.86
-        buf.rect("tm2", centre[0] - pad / 2, centre[1] - pad / 2, centre[0] + pad / 2, centre[1] + pad / 2)
-        tank_cuts = buf.array("topvia2", centre[0] - pad / 2, centre[1] - pad / 2, centre[0] + pad / 2,
-                              centre[1] + pad / 2)
-        buf.label("tm2", tank, *centre)
-        top_cuts = 49
-
-        # Gate bias resistor from BBIAS down to the gate track
-        rx = mx(res_x, gate_res["w"])
-        buf.place("gate_res", rx, res_y)
-        low = (rx, res_y - 0.43, rx + gate_res["w"], res_y - 0.13)
-        buf.rect("m2", rx - 0.1, tracks["GATE"] - GATE_HALF, rx + gate_res["w"] + 0.1, low[3] + 0.05)
-        gate_low = buf.array("via1", rx - 0.1, low[1] - 0.05, rx + gate_res["w"] + 0.1, low[3] + 0.05)
-        buf.rect("m1", rx - 0.1, low[1] - 0.05, rx + gate_res["w"] + 0.1, low[3] + 0.05)
-        gate_track = buf.array("via2", rx - 0.1, tracks["GATE"] - GATE_HALF, rx + gate_res["w"] + 0.1, tracks["GATE"] + GATE_HALF)
-        buf.reach("pair", gate, rx - 0.1)
-        buf.reach("pair", gate, rx + gate_res["w"] + 0.1)
-        high_y = res_y + gate_res["l"] + 0.13
-        buf.rect("m1", rx - 0.1, high_y - 0.05, rx + gate_res["w"] + 0.1, high_y + 0.35)
-        buf.rect("m2", rx - 0.1, high_y - 0.05, rx + gate_res["w"] + 0.1, bbias_y + 0.3)
-        buf.array("via1", rx - 0.1, high_y - 0.05, rx + gate_res["w"] + 0.1, high_y + 0.35)
-        buf.array("via2", rx - 0.1, bbias_y - 0.3, rx + gate_res["w"] + 0.1, bbias_y + 0.3)
-        buf.reach("top", "BBIAS", rx - 0.1)
-        buf.reach("top", "BBIAS", rx + gate_res["w"] + 0.1)
+        buf.label("tm2", gate, sx, tracks["GATE"])
 
         # Drain load from the output track up to the VDD rail
         lx = mx(load_x, load["w"])
@@ -232,8 +236,8 @@ def build(devices, geometry):
         buf.rect("m1", *end)
         buf.rect("m2", end[0], tracks[out] - 0.5, end[2], end[3])
         load_low = buf.array("via1", *end)
-        half = (STUB_CUTS * 0.19 + (STUB_CUTS - 1) * 0.22 + 0.1) / 2
-        clear = (mx(xs["P"] + drain_offsets[0] + half + 0.3), mx(xs["P"] + drain_offsets[1] - half - 0.3))
+        stub_edge = xs["P"] + drain_offsets[0] - (STUB_CUTS * 0.19 + (STUB_CUTS - 1) * 0.22 + 0.1) / 2 - 0.3
+        clear = (mx(load_x - 0.1), mx(stub_edge))
         load_track = buf.array("via2", min(clear), tracks[out] - 0.3, max(clear), tracks[out] + 0.3)
         buf.reach("pair", out, end[0])
         buf.reach("pair", out, end[2])
@@ -243,26 +247,21 @@ def build(devices, geometry):
         load_high = buf.array("via1", *head)
         load_rail = buf.array("via2", head[0], vdd_y - 0.5, head[2], vdd_y + 0.5)
 
-        # Neutralisation MIM: top plate to its own gate, bottom plate across the axis
+        # Neutralisation MIM: top plate to its own tank stack, bottom plate across the axis
         nx = mx(neutral_x, neutral["w"])
         buf.place("neutral", nx, neutral_y)
-        # Top plate: TopMetal1 out to a stack beside the plate, then Metal4 down to the gate track
-        stack_x = neutral_x - 2.2
-        buf.hrect(side, "tm1", stack_x, neutral_y + 0.155, neutral_x + neutral["w"] - 0.345,
-                  neutral_y + neutral["l"] - 0.155)
-        neutral_stack = buf.stack_array(mx(stack_x), neutral_y + 0.975, "m4", "tm1", 3)
-        buf.hrect(side, "m4", stack_x - 0.555, tracks["GATE"] - GATE_HALF, stack_x + 0.555, neutral_y + 0.975)
-        neutral_gate = buf.array("via3", mx(stack_x) - 0.555, tracks["GATE"] - GATE_HALF, mx(stack_x) + 0.555,
-                                 tracks["GATE"] + GATE_HALF)
-        buf.reach("pair", gate, mx(stack_x) - 0.555)
-        buf.reach("pair", gate, mx(stack_x) + 0.555)
+        middle = neutral_y + neutral["l"] / 2
+        # TopMetal1 needs 1.64 um, wider than the smallest MIM, so the strip covers the plate
+        buf.hrect(side, "tm1", STACK_X, middle - 0.82, neutral_x + neutral["w"] + 0.25, middle + 0.82)
+        neutral_stack = buf.stack_array(sx, middle, "m4", "tm1", 3)
+        buf.hrect(side, "m4", STACK_X - 0.555, tracks["GATE"], STACK_X + 0.555, middle)
         # Bottom plate: Metal5 toward the axis, then Metal4 down to the far output track
         drop_x = AXIS - 0.9
-        buf.hrect(side, "m5", neutral_x + neutral["w"], neutral_y + 0.2, drop_x + 0.55, neutral_y + 1.75)
-        neutral_plate = buf.column(min(mx(drop_x - 0.55), mx(drop_x + 0.55)), neutral_y + 0.2,
-                                   max(mx(drop_x - 0.55), mx(drop_x + 0.55)), neutral_y + 1.75, "m4", "m5")["via4"]
+        buf.hrect(side, "m5", neutral_x + neutral["w"], neutral_y - 0.4, drop_x + 0.55, neutral_y + 1.54)
+        neutral_plate = buf.column(min(mx(drop_x - 0.55), mx(drop_x + 0.55)), neutral_y - 0.4,
+                                   max(mx(drop_x - 0.55), mx(drop_x + 0.55)), neutral_y + 1.54, "m4", "m5")["via4"]
         far = tracks["OUT" + other]
-        buf.hrect(side, "m4", drop_x - 0.55, far - 0.5, drop_x + 0.55, neutral_y + 1.75)
+        buf.hrect(side, "m4", drop_x - 0.55, far - 0.5, drop_x + 0.55, neutral_y - 0.4)
         neutral_out = buf.array("via3", min(mx(drop_x - 0.55), mx(drop_x + 0.55)), far - 0.3,
                                 max(mx(drop_x - 0.55), mx(drop_x + 0.55)), far + 0.3)
         buf.reach("pair", "OUT" + other, mx(drop_x - 0.55))
@@ -270,22 +269,24 @@ def build(devices, geometry):
 
         # Book this side's paths
         book(buf, side, ends[side], tracks, {
-            "tank_cuts": tank_cuts, "top_cuts": top_cuts, "plate_cuts": plate_cuts, "track_cuts": track_cuts,
-            "gate_reach": abs(mx(plate[2]) - (xs[side] + (gates_at[side]))),
+            "tank_stack": tank_stack, "gate_reach": abs(sx - risers[side]), "pad": pad,
             "load_low": load_low, "load_track": load_track, "load_high": load_high,
             "load_reach": abs(mx(load_x + load["w"] / 2) - (xs[side] + span / 2)),
-            "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": gate_line, "neutral_stack": neutral_stack,
-            "neutral_gate": neutral_gate, "neutral_plate": neutral_plate, "neutral_out": neutral_out,
-            "source_cuts": source_cuts, "riser_cuts": riser_cuts[side], "pad": pad, "gate_low": gate_low, "gate_track": gate_track,
+            "supply_run": vdd_y - head[1], "load_rail": load_rail, "gate_line": ends[side]["gate_y"],
+            "neutral_stack": neutral_stack, "neutral_plate": neutral_plate, "neutral_out": neutral_out,
+            "source_cuts": source_cuts, "tail_drain_cuts": tail_drain_cuts, "vss_cuts": vss_cuts,
+            "riser_cuts": riser_cuts[side],
         })
 
-    # VDD rail between the loads on Metal3, clear of the gate resistors' straps
+    # VDD rail between the loads on Metal3, BBIAS beside it at the N side's edge
     vdd = (load_x - 0.1, vdd_y - 0.5, 2 * AXIS - load_x + 0.1, vdd_y + 0.5)
     buf.rect("m3", *vdd)
     buf.label("m3", "VDD", AXIS, vdd_y)
-    bbias = buf.tracks[("top", "BBIAS")]
-    buf.reach("top", "BBIAS", AXIS)
-    buf.label("m3", "BBIAS", AXIS, bbias["y"])
+    buf.reach("top", "BBIAS", BBIAS_X - 1.5)
+    buf.reach("top", "BBIAS", BBIAS_X + 0.3)
+    bbias_cuts["top"] = buf.column(BBIAS_X - 0.5, bbias_y - 0.3, BBIAS_X + 0.5, bbias_y + 0.3, "m3", "m4")["via3"]
+    buf.rect("m4", BBIAS_X - 0.5, gate_y - 0.2, BBIAS_X + 0.5, bbias_y + 0.3)
+    buf.label("m3", "BBIAS", BBIAS_X - 0.5, bbias_y)
     for side in SIDES:
         track = buf.tracks[("pair", "OUT" + side)]
         x = min(track["xs"]) if side == "P" else max(track["xs"])
@@ -297,25 +298,24 @@ def build(devices, geometry):
         track = buf.tracks[("pair", "OUT" + side)]
         buf.area("drain", side, "m3", min(track["xs"]) - 0.2, 0, max(track["xs"]) + 0.2, track["width"])
         buf.area("drain", side, "m2", 0, 0, 1.11 * DRAIN_STUBS, track["y"] - top - 0.4)
+    buf.bbias_cuts = bbias_cuts
     return buf, top_y
 
 
 def book(buf, side, ends, tracks, drawn):
     """Book each path's series resistance on one side, at typical and high values."""
     g = buf.geometry
-    amp = g["amp"]
+    amp, tail = g["amp"], g["tail"]
     strips = amp["strips"]
     span = amp["right"] - amp["left"]
     fingers = len(amp["fingers"])
     source_loads = [1] + [2] * (len(strips[0::2]) - 2) + [1]
     drain_loads = [2] * len(strips[1::2])
 
-    # Tank port to the gate: TopVia2, the cap's own TopVia1, plate stack, track, riser, poly
-    buf.cuts("tank", side, "topvia2", drawn["tank_cuts"])
-    buf.cuts("tank", side, "topvia1", drawn["top_cuts"])
+    # Tank pad to the gates: stack, track, riser, bar and poly
+    for cut, count in drawn["tank_stack"].items():
+        buf.cuts("tank", side, cut, count)
     buf.area("tank", side, "tm2", 0, 0, drawn["pad"], drawn["pad"])
-    buf.cuts("tank", side, "via4", drawn["plate_cuts"])
-    buf.cuts("tank", side, "via3", drawn["track_cuts"])
     buf.squares("tank", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
     buf.cuts("tank", side, "via2", drawn["riser_cuts"][1])
     buf.squares("tank", side, "m2", 0.5)
@@ -323,41 +323,43 @@ def book(buf, side, ends, tracks, drawn):
     # The bar is fed from one end, so it counts a third of its length
     buf.squares("tank", side, "m1", span / 0.3 / 3)
     buf.cuts("tank", side, "pcont", fingers)
-    buf.squares("tank", side, "poly", ((drawn["gate_line"] - 0.15 - (AMP_Y + amp["top"])) / 0.13 + 0.5) / fingers)
-
-    # Gate track to the bias resistor's lower end
-    buf.cuts("gate", side, "via2", drawn["gate_track"])
-    buf.cuts("gate", side, "via1", drawn["gate_low"])
-    buf.squares("gate", side, "m3", drawn["gate_reach"] / (2 * GATE_HALF))
+    widened = drawn["gate_line"] - 0.15 - (AMP_Y + amp["top"] + 0.2)
+    buf.squares("tank", side, "poly", (0.2 / 0.13 + widened / (0.13 + 2 * POLY_WIDEN) + 0.5) / fingers)
 
     # Drain strips to the load's lower end
     buf.cuts("drain", side, "cont", amp["contacts"][1], strip_weight(drain_loads))
     buf.squares("drain", side, "m1", strip_weight(drain_loads) * (amp["top"] / 0.16 / 3 + 0.6 / 0.16))
-    buf.squares("drain", side, "m1", span / DRAIN_STUBS / 4 / BAR)
+    buf.squares("drain", side, "m1", span / 4 / BAR)
     buf.cuts("drain", side, "via1", DRAIN_STUBS * STUB_CUTS)
     buf.squares("drain", side, "m2", (tracks["OUT" + side] - ends["top"] - 0.8) / 1.11 / DRAIN_STUBS)
     buf.cuts("drain", side, "via2", DRAIN_STUBS * STUB_CUTS)
-    buf.squares("drain", side, "m3", drawn["load_reach"] / 1.0)
+    buf.squares("drain", side, "m3", drawn["load_reach"] / 0.6)
     buf.cuts("drain", side, "via2", drawn["load_track"])
     buf.squares("drain", side, "m2", 2.0 / 4.2)
     buf.cuts("drain", side, "via1", drawn["load_low"])
 
-    # Source strips to the VSS label on the doubled bar
+    # Pair sources to the tail's drain through the shared bar and plate
     buf.cuts("source", side, "cont", amp["contacts"][0], strip_weight(source_loads))
     buf.squares("source", side, "m1", strip_weight(source_loads) * (amp["top"] / 0.16 / 3 + 0.6 / 0.16))
     buf.cuts("source", side, "via1", drawn["source_cuts"] // 2)
-    buf.squares("source", side, "m2", (span / 2 + 0.6) / BAR / 2)
+    buf.squares("source", side, "m2", 2.0 / (tail["right"] - 1.7))
+    buf.cuts("source", side, "via1", drawn["tail_drain_cuts"] // 2)
+
+    # Tail sources to the VSS label, each side's half of the tail
+    tail_sources = len(tail["strips"][0::2])
+    buf.cuts("tail", side, "cont", tail["contacts"][0] * tail_sources // 2)
+    buf.cuts("tail", side, "via1", drawn["vss_cuts"] // 2)
+    buf.squares("tail", side, "m2", (tail["right"] / 4) / BAR / 2)
 
     # Load's upper end to the VDD rail
     buf.cuts("supply", side, "via1", drawn["load_high"])
     buf.squares("supply", side, "m2", drawn["supply_run"] / 4.2)
     buf.cuts("supply", side, "via2", drawn["load_rail"])
-    buf.squares("supply", side, "m3", (AXIS - 4.0) / 1.0 / 2)
+    buf.squares("supply", side, "m3", 3.0 / 1.0 / 2)
 
-    # Neutralisation: gate stack, Metal4 drop, plate stack, drop to the far output
+    # Neutralisation: plate stack to the tank stack, plate column, drop to the far output
     for cut, count in drawn["neutral_stack"].items():
         buf.cuts("neutral", side, cut, count)
-    buf.cuts("neutral", side, "via3", drawn["neutral_gate"])
     buf.cuts("neutral", side, "via4", drawn["neutral_plate"])
     buf.cuts("neutral", side, "via3", drawn["neutral_out"])
 
