@@ -34,7 +34,7 @@ GATE_HALF = 0.25
 DUMMY_GAP = 0.6
 POLY_WIDEN = 0.09
 STACK_X = 21.66
-BBIAS_X = 41.0
+BBIAS_X = 39.3
 EDGE = 13.3
 PATHS = ["tank", "drain", "source", "tail", "supply", "neutral"]
 
@@ -282,8 +282,8 @@ def build(devices, geometry):
     vdd = (load_x - 0.1, vdd_y - 0.5, 2 * AXIS - load_x + 0.1, vdd_y + 0.5)
     buf.rect("m3", *vdd)
     buf.label("m3", "VDD", AXIS, vdd_y)
-    buf.reach("top", "BBIAS", BBIAS_X - 1.5)
-    buf.reach("top", "BBIAS", BBIAS_X + 0.3)
+    buf.reach("top", "BBIAS", BBIAS_X - 0.3)
+    buf.reach("top", "BBIAS", 2 * AXIS - EDGE - 0.7)
     bbias_cuts["top"] = buf.column(BBIAS_X - 0.5, bbias_y - 0.3, BBIAS_X + 0.5, bbias_y + 0.3, "m3", "m4")["via3"]
     buf.rect("m4", BBIAS_X - 0.5, gate_y - 0.2, BBIAS_X + 0.5, bbias_y + 0.3)
     buf.label("m3", "BBIAS", BBIAS_X - 0.5, bbias_y)
