@@ -26,7 +26,7 @@ BAR = 0.8
 SIDES = {"P": -1, "N": 1}
 
 # Stubs, tank stack and BBIAS column
-# The tank stack sits under the core's tank line, so that the macro's stub to it stays short.
+# The tank stack sits beside the core's tank line, so that the macro's stub to it stays short.
 DRAIN_STUBS = 1
 STUB_CUTS = 3
 GATE_CUTS = 3
