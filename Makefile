@@ -41,7 +41,7 @@ antenna: layout-sneld
 	$(PYTHON) layout/antenna.py
 
 extract: layout-sneld
-	signoff extract signoff/core.toml
+	signoff extract signoff/core.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
 	signoff extract signoff/bias.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_bias.spice build/extracted/sneld_bias_fingers.spice

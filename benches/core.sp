@@ -49,7 +49,7 @@ inoise xdut.tankp xdut.tankn dc 0 trrandom(2 5p 0 {noise_sigma} 0)
 
 * probes
 .save v(vdd) v(vtune) v(outp) v(outn) i(vsupply)
-.save v(xdut.xdrawn.gate) v(xdut.tankp) v(xdut.tankn) v(xdut.xdrawn.tail) v(xdut.xdrawn.xbuffer.gatep) v(xdut.xdrawn.xbuffer.gaten)
+.save v(xdut.xdrawn.gate) v(xdut.tankp) v(xdut.tankn) v(xdut.xdrawn.tail) v(xdut.xdrawn.xbuffer.source)
 .save v(xdut.xdrawn.xcore.xtuning_p0) v(xdut.xdrawn.xcore.xtuning_n0) v(xdut.xdrawn.xcore.xtuning_g0)
 .save v(xdut.xdrawn.xcore.xtuning_p1a) v(xdut.xdrawn.xcore.xtuning_n1a) v(xdut.xdrawn.xcore.xtuning_p1b)
 .save v(xdut.xdrawn.xcore.xtuning_n1b) v(xdut.xdrawn.xcore.xtuning_g1)

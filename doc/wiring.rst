@@ -57,8 +57,57 @@ resistor's name without its leading R. The MIM, the bias resistor and the
 extracted capacitance of a bank unit stay on the unit's own net, outside the
 resistor.
 
-Making the copy
----------------
+Wiring in sign-off
+------------------
+
+The core, lock and start-up testbenches take ``--wiring typ`` or ``--wiring
+high``. The testbench then copies the netlist that sign-off gives it into its
+run folder, puts the path table's resistors into the copy's ``sneld_core``
+(every other cell stays as it was given), and simulates the copy. The code
+lives in ``sneld/wires.py``. ``layout/core.py`` stamps the table with a hash of
+the GDS that it booked, so a table that is missing, or that was written for
+another layout, stops the run with an error instead of giving a figure. The
+extraction that sign-off makes stays capacitance-only.
+
+Three project rows run on the wired copy with the high values at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Configuration
+     - Testbench
+     - Limit
+   * - ``core_swing_wired``
+     - ``signoff/core.toml``
+     - ``core_wired`` (``benches/core.py --wiring high``), bands 0 and 3
+     - at least 400 mV
+   * - ``startup_ratio``
+     - ``signoff/core.toml``
+     - ``startup`` (``benches/startup.py --wiring high``), bands 0 to 3
+     - at least 1, goal 1.5
+   * - ``output_swing_wired``
+     - ``signoff/sneld.toml``
+     - ``lock_wired`` (``benches/lock.py --wiring high``), 38.5 and 43.5 GHz
+     - at least 300 mV at the mixer gates
+
+Start-up ratio
+--------------
+
+The start-up testbench (``benches/startup.sp``) holds the macro at its
+operating point with VTUNE at VDD/2, drives one ampere of AC current into
+TANKP and out of TANKN, and sweeps 15 to 26 GHz twice. The second sweep opens
+the pair's source resistors of the wired copy, so the pair carries no current
+and every other block stays where it was. The ratio is the pair's negative
+conductance over the loss with the pair off, both read at the frequency where
+the running tank's susceptance crosses zero (``sneld/startup.py``). A ratio
+below 1 means that the core cannot start from noise. A ratio of 1.5 is the
+goal, because the wiring and the coil's loss rise with temperature and the
+swing settles where the large-signal conductance has fallen to the loss.
+
+Making the copy by hand
+-----------------------
 
 ``make layout`` writes each path's resistance per side, typical and high, to
 ``build/layout/sneld_core_paths.json`` and prints it. Run ``make extract``

@@ -16,7 +16,7 @@ def stress_pairs(plot):
     """Terminal pairs of every thin-oxide device of the core and buffer."""
     v = {name: vector(plot, f"v({name})") for name in (
         "xdut.tankp", "xdut.tankn", "xdut.xdrawn.tail", "xdut.xdrawn.gate", "vtune",
-        "xdut.xdrawn.xbuffer.gatep", "xdut.xdrawn.xbuffer.gaten", "outp", "outn")}
+        "xdut.xdrawn.xbuffer.source", "outp", "outn")}
     ground = np.zeros_like(v["vtune"])
     tp, tn = v["xdut.tankp"], v["xdut.tankn"]
     pairs = [
@@ -24,11 +24,13 @@ def stress_pairs(plot):
         ("pair gate-drain", tp, tn),
         ("switch gate-source", v["xdut.xdrawn.gate"], tn), ("switch gate-drain", v["xdut.xdrawn.gate"], tp),
         ("varactor gate-channel", tp, v["vtune"]), ("varactor gate-channel", tn, v["vtune"]),
-        ("buffer gate-drain", v["xdut.xdrawn.xbuffer.gatep"], v["outp"]),
-        ("buffer gate-drain", v["xdut.xdrawn.xbuffer.gaten"], v["outn"]),
-        ("buffer drain-source", v["outp"], ground), ("buffer drain-source", v["outn"], ground),
-        ("buffer gate-source", v["xdut.xdrawn.xbuffer.gatep"], ground),
-        ("buffer gate-source", v["xdut.xdrawn.xbuffer.gaten"], ground),
+        # The buffer's pair takes its gates straight from the tank, over a common source
+        ("buffer gate-drain", tn, v["outp"]), ("buffer gate-drain", tp, v["outn"]),
+        ("buffer gate-source", tn, v["xdut.xdrawn.xbuffer.source"]),
+        ("buffer gate-source", tp, v["xdut.xdrawn.xbuffer.source"]),
+        ("buffer drain-source", v["outp"], v["xdut.xdrawn.xbuffer.source"]),
+        ("buffer drain-source", v["outn"], v["xdut.xdrawn.xbuffer.source"]),
+        ("buffer tail drain-source", v["xdut.xdrawn.xbuffer.source"], ground),
     ]
     # The whole drawn extraction names the band 1 twins' nodes by place only, so they drop out there
     bank = {}
