@@ -471,3 +471,46 @@ stopped at 212.7 mV on the gate against 200 mV, more than the 5% that the
 gate amplitude moves more across the range. A scaled EMF is now a sweep that
 no row judges, so the testbench skips the gate check for it and reports the
 gate amplitude at the centre. At the recorded EMF the check is unchanged.
+
+Start-up with wiring
+--------------------
+
+**A merged netlist given to the core's own extraction.** Once
+``signoff/core.toml`` named the merged netlist as the core's extraction,
+``signoff extract signoff/core.toml`` copied that file instead of writing
+Magic's netlist, so ``make extract`` merged an already merged netlist and
+stopped on its first device line (and in a clean build the file did not exist
+yet). The configuration now takes the merged netlist from the variable
+``fingers``, which ``make extract`` empties, as the bias's configuration does.
+
+**Buffer probes after the buffer's redesign.** Once the buffer's pair took its
+gates straight from the tank, the core and lock testbenches stopped on a
+missing vector ``xbuffer.gatep``, which they saved for the stress figure. The
+stress list now pairs the tank nodes with the buffer's outputs and its common
+source (``v(xdut.xdrawn.xbuffer.source)``).
+
+**Shared cut arrays changed other cells.** Larger landing arrays drawn by the
+core's ``stack_array`` also changed the buffer, which imports the core's
+drawing class, and the buffer's LVS failed. The larger arrays are now asked
+for by the core alone (``landing=``), and the other cells draw what they drew
+before.
+
+**GATE shorted to TANKP in the drawn part.** The switch's enlarged Metal5
+landing pad touched the macro's GATE run on Metal5, 1 um above the TANKP
+landing. The switch's landings from Metal4 up now sit 1.2 um toward the
+switch.
+
+**The planted switch fault no longer caught.** With the larger switch landing,
+``tests/faults/switch_single_cut.patch`` took the switch to 10.7 ohm, under the
+recorded best of 12.2 ohm, so ``tests/test_paths.py`` would have passed it.
+``SWITCH_LANDING`` now sets the whole switch landing, and with the patch the
+switch reads 38 ohm and the test fails.
+
+**Wider tail units against the band-3 limit.** Tail unit fingers of 4 um gave
+4.156 mA in band 3 at ``ff_hot`` against the bias row's 4.1 mA, because the
+wider tail comes closer to its full ratio at that corner's 0.5 V drain. The
+units stop at 3 um. Wider units also raise the sleep current, from 1.714 to
+1.906 uA at 3 um.
+
+**Buffer MIM under the least area.** A 1.14 um neutralisation MIM failed MIM.f
+(1.2996 um2 against the kit's 1.30 um2). It is 1.15 um.
