@@ -37,6 +37,7 @@ REF_UNITS, OUT_UNITS = 4, 22
 SWITCH_BAR = 0.8
 SWITCH_CUTS = 3
 PATHS = ["tail", "trim"]
+ANTENNA = 0.78
 
 
 # Make the kit's devices
@@ -46,6 +47,7 @@ def make_devices():
     params = {name: (kind, {"w": um(w), "l": um(l), "ng": str(ng)}) for name, (kind, w, l, ng) in DEVICES.items()}
     params["ptap"] = ("ptap1", {"w": "1u", "l": "1u"})
     params["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
+    params["antenna"] = ("dantenna", {"w": um(ANTENNA), "l": um(ANTENNA)})
     geometry = {}
     for name, (kind, values) in params.items():
         print(f"bias: PCell {kind} {values}")
@@ -83,6 +85,15 @@ class Bias(Core):
             self.place("ptap", tx - 0.5, y - 0.5)
         self.via("m1", VSS_X, y)
         self.vss_points.append(y)
+
+    # Antenna diode just above a gate bar, joined to it on Metal1
+    def antenna(self, ends):
+        middle, gate_y = ends["ends"]["gate"]
+        x, y = middle - ANTENNA / 2, gate_y + 0.3
+        self.place("antenna", x, y)
+        # Widen the PCell's Metal1 by 0.05 um on each side, which M1.c1 needs around its contacts
+        self.rect("m1", x + 0.09, y + 0.09, x + ANTENNA - 0.09, y + ANTENNA - 0.09)
+        self.rect("m1", middle - 0.2, gate_y, middle + 0.2, y + 0.4)
 
     # Double a finished track on Metal4
     def double(self, row, net):
@@ -230,9 +241,14 @@ def build(devices, geometry):
         ("tdrvp", ("VDD", "ENT", "ENTB")),
         ("poff", ("VDD", "PGATE", "EN")),
     ]
+    # Protect the gate-only pin nets at their first gate, since the macro feeds them on long Metal4 lines
+    protect = ["EN", "B1", "B0"]
     x = array_x
     for name, nets in nmos:
-        bias.mos(name, x, logic_y, nets, "logic", extend=(0.7, 1.0))
+        ends = bias.mos(name, x, logic_y, nets, "logic", extend=(0.7, 1.0))
+        if nets[2] in protect:
+            protect.remove(nets[2])
+            bias.antenna(ends)
         x += g[name]["right"] + 2.6
     bias.vss_bar(logic_y - 2.0, x0=VSS_X - 0.5, x1=x - 2.0, taps=(array_x, (array_x + x) / 2, x - 3.0))
     well_x = x + 1.0
