@@ -62,6 +62,7 @@ unit: layout
 	$(PYTHON) -m pytest -q tests
 
 test: unit extract
+	$(PYTHON) layout/antenna.py
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml

@@ -28,8 +28,8 @@ xtrim TD3 IBIAS VSS VSS sg13_lv_nmos w=72u l=0.5u ng=24        ; 24 units, 12x, 
 * Cut at the drain, the tail's source stays grounded and its gate line stays at its bias,
 * so the current is back within 50 ps of EN. A cut at the source lets the source float up
 * while asleep, and closing it pulls the gate line 0.2 V down through Cgs (3.5 ns to 82%).
-xtsw TAIL ENI TD VSS sg13_lv_nmos w=120u l=0.13u ng=40         ; 17 ohm, 49 mV at ss_hot; 160 um of cuts leak about 1.1 uA at ff_hot, asleep
-xtsw3 TAIL ENT TD3 VSS sg13_lv_nmos w=40u l=0.13u ng=10        ; a third of xtsw for a third of its current, the same drop
+xtsw TAIL ENI TD VSS sg13_lv_nmos w=108u l=0.13u ng=36         ; 19 ohm, about 55 mV at ss_hot; 144 um of cuts leak about 0.9 uA at ff_hot, asleep
+xtsw3 TAIL ENT TD3 VSS sg13_lv_nmos w=36u l=0.13u ng=12       ; a third of xtsw for a third of its current, the same drop
 
 * band-3 trim
 * Band 3 has the least capacitance and so the largest tank resistance and swing. At -40 C

@@ -12,8 +12,8 @@ from core import OHMS, Core, db, measure, strip_weight, um  # noqa: E402
 DEVICES = {
     "unit_n": ("nmos", 3, 0.5, 1),
     "unit_p": ("pmos", 4, 0.5, 1),
-    "tsw": ("nmos", 120, 0.13, 40),
-    "tsw3": ("nmos", 40, 0.13, 10),
+    "tsw": ("nmos", 108, 0.13, 36),
+    "tsw3": ("nmos", 36, 0.13, 12),
     "invp": ("pmos", 2, 0.13, 1),
     "invn": ("nmos", 1, 0.13, 1),
     "drvp": ("pmos", 16, 0.13, 8),
