@@ -33,7 +33,7 @@ xsteady ibiassteady vdd 0 0 tailsteady bbiassteady vddsteady 0 sneld_bias
 xbuffer vdd vdd bbias outp outn vddbuffer 0 sneld_buffer
 
 * probes
-.save v(bbias) v(xbias.tgate) v(ibias) i(vtail) i(vbiasvdd) i(vbufvdd) v(xbuffer.gatep)
+.save v(bbias) v(xbias.tgate) v(ibias) i(vtail) i(vbiasvdd) i(vbufvdd) v(xbuffer.source)
 .save i(vtailsteady) v(xsteady.tgate) v(ibiassteady) v(bbiassteady) i(vsteady)
 
 * control
@@ -55,10 +55,10 @@ tran 1p 24n
 let itail = -i(vtail)
 meas tran tail_final avg itail from=20n to=24n
 meas tran bbias_final avg v(bbias) from=20n to=24n
-meas tran gate_final avg v(xbuffer.gatep) from=20n to=24n
+meas tran gate_final avg v(xbuffer.source) from=20n to=24n
 let tail_error = abs(itail/tail_final - 1)
 let bbias_error = abs(v(bbias)/bbias_final - 1)
-let gate_error = abs(v(xbuffer.gatep)/gate_final - 1)
+let gate_error = abs(v(xbuffer.source)/gate_final - 1)
 meas tran tail_settled when tail_error=0.02 cross=last
 meas tran bbias_settled when bbias_error=0.02 cross=last
 meas tran gate_settled when gate_error=0.02 cross=last

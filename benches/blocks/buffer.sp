@@ -34,7 +34,7 @@ xmixbiasp mgp mid 0 rppd w=1u l=19u b=0
 xmixbiasn mgn mid 0 rppd w=1u l=19u b=0
 
 * probes
-.save v(mgp) v(mgn) v(outp) v(outn) v(xbuffer.gatep) v(tankn) i(vbufvdd) i(vtankp)
+.save v(mgp) v(mgn) v(outp) v(outn) v(xbuffer.source) v(tankn) i(vbufvdd) i(vtankp)
 
 * control
 .csparam fout={fout}
@@ -63,10 +63,9 @@ meas tran sum_quadrature integ quadrature from=$&from to=$&stop
 let mixer_peak = 2*sqrt(sum_inphase^2 + sum_quadrature^2)/window
 print mixer_peak
 meas tran supply avg i(vbufvdd) from=$&from to=$&stop
-let gate_drain = v(xbuffer.gatep) - v(outp)
-let drain_gate = v(outp) - v(xbuffer.gatep)
-let coupling = v(tankn) - v(xbuffer.gatep)
-meas tran gate_max max v(xbuffer.gatep) from=$&from to=$&stop
+let gate_drain = v(tankn) - v(outp)
+let drain_gate = v(outp) - v(tankn)
+meas tran gate_max max v(tankn) from=$&from to=$&stop
 meas tran drain_max max v(outp) from=$&from to=$&stop
 meas tran drain_min min v(outp) from=$&from to=$&stop
 meas tran gate_drain_max max gate_drain from=$&from to=$&stop

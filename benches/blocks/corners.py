@@ -44,11 +44,11 @@ def main():
             print(f"  tail {v['tail_final'] * 1e3:.3f} mA, with ripple {v['tail_ripple'] * 1e3:.3f} mA, "
                   f"at 0.3/0.4/0.5/0.6 V {v['tail_0v3'] * 1e3:.3f}/{v['tail_0v4'] * 1e3:.3f}/"
                   f"{v['tail_0v5'] * 1e3:.3f}/{v['tail_0v6'] * 1e3:.3f} mA")
-            print(f"  BBIAS {v['bbias_final']:.3f} V, buffer gate {v['gate_final']:.3f} V, "
+            print(f"  BBIAS {v['bbias_final']:.3f} V, buffer source {v['gate_final']:.3f} V, "
                   f"reference branch {(v['reference_vdd'] + spice.corner(corner)['params']['iref']) * 1e6:.0f} uA")
             print(f"  settled to 2% after EN: tail {(v['tail_settled'] - 2e-9) * 1e9:.2f} ns, "
                   f"BBIAS {(v['bbias_settled'] - 2e-9) * 1e9:.2f} ns, "
-                  f"buffer gate {(v['gate_settled'] - 2e-9) * 1e9:.2f} ns")
+                  f"buffer source {(v['gate_settled'] - 2e-9) * 1e9:.2f} ns")
             print(f"  ripple pp: tail gate {v['tgate_pp'] * 1e3:.2f} mV, diode {v['ibias_pp'] * 1e3:.2f} mV, "
                   f"BBIAS {v['bbias_pp'] * 1e3:.3f} mV", flush=True)
         print("running power-down at ff_hot", flush=True)
