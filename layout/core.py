@@ -53,6 +53,7 @@ BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
 SWITCH_BAR = 0.8
 SWITCH_LANDING = 3
+SOURCE_STRAP = 1.4
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
@@ -728,6 +729,11 @@ def build(devices, geometry):
             core.rect("m1", post, bar_y - 0.2, post + side * 0.3, gate_y + 0.15)
             core.rect("m1", middle, bar_y - 0.2, post, bar_y + 0.2)
     core.label("m1", "TAIL", AXIS, pair_y + unit["bottom"] - 0.6)
+
+    # Strap the source bus on Metal2 down toward the VSS bar, with a row of Via1 cuts along it
+    bus_y = pair_y + unit["bottom"] - 0.6
+    core.rect("m2", x0 - unit_pitch, bus_y + 0.2 - SOURCE_STRAP, x0 + unit_pitch * (len(order) - 1) + unit_w, bus_y + 0.2)
+    core.array("via1", x0 - unit_pitch, bus_y - 0.2, x0 + unit_pitch * (len(order) - 1) + unit_w, bus_y + 0.2)
     fingers = SIZES["pair"]["ng"]
     units = SIZES["pair"]["units"]
     span = (x0, x0 + unit_pitch * (len(order) - 1) + unit_w)
@@ -762,7 +768,9 @@ def build(devices, geometry):
                                                             - 0.3 * (track_y - p_top - 0.6) * AREA_CAP["m2"])
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
         core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
-        core.squares("pair_source", net, "m1", (span[1] - span[0]) / 2 / 0.4 / 3)
+        bus = (span[1] - span[0]) / 2 / 3
+        core.series("pair_source", net, f"{bus / 0.4:.2f} sq m1 and {bus / SOURCE_STRAP:.2f} sq m2",
+                    [1 / (0.4 / bus / m1 + SOURCE_STRAP / bus / m2) for m1, m2 in zip(OHMS["m1"], OHMS["m2"])])
 
     # Tank lines and coil pads on TopMetal2
     print("core: tank lines")
