@@ -54,6 +54,7 @@ OUT = "build/layout/sneld_core.gds"
 SWITCH_BAR = 0.8
 SWITCH_LANDING = 3
 SOURCE_STRAP = 1.4
+BANK_LANDING = 8
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
@@ -493,12 +494,12 @@ def build(devices, geometry):
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
-        # Rise from each bar's end through full Via1 and Via2 arrays, the TANKP pad 0.25 um above the VSS bar
+        # Rise from each bar's end through full Via1 and Via2 arrays the switch's height, 0.25 um above the VSS bar
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
-            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, low_top - 1.15 + RISER[1]),
-            "n": (last + 0.2, high_bottom, last + 0.2 + RISER[0], high_bottom + RISER[1]),
+            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, high_bottom + BANK_BAR),
+            "n": (last + 0.2, low_top - 1.15, last + 0.2 + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)
@@ -530,7 +531,7 @@ def build(devices, geometry):
             inner_edge = plate_edge - sign * (cap_w + 1.2)
             near_x = inner_edge - sign * 0.6
             core.rect("m5", inner_edge + sign * 0.5, net_y - 1.0, near_x - sign * 1.0, net_y + 1.0)
-            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=LANDING)
+            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=BANK_LANDING)
             core.reach(row, side, near_x)
             core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
