@@ -46,6 +46,7 @@ PAIR_LIFT = 0.8
 PAIR_TRACK = 0.7
 PAIR_NECK = 0.25
 PAIR_FLARE = 0.4
+PAIR_FLARES = 2
 VARACTOR_NECK = 0.45
 VARACTOR_LIFT = -0.8
 GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
@@ -358,7 +359,7 @@ class Core:
 
     # MOS device with its source, drain and gate bars
     def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0,
-            bar=0.4, cuts=None, neck=None, heads=1, flare=0.0, tiers=1):
+            bar=0.4, cuts=None, neck=None, heads=1, flare=0.0, tiers=1, flares=1):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
@@ -386,6 +387,9 @@ class Core:
         # Widen the first finger's neck outward only, since the drain bar covers the others
         if flare:
             self.rect("poly", fingers[0][0] - flare, fingers[0][3] - 0.08, fingers[0][2], gate_y - 0.15)
+        # Widen the last finger's neck outward too where asked, under the drain bar's end
+        if flare and flares > 1:
+            self.rect("poly", fingers[-1][0], fingers[-1][3] - 0.08, fingers[-1][2] + flare, gate_y - 0.15)
         offsets = [0.0] if heads == 1 else [-0.17, 0.17]
         reach = 0.15 if heads == 1 else 0.32 - (fingers[0][2] - fingers[0][0]) / 2
         rise = 0.34 * (tiers - 1)
@@ -715,7 +719,7 @@ def build(devices, geometry):
         stubs = {} if kind == "D" else {"gate": [None], "top": [1.70]}
         ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.35), stubs=stubs,
                         dummy=(kind == "D"), lift=PAIR_LIFT, cuts={"top": (2, 2), "gate": (2, 2)}, neck=PAIR_NECK,
-                        flare=PAIR_FLARE, tiers=2)
+                        flare=PAIR_FLARE, tiers=2, flares=PAIR_FLARES)
         if kind != "D":
             stub_cuts, gate_y = ends["cuts"], ends["gate_y"]
 
@@ -753,11 +757,11 @@ def build(devices, geometry):
         core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.4 / units)
         core.cuts("pair_drain", net, "via2", stub_cuts["top"], 1 / units)
         rise = gate_y - 0.15 - p_top
-        inner = gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK)
         outer = gate_squares(SIZES["pair"]["l"], rise, max(PAIR_NECK, PAIR_NECK / 2 + SIZES["pair"]["l"] / 2 + PAIR_FLARE))
+        inner = outer if PAIR_FLARES > 1 else gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK)
         core.squares("pair_gate", net, "poly", 2 / (1 / inner + 1 / outer) / fingers)
         core.paths["pair_gate"]["aF"][net] += fingers * (rise - 0.1) * (PAIR_NECK - SIZES["pair"]["l"]
-                                                                        + PAIR_FLARE / 2) * AREA_CAP["poly"]
+                                                                        + PAIR_FLARE * PAIR_FLARES / 2) * AREA_CAP["poly"]
         core.paths["pair_gate"]["aF"][net] += units / 2 * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
         core.cuts("pair_gate", net, "pcont", 2 * fingers)
         core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
