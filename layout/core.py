@@ -762,14 +762,14 @@ def build(devices, geometry):
         core.squares("pair_gate", net, "poly", 2 / (1 / inner + 1 / outer) / fingers)
         core.paths["pair_gate"]["aF"][net] += fingers * (rise - 0.1) * (PAIR_NECK - SIZES["pair"]["l"]
                                                                         + PAIR_FLARE * PAIR_FLARES / 2) * AREA_CAP["poly"]
-        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
+        core.paths["pair_gate"]["aF"][net] += units * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
         core.cuts("pair_gate", net, "pcont", 2 * fingers)
         core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
         core.squares("pair_gate", net, "m2", (track_y - gate_y) / 0.4 / units)
         core.cuts("pair_gate", net, "via2", stub_cuts["gate"], 1 / units)
         # Book the 2 by 2 stubs' area beyond the single-cut gate stub and the row of two drain cuts
-        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
-        core.paths["pair_drain"]["aF"][net] += units / 2 * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_gate"]["aF"][net] += units * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_drain"]["aF"][net] += units * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
                                                             - 0.3 * (track_y - p_top - 0.6) * AREA_CAP["m2"])
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
         core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
