@@ -56,6 +56,7 @@ SWITCH_BAR = 0.8
 SWITCH_LANDING = 3
 SOURCE_STRAP = 1.4
 BANK_LANDING = 8
+BANK_TRACK = 2.0
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
@@ -492,18 +493,20 @@ def build(devices, geometry):
         row = f"lane{lane}"
         core.vss_bar(lane_y - 2.0)
         net_y = lane_y + sw["top"] + 2.0
-        core.track(row, "p", net_y, 1.0)
-        core.track(row, "n", net_y, 1.0)
+        # Widen the plate tracks downward only, clear of the band gate's track above them
+        core.track(row, "p", net_y + 0.5 - BANK_TRACK / 2, BANK_TRACK)
+        core.track(row, "n", net_y + 0.5 - BANK_TRACK / 2, BANK_TRACK)
         core.track(row, band_net, net_y + 1.2)
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
         # Rise from each bar's end through full Via1 and Via2 arrays the switch's height, 0.25 um above the VSS bar
+        # and 0.25 um from the TANKN side's last strip, since they run side by side over 1 um
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
             "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, high_bottom + BANK_BAR),
-            "n": (last + 0.2, low_top - 1.15, last + 0.2 + RISER[0], high_bottom + RISER[1]),
+            "n": (last + 0.25, low_top - 1.15, last + 0.25 + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)
@@ -565,6 +568,7 @@ def build(devices, geometry):
             width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
             core.area("bank", tank, "m1", 0, 0, width + 0.9, BANK_BAR - 0.4)
             core.area("bank", tank, "tm2", *tab)
+            core.area("bank", tank, "m3", near_x, 0, (box[0] + box[2]) / 2, BANK_TRACK - 1.0)
             if lane == 0:
                 strips = [s for s in g["bank_switch"]["strips"]]
                 loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
@@ -574,7 +578,7 @@ def build(devices, geometry):
                 for cut, number in plate_cuts.items():
                     core.cuts("bank", tank, cut, number)
                 run = abs(near_x - (box[0] + box[2]) / 2)
-                core.squares("bank", tank, "m3", run / 1.0)
+                core.squares("bank", tank, "m3", run / BANK_TRACK)
                 core.squares("bank", tank, "m3", (rise + riser_h / 2) / riser_w)
                 core.cuts("bank", tank, "via2", riser_cuts[side][1])
                 core.cuts("bank", tank, "via1", riser_cuts[side][0])
