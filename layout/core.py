@@ -518,8 +518,8 @@ def build(devices, geometry):
             # Bank MIM, top plate up to the tank line
             cap_left = cap_x1 - cap_w if sign < 0 else 2 * AXIS - cap_x1
             core.place("bank_cap", cap_left, net_y - cap_l / 2)
-            # Tab over the whole top plate out to the line, under TopMetal2, for a row of TopVia2
-            inner = 0.485
+            # Tab over the whole top plate out to the line, under TopMetal2, for two rows of TopVia2
+            inner = 0.44
             far = cap_left + inner if sign < 0 else cap_left + cap_w - inner
             tab = (far, net_y - cap_l / 2 + inner, TANK_X[tank] - sign * 1.0, net_y + cap_l / 2 - inner)
             tab = (min(tab[0], tab[2]), tab[1], max(tab[0], tab[2]), tab[3])
