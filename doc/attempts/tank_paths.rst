@@ -67,6 +67,47 @@ of the drawn core with the other cells as schematics.
      - 0.3 lower on the switch, drain, gate and varactor paths
      - 29.0 fF (12.4 fF TANKP to TANKN)
      - not kept: 296 mV at 12 ns against 273 mV, for 0.5 fF
+   * - 7
+     - Attempt 4 with the bias's 3 um unit fingers, as the reference for attempts 8 to 13
+     - switch 5.3, bank 5.5, varactor 4.9, pair gate 8.5, drain 5.0, source 2.1
+     - 28.5 fF (12.2 fF TANKP to TANKN)
+     - 370.0 mV with the table's high values, settled in 30 ns
+   * - 8 (kept)
+     - A Metal2 strap 1.4 um wide under the pair's source bus, joined to it by a row of Via1 cuts
+     - source 0.7
+     - 28.5 fF (12.2 fF TANKP to TANKN)
+     - 402.4 mV
+   * - 9 (kept)
+     - Each bank riser runs the switch's height, with 60 Via1 and 60 Via2 cuts on the TANKP side and
+       72 on the TANKN side, and each plate drops through 48 Via3 and 48 Via4 cuts
+     - bank 4.0
+     - 28.6 fF (12.2 fF TANKP to TANKN)
+     - 427.4 mV
+   * - 10
+     - Attempt 9 with each bank tab 2 um past the tank line, for four TopVia2 cuts instead of three
+     - bank 3.8
+     - 29.1 fF (12.2 fF TANKP to TANKN)
+     - not kept: 426.1 mV and 40 MHz lower, against 427.4 mV
+   * - 11 (kept)
+     - Attempt 9 with both fingers' gate necks widened outward on every pair unit
+     - pair gate 7.6
+     - 29.3 fF (12.8 fF TANKP to TANKN)
+     - 430.9 mV
+   * - 12
+     - Attempt 11 with 2 by 3 Via1 and Via2 arrays on the pair's gate stubs
+     - pair gate 7.0
+     - 30.1 fF (13.5 fF TANKP to TANKN)
+     - not kept: 431.2 mV, inside the last 2 ns of settling, for 0.7 fF and 40 MHz
+   * - 13 (kept)
+     - Attempt 11 with the bank's plate tracks 2 um wide instead of 1 um
+     - bank 3.7
+     - 29.3 fF (12.8 fF TANKP to TANKN)
+     - 434.0 mV
+   * - 14 (kept)
+     - Attempt 13 with each bank tab 0.09 um taller, for two rows of three TopVia2 cuts
+     - switch 5.3, bank 3.4, varactor 4.9, pair gate 7.6, drain 5.0, source 0.7
+     - 29.4 fF (12.8 fF TANKP to TANKN)
+     - 439.5 mV with the table's high values, settled in 30 ns
 
 Adding the second attempt's extra capacitance piece by piece to the released
 extraction (``core`` testbench at ``ss_hot``, band 0) shows where the swing
@@ -84,6 +125,16 @@ at ``ff_hot`` runs 0.32 GHz lower (21.22 to 20.90 GHz, ``core`` testbench, no wi
 remaining parts are the pair's poly necks (3.5 ohm), the switch's Metal1 bars (1.3 ohm), the Via1 to
 Via4 arrays (0.7 to 0.8 ohm a level) and the few TopVia2 cuts on the landings and the bank tabs. The
 wired swing still misses 400 mV, so every budget but the sources' stays missed.
+
+Attempts 7 to 14 take the largest costs per ohm first, and each row's swing is
+the wired ``core`` testbench at ``ss_hot``, band 0, with the table's high values
+and a 30 ns run. The source strap and the bank's cuts and tracks cost almost no
+tank capacitance, because the source bus and the bank's bottom plates are not
+tank nodes. The pair's gate necks add 0.6 fF from TANKP to TANKN and still
+gain 3.5 mV. Arrays that sit beside the other tank node, such as wider gate
+stubs and a longer bank tab, lose more to capacitance than they gain. The
+wired swing now meets 400 mV at band 0, but each path's resistance still
+misses its budget in ohm.
 
 So the budgets cannot be met without first giving the core more swing at
 ``ss_hot``: the arrays that meet them add 15 to 50 fF, which the capacitance-only
