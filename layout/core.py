@@ -41,6 +41,9 @@ TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
 BANK_BAR = 0.8
 RISER = (2.4, 1.98)
+BANK_LANDING = 8
+BANK_TRACK = 2.0
+SOURCE_STRAP = 1.4
 LANDING = 6
 PAIR_LIFT = 0.8
 PAIR_TRACK = 0.7
@@ -54,9 +57,6 @@ BIAS_STRAP_OFFSET = {"bias0": 0.9, "bias1": 1.7}
 OUT = "build/layout/sneld_core.gds"
 SWITCH_BAR = 0.8
 SWITCH_LANDING = 3
-SOURCE_STRAP = 1.4
-BANK_LANDING = 8
-BANK_TRACK = 2.0
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
