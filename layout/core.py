@@ -568,7 +568,8 @@ def build(devices, geometry):
             width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
             core.area("bank", tank, "m1", 0, 0, width + 0.9, BANK_BAR - 0.4)
             core.area("bank", tank, "tm2", *tab)
-            core.area("bank", tank, "m3", near_x, 0, (box[0] + box[2]) / 2, BANK_TRACK - 1.0)
+            xs = core.tracks[(row, side)]["xs"]
+            core.area("bank", tank, "m3", min(xs) - 0.2, 0, max(xs) + 0.2, BANK_TRACK - 1.0)
             if lane == 0:
                 strips = [s for s in g["bank_switch"]["strips"]]
                 loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
