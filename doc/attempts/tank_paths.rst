@@ -105,9 +105,14 @@ of the drawn core with the other cells as schematics.
      - 434.0 mV
    * - 14 (kept)
      - Attempt 13 with each bank tab 0.09 um taller, for two rows of three TopVia2 cuts
-     - switch 5.3, bank 3.4, varactor 4.9, pair gate 7.6, drain 5.0, source 0.7
+     - bank 3.4
      - 29.4 fF (12.8 fF TANKP to TANKN)
-     - 439.5 mV with the table's high values, settled in 30 ns
+     - 439.5 mV
+   * - 15 (kept)
+     - Attempt 14 with 80 Via3 and 80 Via4 cuts under each bank plate's drop
+     - switch 5.3, bank 3.1, varactor 4.9, pair gate 7.6, drain 5.0, source 0.7
+     - 29.4 fF (12.8 fF TANKP to TANKN)
+     - 443.2 mV with the table's high values, settled in 30 ns
 
 Adding the second attempt's extra capacitance piece by piece to the released
 extraction (``core`` testbench at ``ss_hot``, band 0) shows where the swing
@@ -126,15 +131,16 @@ remaining parts are the pair's poly necks (3.5 ohm), the switch's Metal1 bars (1
 Via4 arrays (0.7 to 0.8 ohm a level) and the few TopVia2 cuts on the landings and the bank tabs. The
 wired swing still misses 400 mV, so every budget but the sources' stays missed.
 
-Attempts 7 to 14 take the largest costs per ohm first, and each row's swing is
+Attempts 7 to 15 take the largest costs per ohm first, and each row's swing is
 the wired ``core`` testbench at ``ss_hot``, band 0, with the table's high values
 and a 30 ns run. The source strap and the bank's cuts and tracks cost almost no
 tank capacitance, because the source bus and the bank's bottom plates are not
 tank nodes. The pair's gate necks add 0.6 fF from TANKP to TANKN and still
-gain 3.5 mV. Arrays that sit beside the other tank node, such as wider gate
-stubs and a longer bank tab, lose more to capacitance than they gain. The
-wired swing now meets 400 mV at band 0, but each path's resistance still
-misses its budget in ohm.
+gain 3.5 mV. Arrays that sit beside another swinging node lose more to
+capacitance than they gain, such as wider gate stubs beside the drain stubs,
+and a bank tab run past the line over the plate's drop. The wired swing now
+meets 400 mV at band 0, but every path but the sources' still misses its
+budget in ohm.
 
 So the budgets cannot be met without first giving the core more swing at
 ``ss_hot``: the arrays that meet them add 15 to 50 fF, which the capacitance-only
