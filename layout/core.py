@@ -41,11 +41,15 @@ TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
 BANK_BAR = 0.8
 RISER = (2.4, 1.98)
+BANK_LANDING = 10
+BANK_TRACK = 2.0
+SOURCE_STRAP = 1.4
 LANDING = 6
 PAIR_LIFT = 0.8
 PAIR_TRACK = 0.7
 PAIR_NECK = 0.25
 PAIR_FLARE = 0.4
+PAIR_FLARES = 2
 VARACTOR_NECK = 0.45
 VARACTOR_LIFT = -0.8
 GATE_STRAP_X = {"g0": AXIS - 3.0, "g1": AXIS - 2.0}
@@ -356,7 +360,7 @@ class Core:
 
     # MOS device with its source, drain and gate bars
     def mos(self, name, x, y, nets, row, extend=(0.7, 0.7), stubs=None, dummy=False, lift=0.0,
-            bar=0.4, cuts=None, neck=None, heads=1, flare=0.0, tiers=1):
+            bar=0.4, cuts=None, neck=None, heads=1, flare=0.0, tiers=1, flares=1):
         g = self.geometry[name]
         self.place(name, x, y)
         bottom, top = y + g["bottom"], y + g["top"]
@@ -384,6 +388,9 @@ class Core:
         # Widen the first finger's neck outward only, since the drain bar covers the others
         if flare:
             self.rect("poly", fingers[0][0] - flare, fingers[0][3] - 0.08, fingers[0][2], gate_y - 0.15)
+        # Widen the last finger's neck outward too where asked, under the drain bar's end
+        if flare and flares > 1:
+            self.rect("poly", fingers[-1][0], fingers[-1][3] - 0.08, fingers[-1][2] + flare, gate_y - 0.15)
         offsets = [0.0] if heads == 1 else [-0.17, 0.17]
         reach = 0.15 if heads == 1 else 0.32 - (fingers[0][2] - fingers[0][0]) / 2
         rise = 0.34 * (tiers - 1)
@@ -486,18 +493,20 @@ def build(devices, geometry):
         row = f"lane{lane}"
         core.vss_bar(lane_y - 2.0)
         net_y = lane_y + sw["top"] + 2.0
-        core.track(row, "p", net_y, 1.0)
-        core.track(row, "n", net_y, 1.0)
+        # Widen the plate tracks downward only, clear of the band gate's track above them
+        core.track(row, "p", net_y + 0.5 - BANK_TRACK / 2, BANK_TRACK)
+        core.track(row, "n", net_y + 0.5 - BANK_TRACK / 2, BANK_TRACK)
         core.track(row, band_net, net_y + 1.2)
         ends = core.mos("bank_switch", sw_x, lane_y, ("p", "n", band_net), row, extend=(0.9, 0.9),
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
-        # Rise from each bar's end through full Via1 and Via2 arrays, the TANKP pad 0.25 um above the VSS bar
+        # Rise from each bar's end through full Via1 and Via2 arrays the switch's height, 0.25 um above the VSS bar
+        # and 0.25 um from the TANKN side's last strip, since they run side by side over 1 um
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
-            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, low_top - 1.15 + RISER[1]),
-            "n": (last + 0.2, high_bottom, last + 0.2 + RISER[0], high_bottom + RISER[1]),
+            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, high_bottom + BANK_BAR),
+            "n": (last + 0.25, low_top - 1.15, last + 0.25 + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)
@@ -509,8 +518,8 @@ def build(devices, geometry):
             # Bank MIM, top plate up to the tank line
             cap_left = cap_x1 - cap_w if sign < 0 else 2 * AXIS - cap_x1
             core.place("bank_cap", cap_left, net_y - cap_l / 2)
-            # Tab over the whole top plate out to the line, under TopMetal2, for a row of TopVia2
-            inner = 0.485
+            # Tab over the whole top plate out to the line, under TopMetal2, for two rows of TopVia2
+            inner = 0.44
             far = cap_left + inner if sign < 0 else cap_left + cap_w - inner
             tab = (far, net_y - cap_l / 2 + inner, TANK_X[tank] - sign * 1.0, net_y + cap_l / 2 - inner)
             tab = (min(tab[0], tab[2]), tab[1], max(tab[0], tab[2]), tab[3])
@@ -529,7 +538,7 @@ def build(devices, geometry):
             inner_edge = plate_edge - sign * (cap_w + 1.2)
             near_x = inner_edge - sign * 0.6
             core.rect("m5", inner_edge + sign * 0.5, net_y - 1.0, near_x - sign * 1.0, net_y + 1.0)
-            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=LANDING)
+            plate_cuts = core.stack_array(near_x, net_y, "m3", "m5", path="bank", tank=tank, landing=BANK_LANDING)
             core.reach(row, side, near_x)
             core.label("m3", f"xtuning/{side}{unit}", via_x, net_y)
 
@@ -559,6 +568,8 @@ def build(devices, geometry):
             width = g["bank_switch"]["right"] - g["bank_switch"]["left"]
             core.area("bank", tank, "m1", 0, 0, width + 0.9, BANK_BAR - 0.4)
             core.area("bank", tank, "tm2", *tab)
+            xs = core.tracks[(row, side)]["xs"]
+            core.area("bank", tank, "m3", min(xs) - 0.2, 0, max(xs) + 0.2, BANK_TRACK - 1.0)
             if lane == 0:
                 strips = [s for s in g["bank_switch"]["strips"]]
                 loads = [1] + [2] * (len(strips[0::2]) - 2) + [1] if side == "p" else [2] * len(strips[1::2])
@@ -568,7 +579,7 @@ def build(devices, geometry):
                 for cut, number in plate_cuts.items():
                     core.cuts("bank", tank, cut, number)
                 run = abs(near_x - (box[0] + box[2]) / 2)
-                core.squares("bank", tank, "m3", run / 1.0)
+                core.squares("bank", tank, "m3", run / BANK_TRACK)
                 core.squares("bank", tank, "m3", (rise + riser_h / 2) / riser_w)
                 core.cuts("bank", tank, "via2", riser_cuts[side][1])
                 core.cuts("bank", tank, "via1", riser_cuts[side][0])
@@ -713,7 +724,7 @@ def build(devices, geometry):
         stubs = {} if kind == "D" else {"gate": [None], "top": [1.70]}
         ends = core.mos("pair_unit", ux, pair_y, nets[kind], "pair", extend=(unit_pitch, 1.35), stubs=stubs,
                         dummy=(kind == "D"), lift=PAIR_LIFT, cuts={"top": (2, 2), "gate": (2, 2)}, neck=PAIR_NECK,
-                        flare=PAIR_FLARE, tiers=2)
+                        flare=PAIR_FLARE, tiers=2, flares=PAIR_FLARES)
         if kind != "D":
             stub_cuts, gate_y = ends["cuts"], ends["gate_y"]
 
@@ -728,6 +739,11 @@ def build(devices, geometry):
             core.rect("m1", post, bar_y - 0.2, post + side * 0.3, gate_y + 0.15)
             core.rect("m1", middle, bar_y - 0.2, post, bar_y + 0.2)
     core.label("m1", "TAIL", AXIS, pair_y + unit["bottom"] - 0.6)
+
+    # Strap the source bus on Metal2 down toward the VSS bar, with a row of Via1 cuts along it
+    bus_y = pair_y + unit["bottom"] - 0.6
+    core.rect("m2", x0 - unit_pitch, bus_y + 0.2 - SOURCE_STRAP, x0 + unit_pitch * (len(order) - 1) + unit_w, bus_y + 0.2)
+    core.array("via1", x0 - unit_pitch, bus_y - 0.2, x0 + unit_pitch * (len(order) - 1) + unit_w, bus_y + 0.2)
     fingers = SIZES["pair"]["ng"]
     units = SIZES["pair"]["units"]
     span = (x0, x0 + unit_pitch * (len(order) - 1) + unit_w)
@@ -746,23 +762,25 @@ def build(devices, geometry):
         core.squares("pair_drain", net, "m2", (track_y - p_top - 0.6) / 0.4 / units)
         core.cuts("pair_drain", net, "via2", stub_cuts["top"], 1 / units)
         rise = gate_y - 0.15 - p_top
-        inner = gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK)
         outer = gate_squares(SIZES["pair"]["l"], rise, max(PAIR_NECK, PAIR_NECK / 2 + SIZES["pair"]["l"] / 2 + PAIR_FLARE))
+        inner = outer if PAIR_FLARES > 1 else gate_squares(SIZES["pair"]["l"], rise, PAIR_NECK)
         core.squares("pair_gate", net, "poly", 2 / (1 / inner + 1 / outer) / fingers)
         core.paths["pair_gate"]["aF"][net] += fingers * (rise - 0.1) * (PAIR_NECK - SIZES["pair"]["l"]
-                                                                        + PAIR_FLARE / 2) * AREA_CAP["poly"]
-        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
+                                                                        + PAIR_FLARE * PAIR_FLARES / 2) * AREA_CAP["poly"]
+        core.paths["pair_gate"]["aF"][net] += units * 0.94 * 0.34 * (AREA_CAP["poly"] + AREA_CAP["m1"])
         core.cuts("pair_gate", net, "pcont", 2 * fingers)
         core.cuts("pair_gate", net, "via1", stub_cuts["gate"], 1 / units)
         core.squares("pair_gate", net, "m2", (track_y - gate_y) / 0.4 / units)
         core.cuts("pair_gate", net, "via2", stub_cuts["gate"], 1 / units)
         # Book the 2 by 2 stubs' area beyond the single-cut gate stub and the row of two drain cuts
-        core.paths["pair_gate"]["aF"][net] += units / 2 * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
-        core.paths["pair_drain"]["aF"][net] += units / 2 * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_gate"]["aF"][net] += units * 0.33 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
+        core.paths["pair_drain"]["aF"][net] += units * (0.21 * (AREA_CAP["m1"] + 2 * AREA_CAP["m2"] + AREA_CAP["m3"])
                                                             - 0.3 * (track_y - p_top - 0.6) * AREA_CAP["m2"])
         core.cuts("pair_source", net, "cont", unit["contacts"][0], 1 / fingers)
         core.squares("pair_source", net, "m1", ((p_top - pair_y) / 0.16 / 3 + 0.6 / 0.16) / fingers)
-        core.squares("pair_source", net, "m1", (span[1] - span[0]) / 2 / 0.4 / 3)
+        bus = (span[1] - span[0]) / 2 / 3
+        core.series("pair_source", net, f"{bus / 0.4:.2f} sq m1 and {bus / SOURCE_STRAP:.2f} sq m2",
+                    [1 / (0.4 / bus / m1 + SOURCE_STRAP / bus / m2) for m1, m2 in zip(OHMS["m1"], OHMS["m2"])])
 
     # Tank lines and coil pads on TopMetal2
     print("core: tank lines")
