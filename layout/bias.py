@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import OHMS, Core, db, measure, strip_weight, um  # noqa: E402
+from draw import Drawing, OHMS, db, measure, strip_weight, um  # noqa: E402
 
 # Devices (um): kind, w, l, ng, from ip/sneld_bias.sp
 DEVICES = {
@@ -63,7 +63,7 @@ def make_devices():
     return path, geometry
 
 
-class Bias(Core):
+class Bias(Drawing):
     def __init__(self, devices, geometry):
         self.library = gdstk.read_gds(devices)
         self.cells = {cell.name.replace("sneld_bias_", "sneld_"): cell for cell in self.library.cells}

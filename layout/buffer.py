@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import OHMS, Core, db, measure, snap, strip_weight, um  # noqa: E402
+from draw import Drawing, OHMS, db, measure, snap, strip_weight, um  # noqa: E402
 
 # Devices (um), from ip/sneld_buffer.sp
 DEVICES = {
@@ -63,7 +63,7 @@ def make_devices():
     return path, geometry
 
 
-class Buffer(Core):
+class Buffer(Drawing):
     def __init__(self, devices, geometry):
         self.library = gdstk.read_gds(devices)
         self.cells = {cell.name.replace("sneld_buffer_", "sneld_"): cell for cell in self.library.cells}

@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import OHMS, Core, boxes, db, um  # noqa: E402
+from draw import Drawing, OHMS, boxes, db, um  # noqa: E402
 
 OUT = "build/layout/sneld_decap.gds"
 
@@ -52,7 +52,7 @@ def make_plate():
     return path, vmim
 
 
-class Decap(Core):
+class Decap(Drawing):
     def __init__(self, devices):
         self.library = gdstk.read_gds(devices)
         self.cells = {cell.name.replace("sneld_decap_", "sneld_"): cell for cell in self.library.cells}

@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import Core, db, um  # noqa: E402
+from draw import Drawing, db, um  # noqa: E402
 
 # Devices (um), from ip/sneld_input.sp
 COUPLE = {"w": 24, "l": 24}
@@ -46,7 +46,7 @@ def make_devices():
     return path, vmim
 
 
-class Input(Core):
+class Input(Drawing):
     def __init__(self, devices):
         self.library = gdstk.read_gds(devices)
         self.cells = {cell.name.replace("sneld_input_", "sneld_"): cell for cell in self.library.cells}

@@ -9,7 +9,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import CUTS, LAYER, LEVELS, OHMS, snap  # noqa: E402
+from draw import CUTS, LAYER, LEVELS, OHMS, snap  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
