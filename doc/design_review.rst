@@ -81,3 +81,23 @@ by the macro's rows, and R30 to the quadrature mode, which is not started.
    "R28", "Band 0's lock range at ``ss_hot`` would stay below twice its 0.62 GHz offset even with band 2 at 1.3 GHz, and the offset changes sign between bands.", "high", "``lock_drift`` budgeted per band against the band's own half range at ``ss_hot``, band 0's range measured at its 38.5 GHz setting, and the datasheet gives each setting's offset by band.", "``lock_drift``; ``python3 benches/lockrange.py --corner ss_hot --at 38.5e9``; the datasheet's drift tables", "Fixed. Band 0's range at the 38.5 GHz setting is 0.80 GHz (38.17 to 38.97 GHz, model 1.00 GHz), a half range of 0.40 GHz against offsets of -0.209 to -0.085 GHz. Band 2's range is 1.20 GHz (``lock_range``)."
    "R29", "With each block extracted on its own, no run holds the tank lines between the core and the buffer or the coil's leads, and the settings are recorded without them. Band 3 at ``ff_hot`` tolerates about 2 fF or 7 pH.", "high", "``signoff/sneld.toml`` lists the drawn part of the macro as its one leaf, extracted whole with merged fingers, the settings are recorded on that netlist, the coil model takes its leads, and the macro configuration's row runs at the band ends.", "``signoff/macro.toml`` (the drawn part's DRC, LVS, extraction and LEF, and its band-end rows on the whole extraction); one-off free-running runs of the lock testbench on the whole extraction (design failures, drawn part of the macro)", "Open. Every cell is drawn and ``layout/sneld.py`` assembles them, clean in DRC and LVS. The macro's rows run on the extracted core, bias, input network and decap with the buffer's schematic, and the settings are recorded on that netlist. On the whole extraction band 3 at ``ff_hot`` reaches only 21.371 GHz, against 21.75 GHz, and band 0 at ``ss_hot`` swings 14% less (481 against 561 mV, 10 points of it from the drawn buffer and the rest mostly from the tank's coupling to the TAIL and GATE feeds). On the branch ``whole-extraction`` the coil is re-centred to 416 pH with its leads and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner there, with ``output_swing`` at 315.2 mV, but the lock-range testbench stops at ``tt`` and ``ss_cold`` on its gate check at the low edge (5.3% and 8.2% off 400 mV), so the tree keeps the separate cells and the band-end row at ``ss_hot`` stays pending."
    "R30", "For the quadrature mode, two locked cores whose free-running frequencies differ by df sit df/(fL cos theta) apart in phase. At ``ss_hot`` 2 degrees allows about 9 MHz, while bank and varactor mismatch alone is about 4 MHz sigma and two coils 0.1% apart add 10 MHz. A coupling that dominates detunes the cores by about m/2Q, beyond the span's spare.", "medium", "Topologies are compared on paper with these budgets, the phase-error row runs under mismatch at ``ss_hot`` at the band ends, and each topology has a power budget.", "the quadrature mode's rows (not built yet)", "Open. The quadrature mode is not started."
+
+Review of start-up with wiring
+------------------------------
+
+The release with every row met on capacitance-only extractions was rerun with
+the layout script's own path resistances put into a copy of the extraction,
+which found R31. R32 to R34 came from a reading of the fixes against the
+netlists and single-device sweeps, and R37 from a run of the kit's antenna
+rules on the drawn part. R35 and R36 belong to the amplitude loop, which is
+not built yet.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 4, 30, 6, 26, 16, 18
+
+   "R31", "With the path table at typical values in a copy of the extraction, band 0 at ``ss_hot`` did not start (5.1 mV after 12 ns), band 1 settled at 358 mV, and the lock testbench gave 77 mV at the mixer gates at 38.5 GHz. Sign-off extracts capacitance only, so every row was met.", "high", "Rows on the wired copy with the table's high values at every corner, in CI, and the start-up ratio printed for every band and corner with a goal of 1.5.", "``core_swing_wired`` and ``startup_ratio`` (core sign-off), ``output_swing_wired`` (sneld sign-off), ``tests/test_wires.py``, ``tests/test_startup.py``", "R31STATUS"
+   "R32", "More current cannot give the plan's ratio: within the 5.5 mA tail bound a 24 um pair reaches about 1.36 before wiring, and width at that current costs about 9 fF.", "high", "The pair is kept at 24 um, the diode and tail are widened together, and the rest of the ratio comes from less wiring loss and span freed in the buffer.", "``startup_ratio``; ``core_swing_wired``; ``signoff/bias.toml``", "R32STATUS"
+   "R33", "The named wiring repairs alone leave about 21% of the loss in wiring, since the Via3 to TopVia2 stack is 6 ohm on every path, and their arrays take span.", "high", "Full arrays on the bank risers and plate drops, strapped pair gates and source bus, large landing arrays on every path, and the buffer's tank load cut from 26.1 to 17.5 fF a node. ``make tune`` may record a band end up to a third of the corner's half lock range off its target, with its offset.", "``tests/test_paths.py``; ``core_swing_wired``; the lock rows at the band ends", "R33STATUS"
+   "R34", "An enable moved out of the tail's series path leaks about 7 uA at ``ff_hot``.", "high", "The drain cut stays in series at 0.13 um, 144 um in all.", "``power_down``; the tail current row of ``signoff/bias.toml``", "R34STATUS"
+   "R37", "The drawn part of the macro failed the kit's antenna rules at four 1 um gates of the bias's band logic on the B1 and B0 feeds.", "medium", "Each gate-only net that reaches a port (EN, B1, B0) has the kit's antenna diode beside its first gate in the bias. IBIAS, VTUNE and INP reach a diffusion or no gate.", "``make antenna`` (``layout/antenna.py``), run by ``make test`` in CI", "Fixed. Every drawn cell and the drawn part are clean in the kit's antenna deck."

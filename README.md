@@ -40,47 +40,51 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `ip/switch.sp` | injection NMOS, 44 um in 2 um fingers, from TANKP to TANKN |
 | `ip/tuning.sp` | 2-bit differential MIM-switch-MIM bank with 36 um switches, 26 varactor gates of 1.4 by 0.15 um, 2 pF on VTUNE |
 | `ip/sneld_input.sp` | 864 fF coupling MIM and 2 kohm gate bias to VDD |
-| `ip/sneld_bias.sp` | reference diode and 48x tail mirror in 2 by 0.5 um unit fingers, drain switches cut by EN, band-3 trim, buffer-bias mirror |
-| `ip/sneld_buffer.sp` | AC-coupled common-source pair (18.6 um in 12 fingers, 133 fF coupling) with rppd loads and neutralisation |
+| `ip/sneld_bias.sp` | reference diode and 48x tail mirror in 3 by 0.5 um unit fingers, drain switches cut by EN, band-3 trim, buffer-bias mirror, antenna diodes on EN, B1 and B0 |
+| `ip/sneld_buffer.sp` | differential pair driven straight from the tank (10 um in 4 fingers a side, 60 um tail on BBIAS) with rppd loads and neutralisation |
 | `ip/sneld_decap.sp` | 2.8 pF of cap_cmim from VDD to VSS |
 | `ip/sneld_coil.sp` | lumped coil model (the PDK has no inductor model) |
 | `ip/sneld_core.sp`, `ip/sneld.sp` | the core (pair, switch, tuning) and the macro top level |
+| `layout/draw.py` | the drawing helpers, cut rules and resistance ledger that every block's script uses |
 | `layout/core.py` | the drawn core, from the kit's PCells with gdstk wiring, and the table of its tank paths' resistance |
 | `layout/bias.py` | the drawn bias, its unit fingers in one common-centroid row with dummies, and the resistance of its tail paths |
 | `layout/input.py` | the drawn input network, its coupling MIM and gate bias resistor |
 | `layout/decap.py` | the drawn supply decoupling, three MIMs under TopMetal2 rails |
 | `layout/buffer.py` | the drawn output buffer, mirrored about the tank's axis with dummies and crossed neutralisation MIMs |
 | `layout/sneld.py` | the drawn part of the macro: the five drawn cells placed and wired, its ports on the edges and its LEF abstract |
+| `layout/antenna.py` | the kit's antenna rules on every drawn cell and on the drawn part (`make antenna`) |
 
-The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction with those of the bias, input network and decap, and the buffer's schematic. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs about four times faster. The core's own row (`core_swing`) is judged on Magic's netlist as it is.
+The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction with those of the bias, input network and decap, and the buffer's schematic. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs several times faster (22 to 30 CPU s for a 12 ns core run, against 125 to 251 s on Magic's netlist). The core's own rows are judged on the same merged netlist.
 
-Every single cut on a tank path is a 3 by 3 array, and the switch's bars are 0.8 um wide. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its arrays add, and writes the table to `build/layout/sneld_core_paths.json`. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). Only the sources meet theirs, because arrays that meet the others add 15 to 50 fF of tank capacitance, which the capacitance-only rows at `ss_hot` cannot carry, so the missed budgets are listed in `signoff/pending` with their figures (`doc/attempts/tank_paths.rst`). The kept arrays add 2.2 fF of differential tank capacitance, and the coil is re-centred from 435 to 432 pH.
+Sign-off extracts capacitance only, so the layout script books the wiring's resistance itself. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its plates add, and writes the table to `build/layout/sneld_core_paths.json`, stamped with the GDS it was booked on. The bank switches rise through full Via1 and Via2 risers and drop their MIM plates through 80-cut arrays, the pair's gates have two contacts a finger with widened necks, the pair's source bus is strapped on Metal2, and every landing on the tank lines has 30 Via3, 30 Via4 and 25 TopVia1 cuts. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). The sources meet theirs, and the missed budgets are listed in `signoff/pending` with their figures and attempts (`doc/attempts/tank_paths.rst`). The arrays add about 4.6 fF of differential tank capacitance to the core's extraction (29.4 fF in all), which the smaller buffer below pays for.
 
-| Path (a side) | Typical (ohm) | High (ohm) | Budget, high (ohm) |
-|---|---|---|---|
-| switch | 6.27 | 12.23 | 2.87 |
-| bank unit, MIM to switch | 11.15 | 21.88 | 1.6 |
-| varactor group | 10.34 | 15.63 | 3.0 |
-| pair gates | 16.91 | 24.23 | 3.0 |
-| pair drains | 5.31 | 10.55 | 3.0 |
-| pair sources | 1.68 | 2.08 | 5.0 |
+| Path (a side) | Typical (ohm) | High (ohm) | Budget, high (ohm) | Added fF, TANKP / TANKN |
+|---|---|---|---|---|
+| switch | 3.04 | 5.27 | 2.87 | 0.47 / 0.50 |
+| bank unit, MIM to switch | 1.94 | 3.05 | 1.6 | 4.34 / 5.11 |
+| varactor group | 3.14 | 4.87 | 3.0 | 0.90 / 0.90 |
+| pair gates | 5.33 | 7.59 | 3.0 | 1.46 / 1.46 |
+| pair drains | 2.76 | 5.00 | 3.0 | 0.37 / 0.27 |
+| pair sources | 0.56 | 0.70 | 5.0 | 0 / 0 |
+
+The core, lock and start-up testbenches take `--wiring typ` or `--wiring high` and then put this table back in series on the core's tank paths in a copy of the netlist that sign-off gives them (`doc/wiring.rst`). A table that is missing or that was booked on another GDS stops the run. Three project rows run on that copy with the high values at every corner: `core_swing_wired` (bands 0 and 3), `startup_ratio` (bands 0 to 3, the pair's small-signal negative conductance over the tank's loss) and `output_swing_wired` (38.5 and 43.5 GHz).
 
 ![Drawn core](doc/core_layout.png)
 
-The bias is drawn in `layout/bias.py`, 159.4 by 49.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (2 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage: 3.73 to 5.23 mA over the four corners in bands 0 to 2 against 3.5 to 5.5 mA, and 2.89 to 3.98 mA in band 3 against 2.7 to 4.1 mA (CI run of 3a4e869, extracted bias). The tail's path from TAIL through its switch and fingers to VSS is 2.7 ohm at typical values (4.9 ohm high), and the trim's 8.4 ohm (15.9 ohm high), as `make layout` prints them. `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gives 1.45% sigma on the tail current and 3.06% on the buffer current, against the plan's budgets of about 2% and 3%.
+The bias is drawn in `layout/bias.py`, 159.4 by 50.2 um. The reference diode, the buffer-bias copy, the tail and its trim section are one row of 100 NMOS unit fingers (3 by 0.5 um) with a dummy at each end. The diode and copy sit at its centre, and every fourth unit is a trim finger, so the mirror's ratio holds across the row. The units are 3 um wide rather than 2 um, so the tail gets closer to its ratio at `ss_hot`, where TAIL sits near 0.29 V. Wider units put band 3 over its 4.1 mA bound at `ff_hot` (headroom attempts). The PMOS mirror is a second row of 26 units with dummies. EN low opens the tail's drain switches (144 um at 0.13 um) and leaves the gate line on the reference diode, so while IBIAS flows the tail returns within 50 ps of EN. B1 and B0 both high turn a quarter of the tail off (band 3). EN, B1 and B0 reach only gates, so each has the kit's antenna diode beside the first gate it drives. `signoff run signoff/bias.toml` checks its DRC, LVS and extraction and holds the tail current with TAIL at its locked mean voltage (bands 0 to 2 against 3.5 to 5.5 mA, band 3 against 2.7 to 4.1 mA). `python3 benches/blocks/mismatch.py` draws the kit's mismatch 40 times with fixed seeds on the bias and buffer schematics at `ss_hot`, and gave 1.50% sigma on the tail current and 2.94% on the buffer current with 160 um of drain cuts, against the plan's budgets of about 2% and 3%.
 
 ![Drawn bias](doc/bias_layout.png)
 
-The input network, the output buffer and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds its rows on the block alone. The macro's testbenches simulate the input network's and the decap's extractions beside the core's and the bias's. The buffer stays a schematic there, because its drawing loads the tank more than the span allows (see below). Their figures come from each configuration's sign-off run on the commit that drew them, named in the table.
+The input network, the output buffer and the decap are drawn too, each with a configuration of its own that checks DRC, LVS and a capacitance-only extraction and holds its rows on the block alone. The macro's testbenches simulate the input network's and the decap's extractions beside the core's and the bias's. The buffer stays a schematic there until the macro runs on the whole extraction of the drawn part, and its drawing loads each tank node with about 3.8 fF more than its schematic. Their figures come from each configuration's sign-off run on the commit that drew them, named in the table.
 
 | Block | Size (um) | Row | Figure | Status |
 |---|---|---|---|---|
 | `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner (CI run of 3a4e869) | pending |
-| `sneld_buffer` | 44.4 by 21.7 | peak differential at the mixer gates from the smallest locked tank swing, at least 300 mV | 306.4 mV at `ss_hot`, up to 569.9 mV at `tt` (b91d241) | met |
-| `sneld_buffer` | | load on each tank node at `ss_hot` and 20.5 GHz, at most 28.3 fF and at least 2.9 kohm | 33.75 fF and 3.448 kohm (b91d241) | capacitance pending |
+| `sneld_buffer` | 28.4 by 29.0 | peak differential at the mixer gates from the smallest locked tank swing, at least 300 mV | BUFSWING | met |
+| `sneld_buffer` | | load on each tank node at `ss_hot` and 20.5 GHz, at most 28.3 fF and at least 2.9 kohm | BUFLOAD | met |
 | `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF (CI run of 3a4e869) | met |
 
-The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF. The EMFs in `tune/` are recorded on the drawn network. The output buffer is a mirrored pair of 18.6 um, 12-finger NMOS amplifiers with their rppd loads and gate-bias resistors between two 9.4 um coupling MIMs, whose bottom plates sit on the gate side, and crossed 2.2 um MIMs that neutralise the gate-drain coupling, including the 2.2 fF that its wiring adds. Its gate node still carries about 6.3 fF of wiring to VSS behind the coupling MIM, so each tank node sees 5.5 fF more than the 28.3 fF budget (the buffer swing attempts). The decap's three 25 um MIMs share a Metal5 bottom plate on VSS, with TopMetal2 rails over the row. Its TopMetal1 and TopMetal2 cover is 79% and 85%, above the kit's 70% for the whole chip, which the chip's fill must bring down around it.
+The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF. The EMFs in `tune/` are recorded on the drawn network. The output buffer is a differential pair whose gates sit straight on TANKP and TANKN, 10 um in 4 fingers a side over a 60 um tail on BBIAS, with 360 ohm rppd loads and crossed 1.15 um MIMs that carry each tank's phase onto the output opposite it and so cancel the gate-drain capacitance. It has no coupling MIM or gate bias resistor, so each tank node sees only the pair's gate, and its schematic loads each node with 17.5 fF against 26.1 fF for the common-source buffer that it replaced, at `ss_hot` (buffer span attempts). That frees 4.3 fF of differential tank capacitance, which pays for the core's cut arrays. It costs tank resistance (3.8 against 6.9 kohm a node on the schematic at `ss_hot`) and puts the tank's peak on the buffer's gate-source voltage, which `oxide_stress` now includes.
 
 ### Drawn part of the macro
 
