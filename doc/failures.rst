@@ -514,3 +514,16 @@ units stop at 3 um. Wider units also raise the sleep current, from 1.714 to
 
 **Buffer MIM under the least area.** A 1.14 um neutralisation MIM failed MIM.f
 (1.2996 um2 against the kit's 1.30 um2). It is 1.15 um.
+
+**Buffer gate-source stress.** With its gates on the tank, the buffer's pair
+runs in triode at the tank's peak, so its common source follows the drain down
+and the gate-source voltage reached 1.632 V at ``tt`` and 43.5 GHz (sneld
+sign-off). The tail went from 60 to 54 um and the loads from 360 to 280 ohm,
+which keeps the drain higher. The lock testbench then gives 1.544 V there,
+and the buffer's own row still holds at ``ss_hot`` (320.0 mV).
+
+**Antenna diode on EN stalled the wake testbench.** With the kit's antenna
+diode on EN, every wake run stopped at sign-off's time-out: 4 ns of transient
+took more than 10 minutes against 9 s without that diode, since EN is the one
+protected net that switches during a run. EN passes the antenna rules without
+a diode, so only B1 and B0 keep theirs.

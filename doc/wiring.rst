@@ -351,10 +351,11 @@ extraction.
 These costs leave out what a path does to the pair's gain, which the swing
 costs above include, so they are far smaller for the pair's gates and sources.
 
-The kept layout's table
------------------------
+The first array layout's table
+------------------------------
 
-With the kept layout (``make layout``, high values) and its extraction, the
+With the first array layout (3 by 3 arrays, before the repairs below, high
+values) and its extraction, the
 ``core`` testbench at ``ss_hot`` and band 0 gives these free-running swings,
 each path wired alone and then all together:
 
@@ -392,3 +393,30 @@ each path wired alone and then all together:
      - the table's typical column
      - does not start
 
+
+The repaired layout
+-------------------
+
+The repairs (tank path attempts 4 to 15) put full Via1 and Via2 risers and
+80-cut plate drops on the bank, two gate contacts a finger and widened necks
+on the pair, a Metal2 strap on the pair's source bus, and 30 Via3, 30 Via4 and
+25 TopVia1 cuts on every landing. With the bias's 3 um unit fingers and the
+tank-driven buffer, the core testbench on the wired copy at ``ss_hot`` and
+band 0 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Swing (mV)
+     - Run
+   * - none
+     - 612.5
+     - ``python3 benches/core.py --corner ss_hot --band 0``
+   * - the table's high values
+     - 444.4, settled by 20 ns
+     - ``python3 benches/core.py --corner ss_hot --band 0 --wiring high --stop 20e-9``
+
+Each figure comes from the merged extraction of the core at commit be7c26b
+with the other cells as schematics. The wired tank needs about 15 ns to settle
+there, so ``core_swing_wired`` runs 20 ns where ``core_swing`` runs 12 ns.

@@ -6,7 +6,6 @@
 * The first inverter drives the small gates; the second drives the tail's drain switch.
 xinvp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1             ; drives the second inverter and three small gates
 xinvn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1             ; half the PMOS width, near equal edges
-xanten VSS EN dantenna w=0.78u l=0.78u                          ; kit default, EN meets only gates at the end of a long Metal4 feed from its pin
 xdrvp ENI ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8           ; charges the switch's 0.55 pF gate in about 65 ps
 xdrvn ENI ENB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4            ; half the PMOS width
 
@@ -38,9 +37,9 @@ xtsw3 TAIL ENT TD3 VSS sg13_lv_nmos w=36u l=0.13u ng=12       ; a third of xtsw 
 xnb3p1 NB3 B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1            ; static CMOS NAND of the band bits, no speed need
 xnb3p0 NB3 B0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1            ; as xnb3p1
 xnb3n1 NB3 B1 NB3S VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; series pair at the PMOS width
-xantb1 VSS B1 dantenna w=0.78u l=0.78u                          ; as xanten, for the B1 feed
+xantb1 VSS B1 dantenna w=0.78u l=0.78u                          ; kit default, B1 meets only gates at the end of a long Metal4 feed from its pin
 xnb3n0 NB3S B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; as xnb3n1
-xantb0 VSS B0 dantenna w=0.78u l=0.78u                          ; as xanten, for the B0 feed
+xantb0 VSS B0 dantenna w=0.78u l=0.78u                          ; as xantb1, for the B0 feed
 xentp1 ENTB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1           ; NAND of EN and NB3, drives the trim driver
 xentp0 ENTB NB3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as xentp1
 xentn1 ENTB EN ENTS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; series pair twice the PMOS width

@@ -12,7 +12,7 @@ xampn OUTN TANKP SOURCE VSS sg13_lv_nmos w=10u l=0.13u ng=4    ; as xampp
 * tail
 * The pair's gate-source voltage leaves the tail little drain voltage, so it runs near the
 * edge of saturation and its width sets the current as much as BBIAS does.
-xtail SOURCE BBIAS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=20    ; about 2.2 mA at ss_hot, 3 um fingers for current per micron
+xtail SOURCE BBIAS VSS VSS sg13_lv_nmos w=54u l=0.13u ng=18    ; about 2 mA at ss_hot, 3 um fingers; at 60 um the pair's gate-source reached 1.63 V at tt
 
 * neutralization
 * Each cross cap carries the opposite tank's phase onto the output, so that the pair's
@@ -21,7 +21,7 @@ xneutp TANKN OUTN cap_cmim w=1.15u l=1.15u                     ; 2 fF, just abov
 xneutn TANKP OUTP cap_cmim w=1.15u l=1.15u                     ; as xneutp
 
 * drain loads
-xloadp VDD OUTP VSS rppd w=4u l=5.15u b=0                      ; 360 ohm, 0.4 V drop at ss_hot leaves the pair out of deep triode
-xloadn VDD OUTN VSS rppd w=4u l=5.15u b=0                      ; as xloadp
+xloadp VDD OUTP VSS rppd w=4u l=4u b=0                         ; 280 ohm, keeps the drain and so the common source high enough for 1.6 V of gate-source at tt
+xloadn VDD OUTN VSS rppd w=4u l=4u b=0                         ; as xloadp
 
 .ends sneld_buffer

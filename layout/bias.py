@@ -241,8 +241,10 @@ def build(devices, geometry):
         ("tdrvp", ("VDD", "ENT", "ENTB")),
         ("poff", ("VDD", "PGATE", "EN")),
     ]
-    # Protect the gate-only pin nets at their first gate, since the macro feeds them on long Metal4 lines
-    protect = ["EN", "B1", "B0"]
+    # Protect the band pins' gates at their first gate, since the macro feeds them on long Metal4 lines.
+    # EN passes the antenna rules without a diode, and the kit's diode model on a net that switches
+    # stalls the wake transient (design failures), so EN has none.
+    protect = ["B1", "B0"]
     x = array_x
     for name, nets in nmos:
         ends = bias.mos(name, x, logic_y, nets, "logic", extend=(0.7, 1.0))

@@ -12,10 +12,10 @@ from draw import Drawing, OHMS, db, measure, snap, strip_weight, um  # noqa: E40
 DEVICES = {
     "amp": ("nmos", {"w": 10, "l": 0.13, "ng": 4}),
     "dummy": ("nmos", {"w": 2.5, "l": 0.13, "ng": 1}),  # edge finger of the same width
-    "tail": ("nmos", {"w": 60, "l": 0.13, "ng": 20}),
+    "tail": ("nmos", {"w": 54, "l": 0.13, "ng": 18}),
     "tail_dummy": ("nmos", {"w": 3, "l": 0.13, "ng": 1}),
     "neutral": ("cmim", {"w": 1.15, "l": 1.15}),
-    "load": ("rppd", {"w": 4, "l": 5.15, "b": 0}),
+    "load": ("rppd", {"w": 4, "l": 4.0, "b": 0}),
 }
 
 OUT = "build/layout/sneld_buffer.gds"
