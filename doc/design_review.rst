@@ -96,8 +96,8 @@ not built yet.
    :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
    :widths: 4, 30, 6, 26, 16, 18
 
-   "R31", "With the path table at typical values in a copy of the extraction, band 0 at ``ss_hot`` did not start (5.1 mV after 12 ns), band 1 settled at 358 mV, and the lock testbench gave 77 mV at the mixer gates at 38.5 GHz. Sign-off extracts capacitance only, so every row was met.", "high", "Rows on the wired copy with the table's high values at every corner, in CI, and the start-up ratio printed for every band and corner with a goal of 1.5.", "``core_swing_wired`` and ``startup_ratio`` (core sign-off), ``output_swing_wired`` (sneld sign-off), ``tests/test_wires.py``, ``tests/test_startup.py``", "R31STATUS"
-   "R32", "More current cannot give the plan's ratio: within the 5.5 mA tail bound a 24 um pair reaches about 1.36 before wiring, and width at that current costs about 9 fF.", "high", "The pair is kept at 24 um, the diode and tail are widened together, and the rest of the ratio comes from less wiring loss and span freed in the buffer.", "``startup_ratio``; ``core_swing_wired``; ``signoff/bias.toml``", "R32STATUS"
-   "R33", "The named wiring repairs alone leave about 21% of the loss in wiring, since the Via3 to TopVia2 stack is 6 ohm on every path, and their arrays take span.", "high", "Full arrays on the bank risers and plate drops, strapped pair gates and source bus, large landing arrays on every path, and the buffer's tank load cut from 26.1 to 17.5 fF a node. ``make tune`` may record a band end up to a third of the corner's half lock range off its target, with its offset.", "``tests/test_paths.py``; ``core_swing_wired``; the lock rows at the band ends", "R33STATUS"
-   "R34", "An enable moved out of the tail's series path leaks about 7 uA at ``ff_hot``.", "high", "The drain cut stays in series at 0.13 um, 144 um in all.", "``power_down``; the tail current row of ``signoff/bias.toml``", "R34STATUS"
+   "R31", "With the path table at typical values in a copy of the extraction, band 0 at ``ss_hot`` did not start (5.1 mV after 12 ns), band 1 settled at 358 mV, and the lock testbench gave 77 mV at the mixer gates at 38.5 GHz. Sign-off extracts capacitance only, so every row was met.", "high", "Rows on the wired copy with the table's high values at every corner, in CI, and the start-up ratio printed for every band and corner with a goal of 1.5.", "``core_swing_wired`` and ``startup_ratio`` (core sign-off), ``output_swing_wired`` (sneld sign-off), ``tests/test_wires.py``, ``tests/test_startup.py``", "Met at every corner on the core sign-off (run on be7c26b's core and 35c6216's settings): ``core_swing_wired`` 445.7 mV at worst (``ss_hot``, band 0, 20 ns), ``startup_ratio`` 1.116 at worst (``ss_hot``, band 0). The 1.5 goal is pending. ``output_swing_wired`` is judged in the sneld sign-off."
+   "R32", "More current cannot give the plan's ratio: within the 5.5 mA tail bound a 24 um pair reaches about 1.36 before wiring, and width at that current costs about 9 fF.", "high", "The pair is kept at 24 um, the diode and tail are widened together, and the rest of the ratio comes from less wiring loss and span freed in the buffer.", "``startup_ratio``; ``core_swing_wired``; ``signoff/bias.toml``", "Done. The pair stays at 24 um. The bias units are 3 by 0.5 um, so the tail comes closer to its ratio at ``ss_hot``. Wider units broke the band-3 bound at ``ff_hot`` (headroom attempts). The start-up ratio at ``ss_hot`` rose from 0.857 to 1.116 on the wired copy with the repairs."
+   "R33", "The named wiring repairs alone leave about 21% of the loss in wiring, since the Via3 to TopVia2 stack is 6 ohm on every path, and their arrays take span.", "high", "Full arrays on the bank risers and plate drops, strapped pair gates and source bus, large landing arrays on every path, and the buffer's tank load cut from 26.1 to 17.5 fF a node. ``make tune`` may record a band end up to a third of the corner's half lock range off its target, with its offset.", "``tests/test_paths.py``; ``core_swing_wired``; the lock rows at the band ends", "Partly fixed. High-value path resistance a side: switch 5.27, bank 3.05, varactor 4.87, pair gate 7.59, pair drain 5.00, pair source 0.70 ohm (5.62% of the tank's conductance against 3%), pending with fifteen attempts. The arrays add 4.6 fF, and the buffer frees 4.3 fF. ``make tune`` records band ends up to 110 MHz off target at ``tt``."
+   "R34", "An enable moved out of the tail's series path leaks about 7 uA at ``ff_hot``.", "high", "The drain cut stays in series at 0.13 um, 144 um in all.", "``power_down``; the tail current row of ``signoff/bias.toml``", "Met. The cuts are 144 um, and ``power_down`` gave 1.941 uA at ``ff_hot`` (``signoff sim``), with the tank-driven buffer's sleeping tail taking about 0.4 uA."
    "R37", "The drawn part of the macro failed the kit's antenna rules at four 1 um gates of the bias's band logic on the B1 and B0 feeds.", "medium", "Each gate-only net that reaches a port (EN, B1, B0) has the kit's antenna diode beside its first gate in the bias. IBIAS, VTUNE and INP reach a diffusion or no gate.", "``make antenna`` (``layout/antenna.py``), run by ``make test`` in CI", "Fixed. Every drawn cell and the drawn part are clean in the kit's antenna deck."

@@ -80,8 +80,8 @@ The input network, the output buffer and the decap are drawn too, each with a co
 | Block | Size (um) | Row | Figure | Status |
 |---|---|---|---|---|
 | `sneld_input` | 37.7 by 25.2 | gate amplitude per volt of EMF at 43.5 GHz, drawn over schematic, 0.98 to 1.02 | 0.946 at every corner (CI run of 3a4e869) | pending |
-| `sneld_buffer` | 28.4 by 29.0 | peak differential at the mixer gates from the smallest locked tank swing, at least 300 mV | BUFSWING | met |
-| `sneld_buffer` | | load on each tank node at `ss_hot` and 20.5 GHz, at most 28.3 fF and at least 2.9 kohm | BUFLOAD | met |
+| `sneld_buffer` | 28.4 by 29.0 | peak differential at the mixer gates from the smallest locked tank swing, at least 300 mV | 320.0 mV at `ss_hot`, up to 490.3 mV at `tt` (sign-off run of the buffer on 35c6216's netlist) | met |
+| `sneld_buffer` | | load on each tank node at `ss_hot` and 20.5 GHz, at most 28.3 fF and at least 2.9 kohm | 21.3 fF and 3.578 kohm (the same run) | met |
 | `sneld_decap` | 85.0 by 39.8 | capacitance at 41 GHz, at least 2 pF | 2.57 pF at `ff_hot`, up to 3.14 pF (CI run of 3a4e869) | met |
 
 The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 bottom plate carried to GATE with 30 cuts a level, and the 2 kohm rppd to VDD below it. Its plates have about 13 fF to the substrate that the schematic left out, so the drawn network gives 5.4% less gate per volt of EMF. The EMFs in `tune/` are recorded on the drawn network. The output buffer is a differential pair whose gates sit straight on TANKP and TANKN, 10 um in 4 fingers a side over a 60 um tail on BBIAS, with 360 ohm rppd loads and crossed 1.15 um MIMs that carry each tank's phase onto the output opposite it and so cancel the gate-drain capacitance. It has no coupling MIM or gate bias resistor, so each tank node sees only the pair's gate, and its schematic loads each node with 17.5 fF against 26.1 fF for the common-source buffer that it replaced, at `ss_hot` (buffer span attempts). That frees 4.3 fF of differential tank capacitance, which pays for the core's cut arrays. It costs tank resistance (3.8 against 6.9 kohm a node on the schematic at `ss_hot`) and puts the tank's peak on the buffer's gate-source voltage, which `oxide_stress` now includes.
