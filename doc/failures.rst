@@ -527,3 +527,9 @@ diode on EN, every wake run stopped at sign-off's time-out: 4 ns of transient
 took more than 10 minutes against 9 s without that diode, since EN is the one
 protected net that switches during a run. EN passes the antenna rules without
 a diode, so only B1 and B0 keep theirs.
+
+**Via1 cuts drawn twice in the drawn part.** Once the core strapped the pair's
+source bar on Metal2 with its own Via1 row, the drawn part's TAIL landing put a
+second Via1 row over the same bar at another pitch, and the drawn part failed
+V1.a and V1.b at the core's axis. The landing now meets the core's Metal2
+strap directly.

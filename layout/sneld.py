@@ -215,8 +215,8 @@ def tail(macro):
     y = (b + d) / 2
     line = macro.wire("tm2", AXIS - 4.0, y0, AXIS + 4.0, y + 1.0)
 
-    # One Via1 row fits the pair's 0.4 um bar, so Metal2 widens before the upper arrays
-    landing = macro.stack("m1", "m2", a + 0.1, b, c - 0.1, d, pads={"m1": False, "m2": (AXIS - 4.0, y - 1.0, AXIS + 4.0, y + 1.0)})
+    # Land on the core's own Metal2 strap under the pair's source bar, whose Via1 row is already drawn
+    landing = macro.wire("m2", AXIS - 4.0, y - 1.0, AXIS + 4.0, y + 1.0)
     upper = macro.stack("m2", "tm2", AXIS - 4.0, y - 1.0, AXIS + 4.0, y + 1.0)
     macro.feed("TAIL bias to pair", low, line, landing, upper)
 

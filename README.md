@@ -111,6 +111,27 @@ The pins, with their centres measured from the lower-left corner of the abstract
 
 ## Results
 
+The figures below come from `signoff run signoff/sneld.toml` in a fresh clone of 35c6216 run by `.ci/run` (extracted core, bias, input network and decap, the buffer's schematic, settings from `make tune` on that netlist), and from `signoff run signoff/core.toml` on the same layout. Every specification and project row of the macro is met at the four corners. The wired rows put the layout's path resistance (high values) back in series on the core.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| lock_range | at least 1.0 GHz (goal 1.3) | 1.3248 GHz | ss_hot |
+| output_swing | at least 300 mV (goal 345) | 381.2 mV | ss_hot, 38.5 GHz |
+| output_swing_wired (own row) | at least 300 mV | 325.2 mV | ss_hot, 38.5 GHz |
+| output_swing_mismatch (own row) | at least 300 mV | 385.3 mV at the lowest sample | ss_hot, 38.5 GHz |
+| oxide_stress (own row) | at most 1.6 V | 1.544 V | tt, 43.5 GHz |
+| wake_up | at most 10 ns | 2.694 ns | ss_cold, 43.2 GHz |
+| power_down | at most 2 uA | 1.941 uA | ff_hot |
+| power | at most 16 mW | 10.21 mW | tt |
+| model_agreement | at most 15% | 14.31% | ss_cold |
+| lock_drift (own row) | at most 10 deg | 0.454 deg | ss_hot, 43.2 GHz |
+| core_swing_wired (own row) | at least 400 mV | 455.2 mV | ss_hot, band 0 |
+| startup_ratio (own row) | at least 1 (goal 1.5) | 1.121 | ss_hot, band 0 |
+
+The lock range is 2.43, 2.10, 1.32 and 2.54 GHz at `tt`, `ss_cold`, `ss_hot` and `ff_hot`. The start-up goal of 1.5 is pending (1.121 at `ss_hot` in band 0). The core's figures come from `signoff run signoff/core.toml` on f987e12, with the final buffer. The drawn part's configuration (`signoff/macro.toml`) passes DRC, LVS, extraction and LEF, and both of its band-end rows are pending, because the settings are not yet recorded on the whole extraction.
+
+### Previous release
+
 Every figure below comes from the sign-off runs of 38258ad (`signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` in a worktree), with the drawn core's, bias's, input network's and decap's extractions and the buffer's schematic, and the settings in `tune/` recorded by `make tune` on that netlist. Sign-off labels each row "met on the schematic", because the buffer in these runs is not its drawing. Each row holds at `tt` (27 C, 1.2 V), `ss_cold` (-40 C, 1.08 V), `ss_hot` (125 C, 1.08 V) and `ff_hot` (125 C, 1.32 V) unless its corner is named.
 
 | Row | Limit | Worst | Where | Status |
