@@ -22,13 +22,13 @@ STARTED_MV = 20.0
 def bench_files(folder, corner, band, stop, wiring=None):
     """Write the deck's includes, taking the core from signoff and the fixture from ip/."""
     folder = pathlib.Path(folder)
-    spice.bench_files(folder, corner, wiring=wiring)
+    cells = spice.bench_files(folder, corner, wiring=wiring)
     given = os.environ.get("SIGNOFF_NETLIST")
     if given and os.environ.get("SIGNOFF_HEADER"):
         # Add the fixture cells that the given netlist lacks; it holds the drawn sneld_core.
         have = spice.defined(given)
         extra = [cell for cell in spice.CELLS if cell not in have]
-        text = f".include {spice.cells_file(folder, wiring)}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
+        text = f".include {cells}\n" + "".join(f".include {spice.IP / cell}.sp\n" for cell in extra)
         (folder / "netlist.spice").write_text(text)
         levels = [level for level in spice.LEVELS if level not in have]
         (folder / "top.spice").write_text("".join(f".include {spice.IP / level}.sp\n" for level in levels))

@@ -115,6 +115,7 @@ def bench_files(folder, corner=None, fin=None, temp=None, wiring=None):
     $SIGNOFF_NETLIST; otherwise they are made here from the limits file, ip/
     and the drawn core's extraction that make extract writes. With wiring
     (typ or high) the core carries the layout's path table in series.
+    Returns the netlist that holds the core.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -128,7 +129,8 @@ def bench_files(folder, corner=None, fin=None, temp=None, wiring=None):
             (folder / "corner.spice").write_text(f".include {given_header}\n")
         else:
             (folder / "corner.spice").write_text("".join(kept))
-        (folder / "netlist.spice").write_text(f".include {cells_file(folder, wiring)}\n")
+        cells = cells_file(folder, wiring)
+        (folder / "netlist.spice").write_text(f".include {cells}\n")
         # A given netlist that holds a level (the extracted sneld_drawn) replaces its schematic
         have = defined(given_cells)
         levels = [level for level in LEVELS if level not in have]
@@ -138,9 +140,11 @@ def bench_files(folder, corner=None, fin=None, temp=None, wiring=None):
         for drawn in (CORE, *DRAWN.values()):
             if not drawn.is_file():
                 raise SimulationError(f"{drawn.relative_to(ROOT)} is missing; run make extract")
-        text = f".include {cells_file(folder, wiring)}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
+        cells = cells_file(folder, wiring)
+        text = f".include {cells}\n" + "".join(f".include {DRAWN.get(cell, IP / (cell + '.sp'))}\n" for cell in CELLS)
         (folder / "netlist.spice").write_text(text)
     (folder / "top.spice").write_text("".join(f".include {IP / level}.sp\n" for level in levels))
+    return cells
 
 
 def block_files(folder, corner, cell):
