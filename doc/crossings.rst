@@ -48,13 +48,22 @@ Results
 Every figure below comes from one ``make crossings`` run with the 48 times
 tail and its band-3 trim, on the settings that ``make tune`` recorded for it,
 with the drawn core's and the drawn bias's extractions (capacitance only,
-fingers merged by ``layout/fingers.py``) and the other cells as schematics. That
-run had the tail's first drain switches, 225 and 75 um. They were then
-narrowed to 108 and 36 um for the power-down row, and the crossings were not
-run again, so the power-down figures below are high by about the 0.57 uA that
-the narrowing saved at ``ff_hot``. Lock is the lock testbench at 38.5 and
-43.5 GHz, wake-up the wake testbench at 38.88 GHz, and power-down the sleep
-testbench (largest of band 0 and band 3).
+fingers merged by ``layout/fingers.py``) and the other cells as schematics.
+That run was made before the input network was drawn and before the buffer was
+redesigned to take its gates from the tank, and the crossings were not run
+again, so the table describes those cells and not the current macro. It also
+had the tail's first drain switches, 225 and 75 um, which were then narrowed
+to 108 and 36 um for the power-down row, so the power-down figures below are
+high by about the 0.57 uA that the narrowing saved at ``ff_hot``. Lock is the
+lock testbench at 38.5 and 43.5 GHz, wake-up the wake testbench at 38.88 GHz,
+and power-down the sleep testbench (largest of band 0 and band 3).
+
+On the current whole drawn part, with each crossing's own settings in
+``tune/``, two results differ from the table. ``ss_bcs`` fails to lock at
+43.5 GHz, so that cell is withdrawn. At ``ss_cold_hv`` and ``ff_cold_hv`` the
+buffer's input devices exceed 1.6 V gate-source at 38.5, 41.0 and 43.5 GHz,
+and the cross-coupled pair exceeds 1.6 V gate-source and drain-source at
+``ff_cold_hv`` and 41.0 GHz, which the stress column does not show.
 
 .. list-table::
    :header-rows: 1
@@ -91,22 +100,26 @@ testbench (largest of band 0 and band 3).
      - 2.282 / 3.164 uA
    * - ``ss_bcs``
      - **no setting**
-     - 0.41 deg, 430 mV
-     - none / 1.165 V
+     - withdrawn, fails to lock now
+     - none / withdrawn
      - 3.34 ns
      - 0.091 / 0.103 uA
 
-The swing figures are the buffer output at the mixer gates. Every run that had
-a setting locked and met the output swing and wake-up rows.
+The swing figures are the buffer output at the mixer gates.
 
 Misses
 ------
 
 These figures miss, and each stays listed in ``signoff/pending``:
 
-* At ``ff_cold_hv`` the pair's drain-source voltage passes 1.6 V at 38.5 GHz
-  (1.627 V), in band 0 with the whole tail. At ``ss_cold_hv`` the band-3 trim
-  brought 43.5 GHz from 1.601 V (4 mA tail) to 1.494 V.
+* At ``ss_cold_hv`` and ``ff_cold_hv`` the buffer's input devices and the
+  cross-coupled pair exceed 1.6 V. On the current whole drawn part with each
+  crossing's own settings, the buffer's input devices pass 1.6 V gate-source
+  at 38.5, 41.0 and 43.5 GHz at both crossings, and the pair passes it
+  gate-source and drain-source at ``ff_cold_hv`` and 41.0 GHz. The crossing run above, made on the earlier cells, gave the
+  pair's drain-source voltage 1.627 V at ``ff_cold_hv`` and 38.5 GHz.
+* At ``ss_bcs`` 43.5 GHz fails to lock on the current whole drawn part with
+  the settings in ``tune/ss_bcs.csv``.
 * At ``ss_cold_hv`` 42.0 GHz has no setting. Band 2 reaches 20.863 GHz, and
   band 3's points below VTUNE 0.495 V lie under the varactor's stress floor,
   which the larger swing raises (``make tune``).

@@ -9,8 +9,8 @@ oscillates on a centre-tapped LC tank near half the input frequency, and an
 NMOS switch across the tank, gated by the LO, pulls the tank's zero crossings
 onto alternate input cycles. Four MIM bands and a MOS varactor pair place the
 free-running frequency, so a narrow single-band lock range still covers 38.5
-to 43.5 GHz. A common-source buffer drives the mixer gates, and EN powers the
-whole macro down.
+to 43.5 GHz. A differential pair, driven straight from the tank, drives the
+mixer gates, and EN powers the whole macro down.
 
 The drawn core (pair, switch, band bank and varactors) is 118.5 by 105.5 um.
 The pair sits in common centroid between dummies, the switch is placed on the
@@ -70,15 +70,19 @@ Ports
        100 pH of rail, and the macro's own 2.8 pF decap carries the 2f current.
    * - INP
      - input
-     - 400 mV peak at GATE, from a 50 ohm source with an EMF of 0.544 to
-       0.619 V peak
+     - 400 mV peak at GATE, from a 50 ohm source with an EMF of 0.567 to
+       0.639 V peak
      - The first LO, AC-coupled through an 864 fF MIM with a 2 kohm gate bias
        to VDD. The EMF needed at each input frequency and corner is given in
-       the source EMF table below.
+       the source EMF table below. The table holds on separate cells. On the
+       whole drawn part it gives about 6% less than 400 mV at GATE (6.0% at
+       ``ss_hot`` and 38.5 GHz, and at ``ff_hot`` and 43.5 GHz).
    * - IBIAS
      - input
      - 100 uA into the pin
      - Reference current. The testbenches move it by 10% with the corner.
+       Keep IBIAS flowing while EN is low, because ``wake_up`` is met only
+       with IBIAS already flowing when EN rises.
    * - EN
      - input
      - CMOS
@@ -117,9 +121,9 @@ above the stress floor were kept.
 
 Silicon will not sit at a named corner, so your receiver should find the band
 and VTUNE by its own calibration. The spread between the corners shows how far
-that calibration must reach. Note that the 44.0 GHz row at ``tt`` was recorded
-after the last sign-off run, which found no setting there, so it has not been
-judged by sign-off.
+that calibration must reach. The 38.0 and 44.0 GHz rows at ``tt`` lie outside
+the specified range, and only the stretch row ``lock_wide`` runs them (0.16 and
+0.21 degrees of drift in the sign-off run of a6ee1e7).
 
 .. image:: datasheet_settings.png
    :alt: Band and VTUNE against input frequency at each corner
@@ -154,18 +158,24 @@ measured with an earlier netlist.
 Results
 -------
 
-Every figure in this section comes from the sign-off runs of 38258ad
+Every figure in this section comes from the sign-off runs of a6ee1e7
 (``signoff run signoff/sneld.toml`` and ``signoff run signoff/core.toml``)
 unless its caption names another run. The macro testbenches (lock, lock range,
 wake and sleep) simulate the capacitance-only extractions of the drawn core,
 bias, input network and decap, with each device's fingers merged into one
 instance, and the buffer's schematic with the coil model. The sign-off tool
 labels these figures "schematic", because the buffer in these runs is its
-schematic. The drawn buffer loads the tank more than its schematic, so the
-rows are not yet judged on the whole drawn part (the README's drawn part of
-the macro). The
-``core_swing`` row simulates Magic's own extracted netlist of the core, every
-finger a device, with the rest of the macro as its fixture.
+schematic. The ``core_swing`` row simulates the core's extraction with its
+fingers merged, with the rest of the macro as its fixture.
+
+The figures hold on separate cells only. The whole drawn part runs lower than
+the separate cells on which the settings in ``tune/`` were recorded, and the
+lock range at ``ss_hot`` is too narrow to absorb that. On the whole drawn part
+with these settings, ``ss_hot`` fails ``lock_band`` at every input frequency
+but 41.5, 43.0 and 43.5 GHz, fails ``lock_channels`` at 38.88 GHz, fails
+``output_swing`` at every frequency but 41.5 GHz and fails ``lock_drift`` at
+38.5 GHz, and the 25 ns wake testbench run never reaches lock at 38.5 and
+41.0 GHz. ``signoff/pending`` lists these under ``whole_extraction``.
 
 Each row of the table is judged at all four corners unless a corner reads "not
 run". The worst figure is the one nearest its limit over every corner,
@@ -175,12 +185,13 @@ the model, and the lock-range model section below explains them.
 
 .. include:: datasheet_results.rst
 
-``ss_hot`` is the limiting corner for lock range, output swing, wake-up and the
-core's free-running swing, since the slow devices at 125 C and 1.08 V give
-the pair the least gain.
-``lock_wide`` is a stretch row. At 37.5, 38.0 and 44.5 GHz the ``tt`` settings
-file has no setting, so those runs give no figure. ``phase_noise`` is a
-stretch row too, and it is a model estimate.
+``ss_hot`` is the limiting corner for lock range, output swing and the core's
+free-running swing, since the slow devices at 125 C and 1.08 V give the pair
+the least gain. Wake-up is slowest at ``ss_cold``.
+``lock_wide`` is a stretch row. At 37.5 and 44.5 GHz the ``tt`` settings
+file has no setting, so those runs give no figure and the row reads not
+measured. The other 13 runs lock. ``phase_noise`` is a stretch row too, and
+it is a model estimate.
 
 The output swing at the mixer gates is plotted below for every corner from
 the same run. It is lowest at the bottom of the range at ``ss_hot``, where the
@@ -198,18 +209,26 @@ pulls the buffer bias to VSS. The tail's gate line stays on the reference
 diode, so while IBIAS flows it is held at its bias and the tail is back within
 50 ps of EN rising. The band
 bank has no DC path in either state. The ``power_down`` row is judged at
-``ff_hot`` with IBIAS off, the largest leakage case. Because EN also cuts the
-buffer-bias mirror, the supply current rises only slightly if your reference
-keeps driving IBIAS during power-down. The sleep testbench measures the supply
-current of the macro alone, with the reference fed from a source of its own,
-and averages it over the last 5 ns of a 20 ns transient. The three currents
-are in the power-down table above.
+``ff_hot`` with IBIAS off, as the specification sets it, and gives 1.941 uA
+in band 0. Because EN also cuts the buffer-bias mirror, the supply current
+rises by only 0.18 uA if your reference keeps driving IBIAS during power-down,
+but that gives 2.120 uA at ``ff_hot``, which is above 2 uA. Keep IBIAS flowing
+while EN is low all the same, because wake-up needs it (see Wake-up). The sleep testbench measures the supply current of the macro alone,
+with the reference fed from a source of its own, and averages it over the last
+5 ns of a 20 ns transient. The three currents are in the power-down table
+above.
 
 Wake-up
 -------
 
 After EN rises, the oscillation grows from the tank's own noise and the input
-pulls it into lock. The ``wake_up`` row counts the time from the enable edge
+pulls it into lock.
+
+Keep IBIAS flowing while EN is low. ``wake_up`` is met only with IBIAS already
+flowing when EN rises. If IBIAS starts with EN, the tail's gate line charges
+from IBIAS alone and wake-up takes longer than 10 ns at ``ss_cold``,
+``ss_hot`` and ``ff_hot``. The wake testbench keeps IBIAS flowing through
+power-down. The ``wake_up`` row counts the time from the enable edge
 until the output phase stays within 10 degrees of its final value and the
 amplitude stays above 90% of it, over a 25 ns transient. The plot shows one
 wake testbench run at ``tt`` and 40.32 GHz (channel 2), made by
@@ -308,9 +327,10 @@ The Sneld architecture (Device stress) gives the budget behind this exception,
 and the Design review (R12) records how it came to be stated by node.
 
 The crossings of transistor and passive corners, supply and temperature that
-sign-off does not run are reported in Crossings (Results). Two of them, at
--40 C and 1.32 V, put the pair's drain-source voltage just above 1.6 V at
-43.5 GHz.
+sign-off does not run are reported in Crossings (Results). At ``ss_cold_hv``
+and ``ff_cold_hv`` the buffer's input devices exceed 1.6 V gate-source at
+38.5, 41.0 and 43.5 GHz, and the cross-coupled pair exceeds 1.6 V at
+``ff_cold_hv``.
 
 CPU time
 --------
@@ -364,14 +384,14 @@ range.
 
 The plot gives the lock range against the injection at the switch gate at
 ``tt``. The filled points come from the lock-range testbench with the source
-EMF at 0.5, 0.75 and 1 of the recorded one, which put 206, 307 and 408 mV on
-the gate at the centre of the range. ``make datasheet`` runs the first two, and
-their gate check is left out because no row judges them. The open points come
-from the sign-off run at the other corners. Below 400 mV the model overstates
-the range more: 0.92 against 0.72 GHz at 206 mV (28%) and 1.53 against
-1.23 GHz at 307 mV (24%). The model is therefore held to the specification's
-15% only at the 400 mV that the macro is specified for, and you should not
-use it to judge a weaker drive.
+EMF at 0.5, 0.75 and 1 of the recorded one, which put 200, 300 and 400 mV on
+the gate at the centre of the range. ``make datasheet`` runs the first two on
+a6ee1e7, and their gate check is left out because no row judges them. The open
+points come from the sign-off run at the other corners. Below 400 mV the model
+overstates the range more: 1.08 against 0.88 GHz at 200 mV (22.7%) and 1.77
+against 1.57 GHz at 300 mV (12.7%), against 8.2% at 400 mV. The model is
+therefore held to the specification's 15% only at the 400 mV that the macro is
+specified for, and you should not use it to judge a weaker drive.
 
 .. image:: datasheet_lockrange.png
    :alt: Lock range against injection, model and transistors

@@ -101,3 +101,15 @@ not built yet.
    "R33", "The named wiring repairs alone leave about 21% of the loss in wiring, since the Via3 to TopVia2 stack is 6 ohm on every path, and their arrays take span.", "high", "Full arrays on the bank risers and plate drops, strapped pair gates and source bus, large landing arrays on every path, and the buffer's tank load cut from 26.1 to 17.5 fF a node. ``make tune`` may record a band end up to a third of the corner's half lock range off its target, with its offset.", "``tests/test_paths.py``; ``core_swing_wired``; the lock rows at the band ends", "Partly fixed. High-value path resistance a side: switch 5.27, bank 3.05, varactor 4.87, pair gate 7.59, pair drain 5.00, pair source 0.70 ohm (5.62% of the tank's conductance against 3%), pending with fifteen attempts. The arrays add 4.6 fF, and the buffer frees 4.3 fF. ``make tune`` records band ends up to 110 MHz off target at ``tt``."
    "R34", "An enable moved out of the tail's series path leaks about 7 uA at ``ff_hot``.", "high", "The drain cut stays in series at 0.13 um, 144 um in all.", "``power_down``; the tail current row of ``signoff/bias.toml``", "Met. The cuts are 144 um, and ``power_down`` gave 1.941 uA at ``ff_hot`` (``signoff sim``), with the tank-driven buffer's sleeping tail taking about 0.4 uA."
    "R37", "The drawn part of the macro failed the kit's antenna rules at four 1 um gates of the bias's band logic on the B1 and B0 feeds.", "medium", "Each gate-only net that reaches a port (EN, B1, B0) has the kit's antenna diode beside its first gate in the bias. IBIAS, VTUNE and INP reach a diffusion or no gate.", "``make antenna`` (``layout/antenna.py``), run by ``make test`` in CI", "Fixed. Every drawn cell and the drawn part are clean in the kit's antenna deck."
+
+Review of the documents
+-----------------------
+
+The README, the datasheet and the crossing page were read against runs of the
+whole drawn part, which found R38.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 4, 30, 6, 26, 16, 18
+
+   "R38", "Documents claimed every macro row met and omitted that IBIAS must flow before EN, while the whole drawn part misses at ``ss_hot``.", "medium", "Name each miss and the IBIAS rule.", "``signoff/pending``", "Done in the documents."

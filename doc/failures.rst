@@ -221,6 +221,32 @@ be from it. The sweep stepped VTUNE from VDD/8, although the usable span
 reaches down to the stress floor. On the branch ``make tune`` adds a point at
 VDD/16, where band 3 starts at 21.025 GHz, and 42.0 GHz takes that end.
 
+**Separate-cell settings on the whole drawn part at ss_hot.** The settings in
+``tune/`` were recorded on separate cells with the buffer's schematic, and the
+whole drawn part runs lower. Driven as ``ip/sneld.sp`` instantiates it, with
+each point's band and VTUNE from ``tune/ss_hot.csv``, the whole extraction
+failed to lock at ``ss_hot`` at every point of the band but 41.5, 43.0 and
+43.5 GHz, and the mixer-gate swing was under 300 mV at every point but
+41.5 GHz. The documents had said that every macro row was met, which holds on
+separate cells only. They now name the misses, and ``whole_extraction`` in
+``signoff/pending`` lists them until the settings are recorded on the whole
+extraction.
+
+**IBIAS switched on with EN.** The wake testbench keeps IBIAS flowing through
+power-down, as the bias was designed for (R26). With IBIAS stepped on together
+with EN, the tail's gate line charges from IBIAS alone, and wake-up took
+longer than 10 ns at ``ss_cold``, ``ss_hot`` and ``ff_hot``. No document said
+that IBIAS must already flow. The datasheet now states it in its port table,
+Wake-up and Power-down sections, and ``wake_up_ibias_with_en`` in
+``signoff/pending`` keeps the case.
+
+**Crossing figures older than the buffer.** ``doc/crossings.rst`` still gave
+the crossing run made before the input network was drawn and the buffer took
+its gates from the tank. On the current whole drawn part the buffer's input
+devices exceed 1.6 V gate-source at ``ss_cold_hv`` and ``ff_cold_hv``, and
+``ss_bcs`` fails to lock at 43.5 GHz. The page now says which cells its table
+describes and names both cases, which stay in ``signoff/pending``.
+
 Bias
 ----
 

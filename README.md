@@ -26,7 +26,7 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply, one ground |
 | INP | input | 400 mV peak at GATE | first LO from a 50 ohm source; the EMF for each frequency is in the settings file |
-| IBIAS | input | 100 uA into the pin | reference current |
+| IBIAS | input | 100 uA into the pin | reference current; keep it flowing while EN is low, because `wake_up` is met only with IBIAS already flowing when EN rises |
 | EN | input | CMOS | high runs, low powers down |
 | B1, B0 | input | CMOS | band, 0 (most capacitance) to 3 |
 | VTUNE | input | stress floor to VDD | varactor control through a 1 kohm DAC |
@@ -88,7 +88,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ### Drawn part of the macro
 
-`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells. In its sign-off run on 38258ad, 43.5 GHz at `ff_hot` locks (0.26 deg, 395.8 mV at the mixer gates), but at 38.5 GHz at `ss_hot` the tank holds only 33 mV and the gate is 6% off 400 mV, so that row is pending. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells, and both are pending, because the EMFs in `tune/` put 6.0% less than 400 mV on GATE there and the lock testbench refuses such a run. On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz, fails `output_swing` at every frequency but 41.5 GHz and fails `lock_drift` at 38.5 GHz, and its 25 ns wake-up run never reaches lock at 38.5 and 41.0 GHz. The settings were recorded on separate cells, and the whole drawn part runs lower than they do, which the narrow lock range at `ss_hot` does not absorb. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
 
 The pins, with their centres measured from the lower-left corner of the abstract:
 
@@ -103,22 +103,22 @@ The pins, with their centres measured from the lower-left corner of the abstract
 | VTUNE | TopMetal2 | bottom | 101.5, 1 |
 | IBIAS | Metal5 | bottom | 119.3, 1 |
 | INP | TopMetal1 | left | 1, 143.9 |
-| EN | Metal4 | left | 1, 39.8 |
-| B1 | Metal4 | left | 1, 46.2 |
-| B0 | Metal4 | left | 1, 47.0 |
+| EN | Metal4 | left | 1, 40.8 |
+| B1 | Metal4 | left | 1, 47.2 |
+| B0 | Metal4 | left | 1, 48.0 |
 
 ![Drawn part of the macro](doc/sneld_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/sneld.toml` in a fresh clone of 35c6216 run by `.ci/run` (extracted core, bias, input network and decap, the buffer's schematic, settings from `make tune` on that netlist), and from `signoff run signoff/core.toml` on the same layout. Every specification and project row of the macro is met at the four corners. The wired rows put the layout's path resistance (high values) back in series on the core.
+The figures below come from `signoff run signoff/sneld.toml` and `signoff run signoff/core.toml` on a6ee1e7 (extracted core, bias, input network and decap, the buffer's schematic, settings in `tune/` from `make tune` on the netlist of 3d33d13), the runs that the datasheet's tables are generated from. Every specification and project row of the macro is met at the four corners on separate cells. On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz and fails `output_swing` at every frequency but 41.5 GHz (`whole_extraction` in `signoff/pending`). The wired rows put the layout's path resistance (high values) back in series on the core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | lock_range | at least 1.0 GHz (goal 1.3) | 1.3248 GHz | ss_hot |
 | output_swing | at least 300 mV (goal 345) | 381.2 mV | ss_hot, 38.5 GHz |
 | output_swing_wired (own row) | at least 300 mV | 325.2 mV | ss_hot, 38.5 GHz |
-| output_swing_mismatch (own row) | at least 300 mV | 385.3 mV at the lowest sample | ss_hot, 38.5 GHz |
+| output_swing_mismatch (own row) | at least 300 mV | 369.3 mV at the lowest sample | ss_hot, 38.5 GHz, sample 5 |
 | oxide_stress (own row) | at most 1.6 V | 1.544 V | tt, 43.5 GHz |
 | wake_up | at most 10 ns | 2.694 ns | ss_cold, 43.2 GHz |
 | power_down | at most 2 uA | 1.941 uA | ff_hot |
@@ -128,7 +128,7 @@ The figures below come from `signoff run signoff/sneld.toml` in a fresh clone of
 | core_swing_wired (own row) | at least 400 mV | 455.2 mV | ss_hot, band 0 |
 | startup_ratio (own row) | at least 1 (goal 1.5) | 1.121 | ss_hot, band 0 |
 
-The lock range is 2.43, 2.10, 1.32 and 2.54 GHz at `tt`, `ss_cold`, `ss_hot` and `ff_hot`. The start-up goal of 1.5 is pending (1.121 at `ss_hot` in band 0). The core's figures come from `signoff run signoff/core.toml` on f987e12, with the final buffer. The drawn part's configuration (`signoff/macro.toml`) passes DRC, LVS, extraction and LEF, and both of its band-end rows are pending, because the settings are not yet recorded on the whole extraction.
+The lock range is 2.43, 2.10, 1.32 and 2.54 GHz at `tt`, `ss_cold`, `ss_hot` and `ff_hot`. The start-up goal of 1.5 is pending (1.121 at `ss_hot` in band 0). With IBIAS present during power-down, the sleep testbench gives 2.120 uA at `ff_hot` (`idd_bias_on_ua`), above 2 uA. The specification sets `power_down` with IBIAS off, and IBIAS must still flow while EN is low for `wake_up` (datasheet, Wake-up). The drawn part's configuration (`signoff/macro.toml`) passes DRC, LVS, extraction and LEF, and both of its band-end rows are pending, because the settings are not yet recorded on the whole extraction.
 
 ### Previous release
 
@@ -157,13 +157,13 @@ Every figure below comes from the sign-off runs of 38258ad (`signoff run signoff
 | output_swing goal | at least 345 mV | 412.6 mV | ss_hot | met |
 | core_swing goal | at least 460 mV | 598.4 mV | ss_hot | met |
 
-The single-band lock range is 2.27 GHz at `tt`, 2.05 GHz at `ss_cold`, 1.18 GHz at `ss_hot` and 2.48 GHz at `ff_hot`, and the model gives 2.42, 2.30, 1.23 and 2.68 GHz (errors 6.61, 12.22, 4.23 and 8.07%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1120 and 1076 mV at `tt`, 1212 and 1206 mV at `ss_cold`, 598.4 and 738.4 mV at `ss_hot` and 903.6 and 866.2 mV at `ff_hot` (band 0 and band 3), from the sign-off run of 38258ad (`signoff run signoff/core.toml`). These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` does not start (`doc/wiring.rst`), which stays listed in `signoff/pending`.
+The single-band lock range is 2.27 GHz at `tt`, 2.05 GHz at `ss_cold`, 1.18 GHz at `ss_hot` and 2.48 GHz at `ff_hot`, and the model gives 2.42, 2.30, 1.23 and 2.68 GHz (errors 6.61, 12.22, 4.23 and 8.07%). The free-running core (`core` testbench, VTUNE at VDD/2) swings 1120 and 1076 mV at `tt`, 1212 and 1206 mV at `ss_cold`, 598.4 and 738.4 mV at `ss_hot` and 903.6 and 866.2 mV at `ff_hot` (band 0 and band 3), from the sign-off run of 38258ad (`signoff run signoff/core.toml`). These rows are met on the capacitance-only extraction only. With the wiring resistance of the path table put back into a copy of the extraction, band 0 at `ss_hot` did not start (`doc/wiring.rst`). The wiring repairs since then meet `core_swing_wired` at every corner.
 
 The band and VTUNE settings of each corner are recorded in `tune/CORNER.csv`. At `tt` the free-running output runs from 19.08 GHz (band 0, VTUNE 0.15 V) to 21.89 GHz (band 3, VTUNE 1.2 V), and the source EMF that puts 400 mV on the switch gate rises from 0.56 V at 38.5 GHz to 0.61 V at 43.5 GHz.
 
 The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceeds the 1.6 V listed by the models for gate-bulk and drain-bulk by the architecture's choice: a tank-side gate is either inverted, so that its oxide sees the gate-channel voltage bounded by `oxide_stress`, or depleted, and the junctions break down far above 1.6 V. The lock testbench prints it as `bulk_v` and bounds nothing with it.
 
-The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. Four figures miss there and stay in `signoff/pending`: the pair's drain-source voltage at 38.5 GHz at `ff_cold_hv` (1.627 V), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs`, which have no setting there.
+The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. That run was made before the input network was drawn and the buffer redesigned, and it was not repeated. These cases miss and stay in `signoff/pending`: at `ss_cold_hv` and `ff_cold_hv` the buffer's input devices and the cross-coupled pair exceed 1.6 V (the pair's drain-source voltage gave 1.627 V at 38.5 GHz at `ff_cold_hv` in that run), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs` have no setting, and on the current whole drawn part `ss_bcs` fails to lock at 43.5 GHz.
 
 One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its wall time as its last line. A fresh clone of 02e76c4 took 1585 s on 8 cores with an empty HOME and `CI=true`, and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
 
@@ -179,7 +179,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 | `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml`, `decap.toml` and `macro.toml` |
 | `make datasheet` | draws and extracts every block, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
-`make layout` writes one GDS a block under `build/layout/` and `make layout-sneld` the drawn part of the macro with its LEF, and `make extract` extracts each and merges the fingers of the core, the bias, the buffer and the drawn part into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the extractions of the core, bias, input network and decap, and the buffer's schematic, as `signoff/sneld.toml` does. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. The four corners' files were last recorded on the netlist that 38258ad simulates. The five crossings' files and `doc/crossings.rst` are older, from before the drawn input network and the buffer's redesign. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
+`make layout` writes one GDS a block under `build/layout/` and `make layout-sneld` the drawn part of the macro with its LEF, and `make extract` extracts each and merges the fingers of the core, the bias, the buffer and the drawn part into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the extractions of the core, bias, input network and decap, and the buffer's schematic, as `signoff/sneld.toml` does. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. The four corners' files were last recorded on the netlist of 3d33d13, before the buffer's tail and loads took their present values (35c6216). The five crossings' files and `doc/crossings.rst` are older, from before the drawn input network and the buffer's redesign. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
 
 `.ci/run` installs what CI needs, makes a virtual environment under `build/venv` and runs `make tables` and `make test`.
 
