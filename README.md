@@ -88,7 +88,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ### Drawn part of the macro
 
-`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells, and both are pending, because the EMFs in `tune/` put 6.0% less than 400 mV on GATE there and the lock testbench refuses such a run. On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz, fails `output_swing` at every frequency but 41.5 GHz and fails `lock_drift` at 38.5 GHz, and its 25 ns wake-up run never reaches lock at 38.5 and 41.0 GHz. The settings were recorded on separate cells, and the whole drawn part runs lower than they do, which the narrow lock range at `ss_hot` does not absorb. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells, and both are pending, because the EMFs in `tune/` put 6.3% (`ss_hot`, 38.5 GHz) and 6.0% (`ff_hot`, 43.5 GHz) less than 400 mV on GATE there and the lock testbench refuses such a run (CI run of 2d6fe91). On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz, fails `output_swing` at every frequency but 41.5 GHz and fails `lock_drift` at 38.5 GHz, and its 25 ns wake-up run never reaches lock at 38.5 and 41.0 GHz. The settings were recorded on separate cells, and the whole drawn part runs lower than they do, which the narrow lock range at `ss_hot` does not absorb. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
 
 The pins, with their centres measured from the lower-left corner of the abstract:
 
