@@ -124,7 +124,8 @@ Silicon will not sit at a named corner, so your receiver should find the band
 and VTUNE by its own calibration. The spread between the corners shows how far
 that calibration must reach. The 38.0 and 44.0 GHz rows at ``tt`` lie outside
 the specified range, and only the stretch row ``lock_wide`` runs them (0.16 and
-0.21 degrees of drift in the sign-off run of a6ee1e7).
+0.21 degrees of drift in the sign-off run of a6ee1e7, extracted cells with the
+buffer's schematic).
 
 .. image:: datasheet_settings.png
    :alt: Band and VTUNE against input frequency at each corner

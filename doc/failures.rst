@@ -247,6 +247,12 @@ devices exceed 1.6 V gate-source at ``ss_cold_hv`` and ``ff_cold_hv``, and
 ``ss_bcs`` fails to lock at 43.5 GHz. The page now says which cells its table
 describes and names both cases, which stay in ``signoff/pending``.
 
+**Datasheet generator stopped on the wired testbench.** ``make datasheet``
+exited with a KeyError on ``lock_wired``, because ``output_swing_wired`` takes
+its figure from a testbench that ``doc/datasheet.py`` did not name, so the
+datasheet's tables had stayed at an older run. The generator now names that
+testbench, and the tables come from the sign-off runs of a6ee1e7.
+
 Bias
 ----
 
