@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS ?= tt ss_cold ss_hot ff_hot ss_cold_hv ff_cold_hv ff_hot_lv ff_wcs ss_bcs
 FIN ?= 40.32e9
 
-.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld antenna extract layout-plot datasheet unit test clean
+.PHONY: lock tables tune crossings layout layout-bias layout-input layout-buffer layout-decap layout-sneld antenna spacing extract layout-plot datasheet unit test clean
 
 lock: extract
 	$(PYTHON) benches/lock.py --corner $(CORNER) --fin $(FIN) --plot build/lock_$(CORNER).png
@@ -40,6 +40,9 @@ layout-sneld: layout
 antenna: layout-sneld
 	$(PYTHON) layout/antenna.py
 
+spacing: layout-sneld
+	$(PYTHON) layout/spacing.py
+
 extract: layout-sneld
 	signoff extract signoff/core.toml -D fingers=
 	$(PYTHON) layout/fingers.py build/extracted/sneld_core.spice build/extracted/sneld_core_fingers.spice
@@ -63,6 +66,7 @@ unit: layout
 
 test: unit extract
 	$(PYTHON) layout/antenna.py
+	$(PYTHON) layout/spacing.py
 	signoff run signoff/sneld.toml
 	signoff run signoff/core.toml
 	signoff run signoff/bias.toml

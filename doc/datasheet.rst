@@ -16,7 +16,8 @@ The drawn core (pair, switch, band bank and varactors) is 118.5 by 105.5 um.
 The pair sits in common centroid between dummies, the switch is placed on the
 axis, and the bank and varactors are mirrored about it. TANKP and TANKN leave
 on the top metal for the coil's pads. The core is clean in the kit's KLayout
-DRC and matches its schematic in LVS.
+DRC and in the kit's wide-line spacing rules (``make spacing``), and matches
+its schematic in LVS.
 
 .. image:: core_layout.png
    :alt: Drawn core, main layers

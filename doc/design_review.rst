@@ -113,3 +113,15 @@ whole drawn part, which found R38.
    :widths: 4, 30, 6, 26, 16, 18
 
    "R38", "Documents claimed every macro row met and omitted that IBIAS must flow before EN, while the whole drawn part misses at ``ss_hot``.", "medium", "Name each miss and the IBIAS rule.", "``signoff/pending``", "Done in the documents."
+
+Review of the wide-line spacing
+-------------------------------
+
+The drawn cells and the drawn part were checked against the kit's wide-line
+spacing rules, which the sign-off run's DRC did not report, and this found R39.
+
+.. csv-table::
+   :header: "ID", "Failing case", "Severity", "Fix", "Covered by", "Status"
+   :widths: 4, 30, 6, 26, 16, 18
+
+   "R39", "The core broke M1.e at its three bank switches, the decap TM2.bR between its VDD rail and VSS strips, and the drawn part both of these and M5.e beside the TANKP switch landing.", "medium", "The bank risers keep 0.25 um from the strips, the landing's upper levels sit 1.25 um toward the switch, and the decap's VDD rail is inset 3.8 um.", "``make spacing`` (``layout/spacing.py``), run by ``make test`` in CI", "Fixed. Every drawn cell and the drawn part are clean in the eleven wide-line rules."

@@ -459,6 +459,18 @@ folder, then removes it. The second run found the file already gone. The layout
 scripts now give the library a private temp folder of their own, and three
 runs at once each drew their cell.
 
+**Wide-line spacing.** Each bank switch's TANKP-side Metal1 riser, 2.4 um wide,
+stood 0.2 um from the switch's first source strip over a 2.4 um run, where M1.e
+asks 0.22 um beside a line wider than 0.3 um. The sign-off run's DRC passed
+the core with these three notches. The riser now keeps 0.25 um, as the
+TANKN-side riser does. In the drawn part the TANKP switch landing's Metal5
+stood 0.21 um from the GATE run (M5.e asks 0.24 um), and the landing's upper
+levels now sit 1.25 um toward the switch, so 0.26 um is left. The decap's
+VDD rail on TopMetal2 stood 2.7 um from the VSS strips over 87 um, where
+TM2.bR asks 5 um beside lines wider than 5 um over more than 50 um. The rail
+is now inset 3.8 um from each plate edge. ``layout/spacing.py`` applies these
+rules to every drawn cell and to the drawn part in ``make test``.
+
 Lock-range model
 ----------------
 

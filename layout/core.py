@@ -192,11 +192,11 @@ def build(devices, geometry):
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
         # Rise from each bar's end through full Via1 and Via2 arrays the switch's height, 0.25 um above the VSS bar
-        # and 0.25 um from the TANKN side's last strip, since they run side by side over 1 um
+        # and 0.25 um from the first and last strips, since they run side by side over 1 um (M1.e asks 0.22 um)
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
-            "p": (first - 0.2 - RISER[0], low_top - 1.15, first - 0.2, high_bottom + BANK_BAR),
+            "p": (first - 0.25 - RISER[0], low_top - 1.15, first - 0.25, high_bottom + BANK_BAR),
             "n": (last + 0.25, low_top - 1.15, last + 0.25 + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
@@ -372,10 +372,10 @@ def build(devices, geometry):
             core.rect(level, *pad)
         lifted = {"via1": core.array("via1", *pad), "via2": core.array("via2", *pad)}
 
-        # Set the levels from Metal4 up 1.2 um toward the switch's middle, because the macro's GATE run on
-        # Metal5 passes 1 um above the TANKP landing
+        # Set the levels from Metal4 up 1.25 um toward the switch's middle, because the macro's GATE run on
+        # Metal5 passes above the TANKP landing and Mn.e asks 0.24 um beside the landing's Metal5
         landing = core.stack_array(TANK_X[net], bar_y, "m3", "tm2", SWITCH_LANDING, "switch", net,
-                                   landing=2 * SWITCH_LANDING, shift=toward * 1.2)
+                                   landing=2 * SWITCH_LANDING, shift=toward * 1.25)
         landing.update(lifted)
         core.area("switch", net, "m1", pad[0], 0, pad[2], tall - SWITCH_BAR)
         core.area("switch", net, "m2", *pad)

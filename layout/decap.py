@@ -26,8 +26,9 @@ REACH = 0.6
 STRIP_SPACE = 1.2
 STRIP = 6.0
 
-# VDD rail on TopMetal2 over the plates, 2.7 um from the VSS rails (TM2 space 2.0)
-RAIL_INSET = 1.5
+# VDD rail on TopMetal2 over the plates, 5 um from the VSS rails, since both are wider than 5 um
+# and run side by side over more than 50 um (TM2.bR)
+RAIL_INSET = 3.8
 
 # Rails run past the row's ends, so that the level above can land on them
 OVERHANG = 3.0

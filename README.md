@@ -53,8 +53,9 @@ Sneld is a hard-macro direct injection-locked divide-by-two on IHP SG13G2. It ta
 | `layout/buffer.py` | the drawn output buffer, mirrored about the tank's axis with dummies and crossed neutralisation MIMs |
 | `layout/sneld.py` | the drawn part of the macro: the five drawn cells placed and wired, its ports on the edges and its LEF abstract |
 | `layout/antenna.py` | the kit's antenna rules on every drawn cell and on the drawn part (`make antenna`) |
+| `layout/spacing.py` | the kit's wide-line spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) on every drawn cell and on the drawn part, spaces and notches alike, with the values from the kit's rule table (`make spacing`) |
 
-The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and matches its schematic in LVS. Every macro testbench simulates its capacitance-only extraction with those of the bias, input network and decap, and the buffer's schematic. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs several times faster (22 to 30 CPU s for a 12 ns core run, against 125 to 251 s on Magic's netlist). The core's own rows are judged on the same merged netlist.
+The core (pair, switch and tuning) is drawn in `layout/core.py`, 118.5 by 105.5 um, with the pair in common centroid between dummies, the switch on the axis, the bank and varactors mirrored about it and TANKP and TANKN on the top metal to the coil's pads. It is clean in the kit's KLayout DRC and in the kit's wide-line spacing rules, and matches its schematic in LVS. The sign-off run's DRC passed the core with three M1.e errors in it (a 0.2 um notch beside each bank switch's Metal1 riser), so `layout/spacing.py` applies the wide-line rules to every drawn cell and to the drawn part, and `make test` fails on any error that it finds. Every macro testbench simulates its capacitance-only extraction with those of the bias, input network and decap, and the buffer's schematic. Magic gives every finger as a device of its own, so `layout/fingers.py` writes each device as one finger with m copies, which keeps each finger's RF gate model and the kit's mismatch scaling and runs several times faster (22 to 30 CPU s for a 12 ns core run, against 125 to 251 s on Magic's netlist). The core's own rows are judged on the same merged netlist.
 
 Sign-off extracts capacitance only, so the layout script books the wiring's resistance itself. `make layout` prints each tank path's series resistance a side (contacts, cuts and squares, at the kit's typical and high-resistance extraction values) and the area capacitance its plates add, and writes the table to `build/layout/sneld_core_paths.json`, stamped with the GDS it was booked on. The bank switches rise through full Via1 and Via2 risers and drop their MIM plates through 80-cut arrays, the pair's gates have two contacts a finger with widened necks, the pair's source bus is strapped on Metal2, and every landing on the tank lines has 30 Via3, 30 Via4 and 25 TopVia1 cuts. `tests/test_paths.py` holds each path to a budget set by what its ohms cost at `ss_hot` (the switch at most 5% of g2, the others together at most 3% of the tank's conductance). The sources meet theirs, and the missed budgets are listed in `signoff/pending` with their figures and attempts (`doc/attempts/tank_paths.rst`). The arrays add about 4.6 fF of differential tank capacitance to the core's extraction (29.4 fF in all), which the smaller buffer below pays for.
 
@@ -176,7 +177,7 @@ You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or newer wit
 | Command | What it does |
 |---|---|
 | `make` | draws and extracts every block, runs the divider locked on channel 2 (40.32 GHz) at `tt`, prints its figures and writes `build/lock_tt.png` |
-| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml`, `decap.toml` and `macro.toml` |
+| `make test` | draws every block, runs the Python tests (the path budgets read the layout's table), extracts each block, runs the kit's antenna rules (`layout/antenna.py`) and the wide-line spacing check (`layout/spacing.py`) on every drawn cell and the drawn part, then runs `signoff run` on `signoff/sneld.toml`, `core.toml`, `bias.toml`, `input.toml`, `buffer.toml`, `decap.toml` and `macro.toml` |
 | `make datasheet` | draws and extracts every block, runs the wake testbench once at `tt` and 40.32 GHz, and rewrites the datasheet's plots and generated tables in `doc/` from `tune/*.csv` and the last sign-off run's `build/signoff/*/spec/values.csv` |
 
 `make layout` writes one GDS a block under `build/layout/` and `make layout-sneld` the drawn part of the macro with its LEF, and `make extract` extracts each and merges the fingers of the core, the bias, the buffer and the drawn part into `build/extracted/*_fingers.spice`. Testbenches outside sign-off read the extractions of the core, bias, input network and decap, and the buffer's schematic, as `signoff/sneld.toml` does. `make tune` rewrites `tune/*.csv` for the four corners and the five crossings from free-running sweeps and locked calibration runs (about 40 minutes on 8 cores), and `make tune CORNERS=ss_hot` does one. The four corners' files were last recorded on the netlist of 3d33d13, before the buffer's tail and loads took their present values (35c6216). The five crossings' files and `doc/crossings.rst` are older, from before the drawn input network and the buffer's redesign. A file holds only free-running points whose swing has settled and whose VTUNE is above that corner's stress floor, and the lock settings are taken from them. It stays out of CI, so the committed files are what the testbenches read. `make crossings` runs the crossing testbenches. `make tables` writes the gm/ID sweeps under `build/tables`. A corner with no settings file stops the lock testbench with a plain message, and no other corner's file is used.
