@@ -76,9 +76,9 @@ Ports
      - The first LO, AC-coupled through an 864 fF MIM with a 2 kohm gate bias
        to VDD. The EMF needed at each input frequency and corner is given in
        the source EMF table below. The table holds on separate cells. On the
-       whole drawn part it gives about 6% less than 400 mV at GATE (6.3% at
-       ``ss_hot`` and 38.5 GHz and 6.0% at ``ff_hot`` and 43.5 GHz, in the
-       drawn part's sign-off run in the CI run of 2d6fe91).
+       whole drawn part it gives about 6% less than 400 mV at GATE (6.1% at
+       ``ss_hot`` and 38.5 GHz and 5.8% at ``ff_hot`` and 43.5 GHz, in the
+       drawn part's sign-off run in the CI run of bdc3e85).
    * - IBIAS
      - input
      - 100 uA into the pin

@@ -89,7 +89,7 @@ The input network is a 24 by 24 um MIM with INP on its top plate and its Metal5 
 
 ### Drawn part of the macro
 
-`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells, and both are pending, because the EMFs in `tune/` put 6.3% (`ss_hot`, 38.5 GHz) and 6.0% (`ff_hot`, 43.5 GHz) less than 400 mV on GATE there and the lock testbench refuses such a run (CI run of 2d6fe91). On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz, fails `output_swing` at every frequency but 41.5 GHz and fails `lock_drift` at 38.5 GHz, and its 25 ns wake-up run never reaches lock at 38.5 and 41.0 GHz. The settings were recorded on separate cells, and the whole drawn part runs lower than they do, which the narrow lock range at `ss_hot` does not absorb. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
+`layout/sneld.py` places the five drawn cells into `sneld_drawn`, 266.0 by 214.0 um, which is the whole macro but the coil. The bias sits under the core, the input network to its left, the buffer above it and the decap to its right, between the VDD and VSS lines that feed the buffer and the bias. TANKP and TANKN run as matched TopMetal2 lines, mirrored about the core's axis, from the core's pads to the coil's pads at the top edge (35.6 um, 0.20 ohm each at typical values), and the buffer taps them with 6.9 um stubs. Every feed is printed with its resistance by the script, and `make layout-sneld` writes the GDS and a LEF abstract (`build/layout/sneld_drawn.lef`). `signoff run signoff/macro.toml` checks its DRC, LVS against `ip/sneld_drawn.sp` with every cell's schematic, the whole capacitance-only extraction and the LEF. Its two rows lock the whole extraction with the coil model at the band ends, using the settings recorded on separate cells, and both are pending, because the EMFs in `tune/` put 6.1% (`ss_hot`, 38.5 GHz) and 5.8% (`ff_hot`, 43.5 GHz) less than 400 mV on GATE there and the lock testbench refuses such a run (CI run of bdc3e85). On the whole drawn part with the settings in `tune/`, `ss_hot` fails `lock_band` at every input frequency but 41.5, 43.0 and 43.5 GHz, fails `lock_channels` at 38.88 GHz, fails `output_swing` at every frequency but 41.5 GHz and fails `lock_drift` at 38.5 GHz, and its 25 ns wake-up run never reaches lock at 38.5 and 41.0 GHz. The settings were recorded on separate cells, and the whole drawn part runs lower than they do, which the narrow lock range at `ss_hot` does not absorb. With the coil model unchanged, band 0 at `ss_hot` runs about 0.4 GHz lower on the whole extraction and swings 14% less than on separate cells, mostly because the drawn buffer loads the tank more than its schematic (design failures). On the branch `whole-extraction` the coil model takes the leads (25 pH a side) and is re-centred to 416 pH, and the settings are recorded on the whole extraction. Its sign-off run (be2a1af) meets 13 of the 15 rows at every corner on the whole drawn part, with 315.2 mV at the mixer gates at `ss_hot` and a lock range of 1.31 GHz there, but the lock-range testbench stops at `tt` and `ss_cold` on its gate check at the low edge. The macro's rows move to the whole extraction once that is mended.
 
 The pins, with their centres measured from the lower-left corner of the abstract:
 
@@ -166,7 +166,7 @@ The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceed
 
 The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. That run was made before the input network was drawn and the buffer redesigned, and it was not repeated. These cases miss and stay in `signoff/pending`: at `ss_cold_hv` and `ff_cold_hv` the buffer's input devices and the cross-coupled pair exceed 1.6 V (the pair's drain-source voltage gave 1.627 V at 38.5 GHz at `ff_cold_hv` in that run), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs` have no setting, and on the current whole drawn part `ss_bcs` fails to lock at 43.5 GHz.
 
-One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its CPU time (user and system, every process) and its wall time as its last lines. A fresh clone of 0f2545f took 11909 CPU s (198 CPU-minutes) and 1756 s of wall time on 8 cores with an empty HOME and `CI=true`, over the 150 CPU-minutes that lets a 2-core machine finish inside CI's 120-minute limit, so that budget is listed in `signoff/pending`. A fresh clone of 9eefbfd took 20030 CPU s and 2792 s of wall time the same way on a machine where one lock run at `ff_hot` and 43.5 GHz took 83 CPU s, and 88 CPU s on 9c563b1 beside it, so that run's CPU time says more of the machine than of the change. An earlier fresh clone of 02e76c4 took 1585 s of wall time and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
+One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at `ff_hot` on one thread, read from the lock testbench's `cpu_s` during the sign-off run with eight runs side by side. The lock-range testbench takes 600 to 710 CPU s a corner for its block runs and edge search together, and each of its 104 held-tank runs of 1.5 ns took about 2.5 CPU s when run by hand at `tt`. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its CPU time (user and system, every process) and its wall time as its last lines. A fresh clone of 0f2545f took 11909 CPU s (198 CPU-minutes) and 1756 s of wall time on 8 cores with an empty HOME and `CI=true`, over the 150 CPU-minutes that lets a 2-core machine finish inside CI's 120-minute limit, so that budget is listed in `signoff/pending`. Fresh clones of 9eefbfd and bdc3e85 took 20030 and 18690 CPU s and 2792 and 2673 s of wall time the same way on a machine where one lock run at `ff_hot` and 43.5 GHz took 83 CPU s, and 88 CPU s on 9c563b1 beside it, so that run's CPU time says more of the machine than of the change. An earlier fresh clone of 02e76c4 took 1585 s of wall time and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
