@@ -31,6 +31,8 @@ TANK_X = {"TANKP": 50.0, "TANKN": 70.0}
 VSS_STRAP_X = 4.0
 BANK_BAR = 0.8
 RISER = (2.4, 1.98)
+# Space from a bank riser to the switch's end strip, which runs beside it over 1 um (M1.e asks 0.22 um)
+RISER_SPACE = 0.25
 BANK_LANDING = 10
 BANK_TRACK = 2.0
 SOURCE_STRAP = 1.4
@@ -192,12 +194,12 @@ def build(devices, geometry):
                         stubs={"gate": [None]}, lift=0.4, bar=BANK_BAR)
 
         # Rise from each bar's end through full Via1 and Via2 arrays the switch's height, 0.25 um above the VSS bar
-        # and 0.25 um from the first and last strips, since they run side by side over 1 um (M1.e asks 0.22 um)
+        # and RISER_SPACE from the first and last strips
         first, last = sw_x + sw["strips"][0][0], sw_x + sw["strips"][-1][2]
         low_top, high_bottom = ends["bottom"] - 0.4, ends["top"] + 0.4
         risers = {
-            "p": (first - 0.25 - RISER[0], low_top - 1.15, first - 0.25, high_bottom + BANK_BAR),
-            "n": (last + 0.25, low_top - 1.15, last + 0.25 + RISER[0], high_bottom + RISER[1]),
+            "p": (first - RISER_SPACE - RISER[0], low_top - 1.15, first - RISER_SPACE, high_bottom + BANK_BAR),
+            "n": (last + RISER_SPACE, low_top - 1.15, last + RISER_SPACE + RISER[0], high_bottom + RISER[1]),
         }
         riser_cuts = {side: core.riser(row, side, *box) for side, box in risers.items()}
         gate_points[band_net].append(net_y + 1.2)

@@ -12,17 +12,16 @@ import sys
 
 import klayout.db as db
 
-CELLS = ["sneld_core", "sneld_bias", "sneld_input", "sneld_buffer", "sneld_decap", "sneld_drawn"]
-LAYOUTS = pathlib.Path("build/layout")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from antenna import CELLS, LAYOUTS  # noqa: E402
+
 TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-# Rule name, key in the kit's table, metal layers (GDS layer, datatype)
-RULES = [("M1.e", "M1_e", {"Metal1": (8, 0)}),
-         ("M1.f", "M1_f", {"Metal1": (8, 0)})]
-for level, layer in (("2", 10), ("3", 30), ("4", 50), ("5", 67)):
-    RULES += [(f"M{level}.e", "Mn_e", {f"Metal{level}": (layer, 0)}),
-              (f"M{level}.f", "Mn_f", {f"Metal{level}": (layer, 0)})]
-RULES.append(("TM2.bR", "TM2_bR", {"TopMetal2": (134, 0)}))
+# Rule name, key in the kit's table, metal (GDS layer, datatype)
+RULES = [("M1.e", "M1_e", (8, 0)), ("M1.f", "M1_f", (8, 0))]
+for level, layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
+    RULES += [(f"M{level}.e", "Mn_e", (layer, 0)), (f"M{level}.f", "Mn_f", (layer, 0))]
+RULES.append(("TM2.bR", "TM2_bR", (134, 0)))
 
 
 def limits():
@@ -33,15 +32,13 @@ def limits():
     path = pathlib.Path(root) / TABLE
     if not path.is_file():
         raise SystemExit(f"spacing: {path} is missing")
-    table = json.loads(path.read_text())
+    table = json.loads(path.read_text()).get("drc_rules", {})
     values = {}
     for _, key, _ in RULES:
-        found = [section[key] for section in table.values() if isinstance(section, dict) and key in section]
-        more = [section[f"{key}_{part}"] for part in ("w", "cr") for section in table.values()
-                if isinstance(section, dict) and f"{key}_{part}" in section]
-        if len(found) != 1 or len(more) != 2:
-            raise SystemExit(f"spacing: {key}, {key}_w and {key}_cr are not each once in {path}")
-        values[key] = (float(found[0]), float(more[0]), float(more[1]))
+        names = (key, f"{key}_w", f"{key}_cr")
+        if not all(name in table for name in names):
+            raise SystemExit(f"spacing: {', '.join(names)} are not all in {path}")
+        values[key] = tuple(float(table[name]) for name in names)
     return values
 
 
@@ -73,20 +70,17 @@ def check(cell, values):
     if top is None:
         raise SystemExit(f"spacing: {layout_path} has no cell {cell}")
     broken = []
-    for rule, key, layers in RULES:
+    for rule, key, (layer, datatype) in RULES:
         space, width, run = values[key]
-        for layer, datatype in layers.values():
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                continue
-            region = db.Region(top.begin_shapes_rec(index))
-            pairs = violations(region, space, width, run, layout.dbu)
-            if pairs:
-                places = []
-                for pair in sorted(pairs, key=lambda pair: (pair.bbox().center().x, pair.bbox().center().y)):
-                    centre = pair.bbox().center().to_dtype(layout.dbu)
-                    places.append(f"({round(centre.x, 3):g}, {round(centre.y, 3):g})")
-                broken.append((rule, len(pairs), places, space, width, run))
+        # A cell without this metal has nothing to break
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        pairs = violations(db.Region(top.begin_shapes_rec(index)), space, width, run, layout.dbu)
+        if pairs:
+            centres = sorted(pair.bbox().center().to_dtype(layout.dbu) for pair in pairs)
+            places = [f"({round(centre.x, 3):g}, {round(centre.y, 3):g})" for centre in centres]
+            broken.append((rule, len(pairs), places, space, width, run))
     return broken
 
 
