@@ -338,13 +338,15 @@ and ``ff_cold_hv`` the buffer's input devices exceed 1.6 V gate-source at
 CPU time
 --------
 
-One 15 ns lock run on the extracted core takes 20 to 39 CPU seconds at
-``ff_hot`` and 27 to 50 s at ``tt`` on one thread, read from the lock
-testbench's ``cpu_s`` during the sign-off run with eight runs side by side. The
-lock-range testbench takes 600 to 710 CPU s a corner for its block runs and
-edge search together. The ``core`` testbench on Magic's own netlist takes 125
-to 251 s for 12 ns. A CI run from a fresh clone of b0a30d8, ``make tables`` and
-``make test`` included, took 1075 s of wall time on 8 cores.
+One 15 ns lock run on the extracted core took 20 to 39 CPU seconds at
+``ff_hot`` and 27 to 50 s at ``tt`` on one thread in the sign-off run of
+a6ee1e7, read from the lock testbench's ``cpu_s`` with eight runs side by side.
+On the machine of the fresh-clone CI run of d2fe7c7 the same run at ``ff_hot``
+and 43.5 GHz took 83 to 88 CPU s. In that CI run the lock-range testbench took
+1667 to 1906 CPU s and 1060 to 1226 s of wall time a corner, and each wake run
+up to 541 s; sign-off gives them time-outs of 60 and 25 minutes. The ``core``
+testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI
+run of d2fe7c7 took 20035 CPU s and 2855 s of wall time on 8 cores.
 
 Lock-range model
 ----------------
