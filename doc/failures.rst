@@ -295,7 +295,7 @@ cycles. Every other detector error still fails the testbench.
 **Lock-range runs over their time-out in CI.** On the CI host of d2fe7c7 the
 lockrange runs at ``tt``, ``ss_cold`` and ``ff_hot`` had not finished after
 their 25-minute time-out, so the lock range and model agreement rows had no
-figure and sign-off failed. A run makes 117 ngspice runs, up to four at once,
+figure and sign-off failed. A run makes about 117 ngspice runs, up to four at once,
 and the four corners share the machine with the wake runs. In the fresh-clone
 run of d2fe7c7 they took 1060 to 1226 s (1667 to 1906 CPU s), where the
 time-out had been set when one lock run took 20 to 39 CPU s against 83 to 88 s

@@ -78,7 +78,7 @@ def check(cell, values):
             continue
         pairs = violations(db.Region(top.begin_shapes_rec(index)), space, width, run, layout.dbu)
         if pairs:
-            centres = sorted(pair.bbox().center().to_dtype(layout.dbu) for pair in pairs)
+            centres = sorted((pair.bbox().center().to_dtype(layout.dbu) for pair in pairs), key=lambda c: (c.x, c.y))
             places = [f"({round(centre.x, 3):g}, {round(centre.y, 3):g})" for centre in centres]
             broken.append((rule, len(pairs), places, space, width, run))
     return broken

@@ -166,7 +166,7 @@ The largest terminal-to-bulk voltage on the tank nodes is about 2 V. That exceed
 
 The crossings (fast and slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, and the passives against the transistors) were run once with `make crossings`, and `doc/crossings.rst` gives each figure. That run was made before the input network was drawn and the buffer redesigned, and it was not repeated. These cases miss and stay in `signoff/pending`: at `ss_cold_hv` and `ff_cold_hv` the buffer's input devices and the cross-coupled pair exceed 1.6 V (the pair's drain-source voltage gave 1.627 V at 38.5 GHz at `ff_cold_hv` in that run), 42.0 GHz at `ss_cold_hv`, 43.5 GHz at `ff_wcs` and 38.5 GHz at `ss_bcs` have no setting, and on the current whole drawn part `ss_bcs` fails to lock at 43.5 GHz.
 
-One 15 ns lock run on the extracted core took 20 to 39 CPU seconds at `ff_hot` on one thread in the sign-off run of a6ee1e7, read from the lock testbench's `cpu_s` with eight runs side by side; on the machine of the later fresh-clone runs below the same run took 83 to 88 CPU s. In the fresh-clone run of d2fe7c7 the lock-range testbench (free-running, tank and centre runs, 104 held-tank runs of 1.5 ns and 10 edge runs) took 1667 to 1906 CPU s and 1060 to 1226 s of wall time a corner, and each wake run up to 541 s; the sneld sign-off file gives them time-outs of 60 and 25 minutes, about three times those runs. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its CPU time (user and system, every process) and its wall time as its last lines. A fresh clone of 0f2545f took 11909 CPU s (198 CPU-minutes) and 1756 s of wall time on 8 cores with an empty HOME and `CI=true`, over the 150 CPU-minutes that lets a 2-core machine finish inside CI's 120-minute limit, so that budget is listed in `signoff/pending`. Fresh clones of 9eefbfd, bdc3e85 and d2fe7c7 took 20030, 18690 and 20035 CPU s and 2792, 2673 and 2855 s of wall time the same way on the slower machine, so their CPU time says more of the machine than of the changes. An earlier fresh clone of 02e76c4 took 1585 s of wall time and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
+One 15 ns lock run on the extracted core took 20 to 39 CPU seconds at `ff_hot` on one thread in the sign-off run of a6ee1e7, read from the lock testbench's `cpu_s` with eight runs side by side; on the machine of the later fresh-clone runs below the same run took 83 to 88 CPU s. In the fresh-clone run of d2fe7c7 the lock-range testbench (free-running, tank and centre runs, 104 held-tank runs of 1.5 ns and 10 edge runs) took 1667 to 1906 CPU s and 1060 to 1226 s of wall time a corner, and each wake run up to 541 s; the sneld sign-off file gives them time-outs of 60 and 25 minutes, about three times those runs. The `core` testbench on Magic's own netlist takes 125 to 251 s for 12 ns. The whole CI run is timed by `.ci/run`, which prints its CPU time (user and system, every process) and its wall time as its last lines. A fresh clone of 0f2545f took 11909 CPU s (198 CPU-minutes) and 1756 s of wall time on 8 cores with an empty HOME and `CI=true`, over the 150 CPU-minutes that lets a 2-core machine finish inside CI's 120-minute limit, so that budget is listed in `signoff/pending`. Fresh clones of 9eefbfd, bdc3e85, d2fe7c7 and b51d8cf took 20030, 18690, 20035 and 19788 CPU s and 2792, 2673, 2855 and 2780 s of wall time the same way on the slower machine, so their CPU time says more of the machine than of the changes. An earlier fresh clone of 02e76c4 took 1585 s of wall time and gave the same figures as the sign-off runs of 38258ad above. It ended SIGNOFF PASS for the core, the bias and the decap, and SIGNOFF OPEN for the macro (the lock-range goal), the input network (its gain row), the buffer (its tank-capacitance row) and the drawn part (its band-bottom row), each open item listed in `signoff/pending`.
 
 ![Locked at 40.32 GHz](doc/lock_tt.png)
 
